@@ -1,0 +1,37 @@
+* Common part of the full-ADC decks (adc8_five, adc8_three, adc10_fs, adc_en, adc8_ovr).
+* The deck that includes this defines the sources vin_s, en_s, start_s and mode_s.
+* Sources reach the IP through real impedance: VIN, VREFN, VCM through 1 kohm; CLK and the other
+* digital pins through 50 ohm with 5 ns edges.
+.include $ROOT/spice/integrator.spice
+.include $ROOT/spice/adc.spice
+
+* The control, compiled by 'make cosim' from rtl/invslope_ctrl.sv (one Icarus instance per deck).
+.model invslope_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/invslope_cosim.vvp"]
+
+* Supplies: analog current is read through Vdda.
+Vdda VDDA 0 {vdd}
+Vddd VDDD 0 {vdd}
+
+* Bench reference levels: VCM = 0.9 V, VREFN = VCM - 0.8 V.
+Vvcm   vcm_s   0 0.9
+Rvcm   vcm_s   VCM 1k
+Vvrefn vrefn_s 0 0.1
+Rvrefn vrefn_s VREFN 1k
+Rvin   vin_s   VIN 1k
+
+* 1 MHz clock, 5 ns edges, through 50 ohm; rising edges at 0.5 us + k us.
+Vclk   clk_s 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
+Rclk   clk_s CLK 50
+* Reset low for the first 2 us.
+Vrst   rst_s 0 PWL(0 0 2u 0 2.005u {vdd})
+Rrst   rst_s RST_N 50
+Ren    en_s    EN    50
+Rstart start_s START 50
+Rmode  mode_s  MODE  50
+
+XDUT VDDA 0 VDDD 0 VIN VCM VREFN CLK RST_N EN START MODE
++ c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done busy ovr unr invslope_adc
+
+* Bench read-out of the result bits (instrumentation, outside the IP).
+Bcode code 0 V = 512*(v(c9)>0.9) + 256*(v(c8)>0.9) + 128*(v(c7)>0.9) + 64*(v(c6)>0.9)
++ + 32*(v(c5)>0.9) + 16*(v(c4)>0.9) + 8*(v(c3)>0.9) + 4*(v(c2)>0.9) + 2*(v(c1)>0.9) + (v(c0)>0.9)

@@ -1,0 +1,236 @@
+// invslope_ctrl: phase sequencer and counter of the invslope dual-slope ADC.
+//
+// Phases (architecture, section Conversion): WAKE (128 cycles after EN rises) -> RESET (128) ->
+// INTEGRATE (2^N) -> DEINTEGRATE (to the comparator's trip, at most 2^N*9/8 + D cycles) -> DONE (1).
+// N = 8 (MODE = 0) or 10 (MODE = 1), latched at START.
+//
+// Rules kept here:
+// - START is taken only while EN is high. A START in IDLE (awake) starts RESET at once. One START
+//   that arrives in WAKE or DONE, or at the very edge where EN is seen rising, is held with its MODE
+//   and run next; WAKE always follows EN rising, so that START runs after WAKE. START while a
+//   conversion runs (RESET, INTEGRATE, DEINTEGRATE) is ignored. BUSY is high from the edge that takes
+//   or holds a START to the end of the DONE cycle of the conversion it ran (it stays high when a held
+//   START follows).
+// - EN low returns the control to IDLE at the next edge, clears a held START and BUSY, and opens
+//   every switch but S_RST at once (the phase outputs are gated by EN).
+// - The raw count in DEINTEGRATE includes a fixed delay D (synchroniser latency, counting
+//   convention, comparator delay at the mode's run-down slope, resistor lag), one design constant per
+//   mode, removed here and never trimmed per part. The code is count - D. UNR: the comparator is seen
+//   past threshold at a raw count below D (the code would be negative): CODE = 0. OVR: count - D >=
+//   2^N, or no trip by 2^N*9/8 + D: CODE = 2^N - 1. The counter has 11 bits (N+1 at 10 bits).
+// - S_IN and S_REF are decoded from separate one-hot state bits so that they are never on together
+//   for any register contents, reset or not. S_REF closes on the falling edge after DEINTEGRATE
+//   starts, so that the count rounds rather than truncates.
+module invslope_ctrl #(
+    // Fixed delays, in counts. Set from the transistor conversions at typical (adc8_five and
+    // adc10_fs at tt, schematic); see docs/design-notes.md, section Fixed delays.
+    parameter int unsigned D8  = 2,
+    parameter int unsigned D10 = 4
+) (
+    input  logic       CLK,
+    input  logic       RST_N,     // asynchronous assert, synchronous release (synchroniser below)
+    input  logic       EN,
+    input  logic       START,
+    input  logic       MODE,      // 0: 8 bits, 1: 10 bits
+    input  logic       CMP,       // comparator, high when VOUT > SUM; asynchronous
+    output logic       S_RST,
+    output logic       S_IN8,
+    output logic       S_REF8,
+    output logic       S_IN10,
+    output logic       S_REF10,
+    output logic [9:0] CODE,
+    output logic       DONE,
+    output logic       BUSY,
+    output logic       OVR,
+    output logic       UNR
+);
+  // One-hot states.
+  localparam int IDLE = 0, WAKE = 1, RESET = 2, INTEG = 3, DEINT = 4, DONE_S = 5;
+  localparam int unsigned WAKE_CYCLES  = 128;
+  localparam int unsigned RESET_CYCLES = 128;
+
+  logic [5:0]  st;
+  logic [10:0] cnt;
+  logic        awake;      // WAKE has run since EN rose
+  logic        pend;       // one START held
+  logic        pend_mode;
+  logic        mode_q;     // MODE latched at START
+  logic        cmp_s1, cmp_s2;
+  logic        ref_neg;    // S_REF, registered on the falling edge
+
+  // Per-mode constants.
+  logic [10:0] t_int, d_fix, t_max;
+  always_comb begin
+    t_int = mode_q ? 11'd1024 : 11'd256;
+    d_fix = mode_q ? 11'(D10) : 11'(D8);
+    t_max = (mode_q ? 11'd1152 : 11'd288) + d_fix;   // 2^N*9/8 + D
+  end
+
+  logic [10:0] code_raw;
+  assign code_raw = cnt - d_fix;
+
+  // Exactly one state bit set (written out: the synthesis front end has no $onehot).
+  logic legal;
+  always_comb begin
+    legal = 1'b0;
+    for (int i = 0; i < 6; i++) if (st == (6'b1 << i)) legal = 1'b1;
+  end
+
+  // Reset: asserted at once, released through two flops.
+  logic rst_s1, rst_n_i;
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      rst_s1  <= 1'b0;
+      rst_n_i <= 1'b0;
+    end else begin
+      rst_s1  <= 1'b1;
+      rst_n_i <= rst_s1;
+    end
+  end
+
+  // Synchroniser for the comparator.
+  always_ff @(posedge CLK or negedge rst_n_i) begin
+    if (!rst_n_i) begin
+      cmp_s1 <= 1'b0;
+      cmp_s2 <= 1'b0;
+    end else begin
+      cmp_s1 <= CMP;
+      cmp_s2 <= cmp_s1;
+    end
+  end
+
+  always_ff @(posedge CLK or negedge rst_n_i) begin
+    if (!rst_n_i) begin
+      st        <= 6'b1 << IDLE;
+      cnt       <= '0;
+      awake     <= 1'b0;
+      pend      <= 1'b0;
+      pend_mode <= 1'b0;
+      mode_q    <= 1'b0;
+      CODE      <= '0;
+      DONE      <= 1'b0;
+      BUSY      <= 1'b0;
+      OVR       <= 1'b0;
+      UNR       <= 1'b0;
+    end else if (!EN || !legal) begin
+      st    <= 6'b1 << IDLE;
+      cnt   <= '0;
+      awake <= 1'b0;
+      pend  <= 1'b0;
+      DONE  <= 1'b0;
+      BUSY  <= 1'b0;
+    end else begin
+      DONE <= 1'b0;
+      unique case (1'b1)
+        st[IDLE]: begin
+          cnt <= '0;
+          if (!awake) begin
+            st <= 6'b1 << WAKE;
+            if (START) begin
+              pend      <= 1'b1;
+              pend_mode <= MODE;
+              BUSY      <= 1'b1;
+            end
+          end else if (START) begin
+            st     <= 6'b1 << RESET;
+            mode_q <= MODE;
+            BUSY   <= 1'b1;
+          end
+        end
+        st[WAKE]: begin
+          if (START && !pend) begin
+            pend      <= 1'b1;
+            pend_mode <= MODE;
+            BUSY      <= 1'b1;
+          end
+          if (cnt == 11'(WAKE_CYCLES - 1)) begin
+            cnt   <= '0;
+            awake <= 1'b1;
+            if (pend || START) begin
+              st     <= 6'b1 << RESET;
+              mode_q <= pend ? pend_mode : MODE;
+              pend   <= 1'b0;
+              BUSY   <= 1'b1;
+            end else begin
+              st <= 6'b1 << IDLE;
+            end
+          end else begin
+            cnt <= cnt + 11'd1;
+          end
+        end
+        st[RESET]: begin
+          if (cnt == 11'(RESET_CYCLES - 1)) begin
+            cnt <= '0;
+            st  <= 6'b1 << INTEG;
+          end else begin
+            cnt <= cnt + 11'd1;
+          end
+        end
+        st[INTEG]: begin
+          if (cnt == t_int - 11'd1) begin
+            cnt <= '0;
+            st  <= 6'b1 << DEINT;
+          end else begin
+            cnt <= cnt + 11'd1;
+          end
+        end
+        st[DEINT]: begin
+          if (cmp_s2) begin
+            st   <= 6'b1 << DONE_S;
+            DONE <= 1'b1;
+            if (cnt < d_fix) begin
+              UNR  <= 1'b1;
+              OVR  <= 1'b0;
+              CODE <= '0;
+            end else if (code_raw >= t_int) begin
+              UNR  <= 1'b0;
+              OVR  <= 1'b1;
+              CODE <= 10'(t_int - 11'd1);
+            end else begin
+              UNR  <= 1'b0;
+              OVR  <= 1'b0;
+              CODE <= code_raw[9:0];
+            end
+          end else if (cnt == t_max) begin
+            st   <= 6'b1 << DONE_S;
+            DONE <= 1'b1;
+            UNR  <= 1'b0;
+            OVR  <= 1'b1;
+            CODE <= 10'(t_int - 11'd1);
+          end else begin
+            cnt <= cnt + 11'd1;
+          end
+        end
+        st[DONE_S]: begin
+          cnt <= '0;
+          if (pend || START) begin
+            st     <= 6'b1 << RESET;
+            mode_q <= pend ? pend_mode : MODE;
+            pend   <= 1'b0;
+            BUSY   <= 1'b1;
+          end else begin
+            st   <= 6'b1 << IDLE;
+            BUSY <= 1'b0;
+          end
+        end
+        default: st <= 6'b1 << IDLE;
+      endcase
+    end
+  end
+
+  // S_REF closes on the falling edge inside DEINTEGRATE.
+  always_ff @(negedge CLK or negedge rst_n_i) begin
+    if (!rst_n_i) ref_neg <= 1'b0;
+    else        ref_neg <= st[DEINT] & ~st[INTEG];
+  end
+
+  // Phase decode: exclusive by construction, gated by EN (EN low opens all but S_RST at once).
+  logic ph_in, ph_ref;
+  assign ph_in  = EN & st[INTEG] & ~st[DEINT];
+  assign ph_ref = EN & st[DEINT] & ~st[INTEG] & ref_neg;
+  assign S_IN8   = ph_in  & ~mode_q;
+  assign S_IN10  = ph_in  &  mode_q;
+  assign S_REF8  = ph_ref & ~mode_q;
+  assign S_REF10 = ph_ref &  mode_q;
+  assign S_RST   = ~EN | ~rst_n_i | ~(st[INTEG] | st[DEINT]);
+endmodule
