@@ -1,0 +1,26 @@
+* adc8_three: the whole converter on transistors, 8-bit, three DC inputs, run at every corner
+* Inputs 1/32, 1/2, 31/32 of full scale. Figures: err_max_lsb, the worst |code - ideal|
+* (ideal = 256 * (VIN - VCM) / 0.8), and order_min_step, the least step between the codes of
+* rising inputs (negative if out of order).
+.include $ROOT/benches/adc_common.inc
+
+Ven    en_s    0 PWL(0 0 5u 0 5.005u {vdd})
+Vmode  mode_s  0 0
+Vstart start_s 0 PULSE(0 {vdd} 149.8u 5n 5n 1u 700u 3)
+Vvin   vin_s   0 PWL(0 0.925 840u 0.925 840.005u 1.3 1540u 1.3 1540.005u 1.675)
+
+.tran 0.2u 2250u
+.save v(done) v(code)
+.control
+set num_threads=1
+run
+meas tran code1 find v(code) when v(done)=0.9 fall=1
+meas tran code2 find v(code) when v(done)=0.9 fall=2
+meas tran code3 find v(code) when v(done)=0.9 fall=3
+let emax = max(max(abs(code1 - 8), abs(code2 - 128)), abs(code3 - 248))
+let step = min(code2 - code1, code3 - code2)
+echo "codes $&code1 $&code2 $&code3 (ideal 8 128 248)"
+echo "err_max_lsb = $&emax"
+echo "order_min_step = $&step"
+.endc
+.end

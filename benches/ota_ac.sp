@@ -1,0 +1,155 @@
+invslope ota_ac: OTA open loop, loaded by C_int and the comparator, output at VCM and at 0.25 V
+* Runs an operating point (node check), then .ac from 1 mHz to 100 MHz.
+* Figures: dc_gain_db (dB), pm_deg (deg), each the worst of the two output points.
+*
+* The loop is closed for DC by a 1e12 H inductor from OUT to INN (bench only: it sets the operating
+* point) and broken for AC: INN is driven through 1 F from the AC source, so T = -v(out)/v(inn) is
+* the open-loop gain. At 1 mHz the inductor is 6e9 Ohm against an output resistance of ~2 MOhm.
+* Point A: VOUT = VCM = 0.9 V. Point B: a -0.65 V DC source in series in the feedback path holds
+* VOUT at 0.25 V, the bottom of the integrator's swing at ff, 85 C (design review, finding R3).
+* Each OTA is loaded as in the converter: invslope_cint from OUT to a node held at SUM's level
+* (0.9 V, AC ground), the comparator's INP (its INN at VCM, its IB fed 0.25 uA, its OUT on a
+* sky130_fd_sc_hd__buf_1), and 20 fF on each net between blocks. IB is sunk by a 0.25 uA bench
+* source, as the bias block sinks it; ENB low (enabled). INP is fed from VCM through 1 kOhm.
+* If the operating point is wrong (a failed op, or the xhigh_po resistor's false solution), both
+* figures are set to 0 so the rows fail.
+
+VDD vdda 0 {vdd}
+VCM vcm 0 0.9
+* SUM level for C_int's bottom plate and the comparator's INN: 0.9 V, AC ground
+VSUM sum 0 0.9
+VENB enb 0 0
+VAC vac 0 dc 0 ac 1
+
+* ---- point A: VOUT = VCM ----
+RINa vcm inpa 1k
+XOa vdda 0 inpa inna outa iba enb invslope_ota
+IBa iba 0 0.25u
+Lfa outa inna 1e12
+Cfa inna vac 1
+XCa outa sum invslope_cint
+XKa vdda 0 outa sum ka ibka enb invslope_cmp
+IBka vdda ibka 0.25u
+XBa ka 0 0 vdda vdda kba sky130_fd_sc_hd__buf_1
+* 20 fF on every net between blocks
+Cba1 outa 0 20f
+Cba2 inna 0 20f
+Cba3 inpa 0 20f
+Cba4 iba 0 20f
+Cba5 ibka 0 20f
+Cba6 ka 0 20f
+Cba7 kba 0 20f
+
+* ---- point B: VOUT = 0.25 V ----
+RINb vcm inpb 1k
+XOb vdda 0 inpb innb outb ibb enb invslope_ota
+IBb ibb 0 0.25u
+* v(outb) - v(fbb) = -0.65 V: with INN at VCM, VOUT = 0.25 V
+Vshb outb fbb dc -0.65
+Lfb fbb innb 1e12
+Cfb innb vac 1
+XCb outb sum invslope_cint
+XKb vdda 0 outb sum kb ibkb enb invslope_cmp
+IBkb vdda ibkb 0.25u
+XBb kb 0 0 vdda vdda kbb sky130_fd_sc_hd__buf_1
+Cbb1 outb 0 20f
+Cbb2 innb 0 20f
+Cbb3 inpb 0 20f
+Cbb4 ibb 0 20f
+Cbb5 ibkb 0 20f
+Cbb6 kb 0 20f
+Cbb7 kbb 0 20f
+
+.control
+set num_threads=1
+save outa inna outb innb xoa.x xoa.xd xob.x xob.xd
+op
+* node check: outputs where the feedback puts them, internal nodes inside the rails
+let bad = 0
+if abs(v(outa) - 0.9) > 0.02
+  let bad = 1
+end
+if abs(v(outb) - 0.25) > 0.02
+  let bad = 1
+end
+if abs(v(inna) - 0.9) > 0.02
+  let bad = 1
+end
+if abs(v(innb) - 0.9) > 0.02
+  let bad = 1
+end
+if v(xoa.x) < 0 or v(xoa.x) > 1.9 or v(xoa.xd) < 0 or v(xoa.xd) > 1.9
+  let bad = 1
+end
+if v(xob.x) < 0 or v(xob.x) > 1.9 or v(xob.xd) < 0 or v(xob.xd) > 1.9
+  let bad = 1
+end
+if bad > 0
+  echo "operating point check failed: outputs or internal nodes out of range"
+end
+let bad_op = bad
+ac dec 20 1e-3 1e8
+let ta = -v(outa)/v(inna)
+let tb = -v(outb)/v(innb)
+let ga = db(ta)
+let gb = db(tb)
+let pa = 180/pi*cph(ta)
+let pb = 180/pi*cph(tb)
+* unity-gain crossing found by a loop over the points (no meas: nothing fails silently);
+* the phase there is interpolated linearly in dB. No crossing leaves the figures at 0.
+let n = length(ga)
+let ka = -1
+let kb = -1
+let i = 0
+while i < n - 1
+  if ka < 0
+    if ga[i] >= 0
+      if ga[i+1] < 0
+        let ka = i
+      end
+    end
+  end
+  if kb < 0
+    if gb[i] >= 0
+      if gb[i+1] < 0
+        let kb = i
+      end
+    end
+  end
+  let i = i + 1
+end
+let ok = 1
+let ph_a = 0
+let ph_b = 0
+if ka < 0
+  let ok = 0
+  echo "no unity-gain crossing at VOUT = VCM"
+else
+  let ph_a = pa[ka] + (pa[ka+1] - pa[ka]) * ga[ka] / (ga[ka] - ga[ka+1])
+end
+if kb < 0
+  let ok = 0
+  echo "no unity-gain crossing at VOUT = 0.25 V"
+else
+  let ph_b = pb[kb] + (pb[kb+1] - pb[kb]) * gb[kb] / (gb[kb] - gb[kb+1])
+end
+* DC gain: the first point, 1 mHz, three decades below the dominant pole
+let gdc_a = ga[0]
+let gdc_b = gb[0]
+let pm_a = 180 + ph_a
+let pm_b = 180 + ph_b
+let dc_gain_db = gdc_a
+if gdc_b < gdc_a
+  let dc_gain_db = gdc_b
+end
+let pm_deg = pm_a
+if pm_b < pm_a
+  let pm_deg = pm_b
+end
+if op1.bad_op > 0 or ok < 1
+  let dc_gain_db = 0
+  let pm_deg = 0
+end
+print dc_gain_db pm_deg
+.endc
+.end

@@ -1,0 +1,97 @@
+* invslope_rint: the integrating resistors, res_xhigh_po w = 0.35 um (first cut, schematic).
+* R8  = 8 units in series from N8 to SUM   (~10.15 MOhm; R8 * C_int 48.1 pF = 488 us)
+* R10 = 32 units in series from N10 to SUM (= 4 * R8, ~40.6 MOhm, for the 10-bit mode)
+* One unit segment for both (w = 0.35 um, l = 172.2 um, ~1.269 MOhm at tt): the 1:4 ratio is a
+* count of equal units, so it holds across corners, and the series segments with a capacitance at
+* every joint let the simulation show the resistor's distributed lag (R * Cd / 6).
+* Each segment is its own instance (its own mismatch draw).
+* Unit: 2000 Ohm/sq * (l - 0.06) / (w_eff ~ 0.27) -> 1.269 MOhm; its poly-to-substrate capacitance
+* (0.106 fF/um2 over ~47 um2, ~4.9 fF, half at each end) is in the kit model, tied to SUB.
+* Wire load at each joint between segments: 2 fF + 0.1 fF/um * 3 um jumper (serpentine legs abut)
+* = 2.3 fF. R10's distributed C: 32 * 4.9 fF + 31 * 2.3 fF ~ 0.23 pF (R8: 8 * 4.9 + 7 * 2.3 ~ 56 fF).
+* ngspice drops the resistor's temperature coefficient and gives its body no thermal noise
+* (the body is a voltage-dependent behavioural resistor); only the 2 heads per unit are noisy.
+.subckt invslope_rint SUM N8 N10 SUB
+* R8: 8 units from N8 to SUM (unit l = 172.2 um: 1/8 of 10.15 MOhm)
+XR8_1 N8 R8_1 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR8_2 R8_1 R8_2 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR8_3 R8_2 R8_3 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR8_4 R8_3 R8_4 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR8_5 R8_4 R8_5 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR8_6 R8_5 R8_6 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR8_7 R8_6 R8_7 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR8_8 R8_7 SUM SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+* wire loads at the 7 joints, 2.3 fF each (2 fF + 0.1 fF/um * 3 um)
+CR8_1 R8_1 SUB 2.3f
+CR8_2 R8_2 SUB 2.3f
+CR8_3 R8_3 SUB 2.3f
+CR8_4 R8_4 SUB 2.3f
+CR8_5 R8_5 SUB 2.3f
+CR8_6 R8_6 SUB 2.3f
+CR8_7 R8_7 SUB 2.3f
+* R10: 32 units from N10 to SUM (unit l = 172.2 um: 1/8 of 10.15 MOhm)
+XR10_1 N10 R10_1 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_2 R10_1 R10_2 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_3 R10_2 R10_3 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_4 R10_3 R10_4 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_5 R10_4 R10_5 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_6 R10_5 R10_6 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_7 R10_6 R10_7 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_8 R10_7 R10_8 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_9 R10_8 R10_9 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_10 R10_9 R10_10 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_11 R10_10 R10_11 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_12 R10_11 R10_12 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_13 R10_12 R10_13 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_14 R10_13 R10_14 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_15 R10_14 R10_15 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_16 R10_15 R10_16 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_17 R10_16 R10_17 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_18 R10_17 R10_18 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_19 R10_18 R10_19 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_20 R10_19 R10_20 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_21 R10_20 R10_21 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_22 R10_21 R10_22 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_23 R10_22 R10_23 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_24 R10_23 R10_24 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_25 R10_24 R10_25 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_26 R10_25 R10_26 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_27 R10_26 R10_27 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_28 R10_27 R10_28 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_29 R10_28 R10_29 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_30 R10_29 R10_30 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_31 R10_30 R10_31 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+XR10_32 R10_31 SUM SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
+* wire loads at the 31 joints, 2.3 fF each (2 fF + 0.1 fF/um * 3 um)
+CR10_1 R10_1 SUB 2.3f
+CR10_2 R10_2 SUB 2.3f
+CR10_3 R10_3 SUB 2.3f
+CR10_4 R10_4 SUB 2.3f
+CR10_5 R10_5 SUB 2.3f
+CR10_6 R10_6 SUB 2.3f
+CR10_7 R10_7 SUB 2.3f
+CR10_8 R10_8 SUB 2.3f
+CR10_9 R10_9 SUB 2.3f
+CR10_10 R10_10 SUB 2.3f
+CR10_11 R10_11 SUB 2.3f
+CR10_12 R10_12 SUB 2.3f
+CR10_13 R10_13 SUB 2.3f
+CR10_14 R10_14 SUB 2.3f
+CR10_15 R10_15 SUB 2.3f
+CR10_16 R10_16 SUB 2.3f
+CR10_17 R10_17 SUB 2.3f
+CR10_18 R10_18 SUB 2.3f
+CR10_19 R10_19 SUB 2.3f
+CR10_20 R10_20 SUB 2.3f
+CR10_21 R10_21 SUB 2.3f
+CR10_22 R10_22 SUB 2.3f
+CR10_23 R10_23 SUB 2.3f
+CR10_24 R10_24 SUB 2.3f
+CR10_25 R10_25 SUB 2.3f
+CR10_26 R10_26 SUB 2.3f
+CR10_27 R10_27 SUB 2.3f
+CR10_28 R10_28 SUB 2.3f
+CR10_29 R10_29 SUB 2.3f
+CR10_30 R10_30 SUB 2.3f
+CR10_31 R10_31 SUB 2.3f
+.ends invslope_rint
