@@ -7,7 +7,7 @@ Vmode  mode_s  0 PWL(0 0 140u 0 140.005u {vdd})
 Vstart start_s 0 PWL(0 0 149.8u 0 149.805u {vdd} 150.8u {vdd} 150.805u 0)
 Vvin   vin_s   0 1.675
 
-.tran 0.2u 2500u
+.tran 0.2u 2320u
 .save v(done) v(code)
 .control
 set num_threads=1

@@ -1,18 +1,20 @@
 * adc8_five: the whole converter on transistors, 8-bit, five DC inputs back to back
 * Inputs 1/32, 1/4, 1/2, 3/4, 31/32 of full scale (0.8 V above VCM). Figures: err_max_lsb, the worst
 * |code - ideal| (ideal = 256 * (VIN - VCM) / 0.8), and idd_analog_ua, the mean VDDA current from the
-* first START to the end of the last frame (transient, not .op).
+* first START to the end of the fifth conversion (transient, not .op).
 .include $ROOT/benches/adc_common.inc
 
-* EN at 5 us; WAKE ends at about 133 us. STARTs at 150 + 700 k us (a frame is at most 672 us).
-* VIN changes 10 us before each START (during the previous frame's idle gap).
+* EN at 5 us; WAKE ends at about 133 us. START rises at 150 us and stays high: the conversions run
+* back to back (a START held high is taken again in each DONE cycle). A frame is RESET 128 + INTEGRATE
+* 256 + DEINTEGRATE (code + about 2) + DONE 1 cycles; VIN steps about 15 us into each RESET (the
+* times below assume codes near ideal; a code off by up to 100 still steps inside RESET).
 Ven    en_s    0 PWL(0 0 5u 0 5.005u {vdd})
 Vmode  mode_s  0 0
-Vstart start_s 0 PULSE(0 {vdd} 149.8u 5n 5n 1u 700u 5)
-Vvin   vin_s   0 PWL(0 0.925 840u 0.925 840.005u 1.1 1540u 1.1 1540.005u 1.3
-+ 2240u 1.3 2240.005u 1.5 2940u 1.5 2940.005u 1.675)
+Vstart start_s 0 PWL(0 0 149.8u 0 149.805u {vdd})
+Vvin   vin_s   0 PWL(0 0.925 560u 0.925 560.005u 1.1 1010u 1.1 1010.005u 1.3
++ 1525u 1.3 1525.005u 1.5 2105u 1.5 2105.005u 1.675)
 
-.tran 0.2u 3650u
+.tran 0.2u 2760u
 .save v(done) v(code) i(Vdda)
 .control
 set num_threads=1
@@ -22,7 +24,7 @@ meas tran code2 find v(code) when v(done)=0.9 fall=2
 meas tran code3 find v(code) when v(done)=0.9 fall=3
 meas tran code4 find v(code) when v(done)=0.9 fall=4
 meas tran code5 find v(code) when v(done)=0.9 fall=5
-meas tran iavg avg i(Vdda) from=150u to=3650u
+meas tran iavg avg i(Vdda) from=150u to=2725u
 let e1 = abs(code1 - 8)
 let e2 = abs(code2 - 64)
 let e3 = abs(code3 - 128)

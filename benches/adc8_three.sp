@@ -4,12 +4,14 @@
 * rising inputs (negative if out of order).
 .include $ROOT/benches/adc_common.inc
 
+* START held high from 150 us: three conversions back to back; VIN steps about 15 us into the
+* RESET of the second and third (times assume codes near ideal).
 Ven    en_s    0 PWL(0 0 5u 0 5.005u {vdd})
 Vmode  mode_s  0 0
-Vstart start_s 0 PULSE(0 {vdd} 149.8u 5n 5n 1u 700u 3)
-Vvin   vin_s   0 PWL(0 0.925 840u 0.925 840.005u 1.3 1540u 1.3 1540.005u 1.675)
+Vstart start_s 0 PWL(0 0 149.8u 0 149.805u {vdd})
+Vvin   vin_s   0 PWL(0 0.925 560u 0.925 560.005u 1.3 1075u 1.3 1075.005u 1.675)
 
-.tran 0.2u 2250u
+.tran 0.2u 1720u
 .save v(done) v(code)
 .control
 set num_threads=1

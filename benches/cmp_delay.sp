@@ -1,0 +1,114 @@
+invslope comparator: delay on a slow input ramp, and static current at balance
+* runs: one transient, three comparators: 8-bit run-down slope, 10-bit slope, balanced inputs
+
+* Each comparator has its own supply source so its current is measured alone; the 0.25 uA bench
+* current into IB is drawn from that same source (the comparator's whole share is counted).
+* INP ramps from 100 mV below INN (the comparator is fully tripped low first, as after INTEGRATE)
+* through 1 kohm; INN sits at 0.9 V through 1 kohm. Delay = time of OUT rising through VDDA/2
+* minus the time the source ramp crosses 0.9 V (the ideal crossing).
+* OUT is loaded by a sky130_fd_sc_hd__buf_1 on its own supply (its current is not the comparator's).
+
+.param vcm = 0.9
+.param start = 0.1
+* 8-bit slope 1.1 mV/us (ss_cold's run-down slope), 10-bit slope 0.41 mV/us (R3)
+.param s8  = 1.1e3
+.param s10 = 0.41e3
+.param t8  = {start/s8}
+.param t10 = {start/s10}
+.param tstop = {t10 + 8e-6}
+
+Vbuf  vbuf 0 {vdd}
+* half supply, read back in the control section as the OUT threshold
+Vhalf vhalf 0 {vdd/2}
+Vcm   vcmsrc 0 {vcm}
+
+* ---- comparator A: 1.1 mV/us
+Vdd8  vdd8 0 {vdd}
+Vr8   r8 0 PWL(0 {vcm-start} {tstop} {vcm-start+s8*tstop})
+Rp8   r8 inp8 1k
+Rn8   vcmsrc inn8 1k
+Ib8   vdd8 ib8 0.25u
+X8    vdd8 0 inp8 inn8 out8 ib8 0 invslope_cmp
+Xb8   out8 0 0 vbuf vbuf y8 sky130_fd_sc_hd__buf_1
+* inter-block wire loads (20 fF); the buffer's output sees a small local load
+Cp8   inp8 0 20f
+Cn8   inn8 0 20f
+Co8   out8 0 20f
+Ci8   ib8 0 20f
+Cy8   y8 0 2f
+
+* ---- comparator B: 0.41 mV/us
+Vdd10 vdd10 0 {vdd}
+Vr10  r10 0 PWL(0 {vcm-start} {tstop} {vcm-start+s10*tstop})
+Rp10  r10 inp10 1k
+Rn10  vcmsrc inn10 1k
+Ib10  vdd10 ib10 0.25u
+X10   vdd10 0 inp10 inn10 out10 ib10 0 invslope_cmp
+Xb10  out10 0 0 vbuf vbuf y10 sky130_fd_sc_hd__buf_1
+Cp10  inp10 0 20f
+Cn10  inn10 0 20f
+Co10  out10 0 20f
+Ci10  ib10 0 20f
+Cy10  y10 0 2f
+
+* ---- comparator C: both inputs at VCM (balanced point)
+Vddb  vddb 0 {vdd}
+Rpb   vcmsrc inpb 1k
+Rnb   vcmsrc innb 1k
+Ibb   vddb ibb 0.25u
+Xbal  vddb 0 inpb innb outb ibb 0 invslope_cmp
+Xbb   outb 0 0 vbuf vbuf yb sky130_fd_sc_hd__buf_1
+Cpb   inpb 0 20f
+Cnb   innb 0 20f
+Cob   outb 0 20f
+Cib   ibb 0 20f
+Cyb   yb 0 2f
+
+.option num_threads=1
+.save v(vhalf) v(out8) v(out10) i(vddb)
+.tran 20n {tstop} 0 20n
+
+.control
+set num_threads=1
+run
+* figures are computed with vector operations, not meas, so only the figures are printed
+let vh = v(vhalf)[0]
+let np = length(time)
+* 8-bit slope: OUT must rise once and stay high (no glitch); k8 = first sample above VDDA/2
+let a8 = v(out8) gt vh
+let m8 = vecmin(a8[1,np-1] - a8[0,np-2])
+if m8 < 0
+  echo "ERROR: OUT (8-bit slope) fell after rising"
+  quit 1
+end
+let k8 = np - mean(a8)*np
+if k8 < 2 | k8 > np - 1
+  echo "ERROR: OUT (8-bit slope) never crossed, or was high from the start"
+  quit 1
+end
+let tc8 = time[k8-1] + (vh - v(out8)[k8-1])*(time[k8]-time[k8-1])/(v(out8)[k8]-v(out8)[k8-1])
+* 10-bit slope, same checks
+let a10 = v(out10) gt vh
+let m10 = vecmin(a10[1,np-1] - a10[0,np-2])
+if m10 < 0
+  echo "ERROR: OUT (10-bit slope) fell after rising"
+  quit 1
+end
+let k10 = np - mean(a10)*np
+if k10 < 2 | k10 > np - 1
+  echo "ERROR: OUT (10-bit slope) never crossed, or was high from the start"
+  quit 1
+end
+let tc10 = time[k10-1] + (vh - v(out10)[k10-1])*(time[k10]-time[k10-1])/(v(out10)[k10]-v(out10)[k10-1])
+* ideal crossings: the source ramps reach VCM at start/slope
+let delay8  = (tc8  - 0.1/1.1e3)*1e6
+let delay10 = (tc10 - 0.1/0.41e3)*1e6
+* balanced comparator: mean supply current from 20 us (settled) to the end; steps are uniform
+* (20 ns maximum step, nothing moves), so the sample mean is the time mean
+let kb = np - mean(time gt 20e-6)*np
+let idd = -mean(i(vddb)[kb,np-1])*1e6
+echo "delay8_us = $&delay8"
+echo "delay10_us = $&delay10"
+echo "idd_cmp_ua = $&idd"
+.endc
+.end
