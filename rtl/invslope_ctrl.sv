@@ -22,10 +22,14 @@
 //   for any register contents, reset or not. S_REF closes on the falling edge after DEINTEGRATE
 //   starts, so that the count rounds rather than truncates.
 module invslope_ctrl #(
-    // Fixed delays, in counts. Set from the transistor conversions at typical (adc8_five and
-    // adc10_fs at tt, schematic); see docs/design-notes.md, section Fixed delays.
-    parameter int unsigned D8  = 2,
-    parameter int unsigned D10 = 4
+    // Fixed delays, in counts: D = 2 (synchroniser and counting convention) + round(comparator
+    // delay at the mode's run-down slope + resistor lag R*Cd/6). Set from the transistor runs at
+    // typical, schematic netlist: with D8 = 2, D10 = 4, 'signoff sim signoff/invslope.toml
+    // adc8_three --corner tt' gave codes 9, 129, 249 (ideal 8, 128, 248) and adc10_fs gave 993
+    // (ideal 992): one count each of comparator delay (0.75 us at 1.64 mV/us, 1.03 us at
+    // 0.41 mV/us, cmp_delay) and lag (0.1 us at 8 bits, 1.67 us at 10). See docs/design-notes.md.
+    parameter int unsigned D8  = 3,
+    parameter int unsigned D10 = 5
 ) (
     input  logic       CLK,
     input  logic       RST_N,     // asynchronous assert, synchronous release (synchroniser below)
