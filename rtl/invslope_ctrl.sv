@@ -23,13 +23,13 @@
 //   starts, so that the count rounds rather than truncates.
 module invslope_ctrl #(
     // Fixed delays, in counts: D = 2 (synchroniser and counting convention) + round(comparator
-    // delay at the mode's run-down slope + resistor lag R*Cd/6). Set from the transistor runs at
-    // typical, schematic netlist: with D8 = 2, D10 = 4, 'signoff sim signoff/invslope.toml
-    // adc8_three --corner tt' gave codes 9, 129, 249 (ideal 8, 128, 248) and adc10_fs gave 993
-    // (ideal 992): one count each of comparator delay (0.75 us at 1.64 mV/us, 1.03 us at
-    // 0.41 mV/us, cmp_delay) and lag (0.1 us at 8 bits, 1.67 us at 10). See docs/design-notes.md.
+    // delay at the mode's run-down slope + resistor lag R*Cd/6). Comparator delay 0.51 us at
+    // 1.1 mV/us and 0.56 us at 0.41 mV/us (cmp_delay at tt); lag 0.10 us at 8 bits, 1.67 us at 10
+    // (R8, R10 at tt): 0.6 and 2.2 counts, so D8 = 3 and D10 = 4. Checked on the transistor runs at
+    // typical, schematic netlist ('signoff sim signoff/invslope.toml adc8_five --corner tt' and
+    // adc10_fs): see docs/design-notes.md, section Fixed delays, for the codes each run gave.
     parameter int unsigned D8  = 3,
-    parameter int unsigned D10 = 5
+    parameter int unsigned D10 = 4
 ) (
     input  logic       CLK,
     input  logic       RST_N,     // asynchronous assert, synchronous release (synchroniser below)

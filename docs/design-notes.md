@@ -53,3 +53,54 @@ schematic netlists (estimated wire loads, junction areas) unless they say otherw
   rightly voids a run with an error in it. Fix: the co-simulation wrapper runs at a 10 ns tick
   (tb/invslope_cosim.sv), far below the 1 us clock; phase edges move by at most 10 ns (0.01 count).
 - **Yosys's slang front end has no `$onehot`.** Fix: the legal-state test written out as a loop.
+
+## Comparator and switches (spice/cmp.spice, tg.spice)
+
+First cut (two-stage, PMOS mirror, long-L inverter):
+- **1.9 us slow.** The high-gain first-stage node carried a 130 fF second-stage gate and had to
+  recover from the rail on gm·slope·t. Fix: first-stage gain limited by a resistor between the
+  mirror nodes; small second-stage gates.
+- **Regular PMOS mirror 1/8 left the pair's drains at 0.58 V, in triode** (Vsg ≈ 1.2 V). Fix: size
+  the mirror for Vsg and check at ss_cold.
+- **Stage-2 PMOS at a shorter L than the mirror gave mV of systematic offset and early trips at
+  ff_hot** (short-channel Vth differs with L). Fix: a replica branch.
+- **Inverter threshold and balance level crossed over temperature** (early trips at ff_hot). Fix:
+  a third stage referenced to the replica; inverter threshold below the balance level everywhere.
+- **lvt pair and mirror gave sigma 2.5–3.5 mV** (lvt mismatch 5.5 and 10.9 mV·um). Fix: regular-Vt
+  pair 8/6, mirror 4/16.
+- **Parked current 0.46 uA (tt), 1.1 uA (ff_hot)**: a PMOS-diode-plus-NMOS-diode path conducted
+  with IB at zero. Fix: ENB switches off the small diodes' supply.
+- **The S_in lvt PMOS leaked 2.3 nA/um at L = 0.35** (VIN 1.7 V, VDDA 1.9 V: its gate only 0.2 V
+  above its source). Fix: L = 4 (0.8 pA/um), W = 16 for Ron; regular NMOS. sum_leak at ff_hot:
+  8.1 pA against 20.
+- Tool traps: a subcircuit parameter named `ln` is ngspice's log function; `signoff sim` on a row
+  with samples uses every core unless given `-j`.
+
+### Comparator delay (row cmp_delay8, 0.7 us at 1.1 mV/us, every corner)
+
+The first cut missed the architecture's delay budget: 0.83 us (tt), 1.03 us (ss_cold), 0.68 us
+(ff_hot), `signoff sim signoff/invslope.toml cmp_delay --corner X`, schematic. Shrinking its PMOS
+mirror trades offset for delay (tt, 1.1 mV/us: sigma 1.0 mV / 0.82 us, 1.11 / 0.70, 1.22 / 0.57,
+1.4 / 0.51), so the topology was changed instead. Attempts (same bench, schematic):
+
+1. Resistor loads on the 8/6 pair, a low-gain second stage (PMOS load of diode units), a PMOS
+   common-source stage, the inverter: 1.11 us at tt (stage-2 pair in triode with regular-Vt
+   loads), 0.98 us with lvt loads. Missed; no other corner run.
+2. Resistor loads (res_xhigh_po, 2.2 Mohm), a preamplifier with diode plus cross-coupled lvt loads
+   (positive feedback 2/3 of the diode conductance by unit count: no hysteresis), a five-transistor
+   stage, a trip-margin stage of 3 matched units against one IB unit, the inverter:
+   0.448 / 0.447 / 0.467 us, 1.75 uA at tt. But res_xhigh_po's voltage-dependent body overflowed
+   in one mismatch sample ("out of range for ^"), which voids the offset row.
+3. Attempt 2 with res_high_po loads (4 × w 0.35, l 552 per side): **0.507 / 0.508 / 0.508 us**
+   (met), delay10 0.54–0.59 us, 1.754 uA at tt, offset_mc sigma 1.48 mV over 30 samples
+   (comparator alone 0.63 mV). Kept.
+- Trip margin set by channel length failed over corners (a 1/10 sink against the balance current
+  held at tt, not at ss_cold). Fix: the ratio by unit count.
+
+## Fixed delays (D8, D10 in rtl/invslope_ctrl.sv)
+
+D = 2 (synchroniser and counting convention) + round(comparator delay at the run-down slope +
+resistor lag). First set from the first-cut comparator: with D8 = 2, D10 = 4, adc8_five at tt gave
+9, 65, 129, 193, 249 (ideal 8, 64, 128, 192, 248) and adc10_fs 993 (ideal 992), one count high
+each, so D8 = 3, D10 = 5 (adc8_five then exact, `signoff run`, tt). With the faster comparator
+(0.51 us at 1.1 mV/us, 0.56 us at 0.41 mV/us) the sums are 0.6 and 2.2 counts: D8 = 3, D10 = 4.
