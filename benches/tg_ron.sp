@@ -1,5 +1,5 @@
 invslope switches: on-resistance of each use size over the node voltage (R1)
-* runs: one DC sweep of the node voltage 0.1-1.7 V, three switch instances (S_in, S_ref, S_rst sizes)
+* runs: one DC sweep of the node voltage 0.1-1.7 V, three switches (the S_in T-switch, S_ref, S_rst sizes)
 
 * Each switch has both terminals at the swept voltage VA; its B side sits 1 mV above, through a
 * test source whose current gives Ron = 1 mV / |I|. EN/ENB come from kit inverters on VDDA, the
@@ -15,9 +15,14 @@ XI2   enb 0 0 vdd vdd en  sky130_fd_sc_hd__inv_2
 
 Va    a 0 0.9
 
-* S_in size
+* S_in: the T-switch of spice/integrator.spice, two TGs in series (its shunt to VCM is off while
+* S_in is on: EN = enb, ENB = en)
 Vtin  bin a 1m
-XSIN  a bin en enb vdd 0 invslope_tg nw=2 nl=0.25 pw=16 pl=4
+XSINa a min en enb vdd 0 invslope_tg nw=2 nl=0.25 pw=32 pl=4
+XSINb min bin en enb vdd 0 invslope_tg nw=2 nl=0.25 pw=32 pl=4
+XSINs min vcm enb en vdd 0 invslope_tg nw=0.42 nl=0.25 pw=0.42 pl=4
+Vvcm  vcms 0 0.9
+Rvcm  vcms vcm 1k
 * S_ref size
 Vtref bref a 1m
 XSREF a bref en enb vdd 0 invslope_tg nw=1 nl=0.25 pw=0.42 pl=0.5

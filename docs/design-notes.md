@@ -104,3 +104,30 @@ resistor lag). First set from the first-cut comparator: with D8 = 2, D10 = 4, ad
 9, 65, 129, 193, 249 (ideal 8, 64, 128, 192, 248) and adc10_fs 993 (ideal 992), one count high
 each, so D8 = 3, D10 = 5 (adc8_five then exact, `signoff run`, tt). With the faster comparator
 (0.51 us at 1.1 mV/us, 0.56 us at 0.41 mV/us) the sums are 0.6 and 2.2 counts: D8 = 3, D10 = 4.
+
+## Crossings (run once, outside CI)
+
+Each block's shortest bench was run once at the crossings the specification's ranges allow, with a
+throwaway configuration outside the repository holding the same cells and benches and three more
+corners: ff, 85 C, 1.7 V, passives low (ff_hot_lowv); ff, 85 C, 1.9 V, passives high
+(ff_hot_passhigh); ss, −40 C, 1.7 V, passives low (ss_cold_passlow). ss, −40 C, 1.7 V with passives
+high is the locked ss_cold. Schematic netlists, `signoff sim CONFIG BENCH --corner X`:
+
+| bench | ff_hot_lowv | ff_hot_passhigh | ss_cold_passlow |
+|---|---|---|---|
+| ota_ac gain / PM | 81.9 dB / 71.5 deg | 77.4 dB / 82.1 deg | 84.4 dB / 77.8 deg |
+| cmp_delay delay8 / delay10 | 0.51 / 0.58 us | 0.57 / 0.64 us | 0.45 / 0.48 us |
+| tg_ron ron_max (T-switch S_in) | 8.9 kohm | 6.2 kohm | 47.3 kohm |
+| sum_leak | 3.1 pA (4573 pA before the fix) | 3.1 pA | 0.0005 pA |
+| bias_startup t_settle / iref (1 us and 1 ms ramps) | 0.70 us / 315 nA | 0.86 us / 237 nA | 0.60 us / 244 nA |
+
+The OTA and bias designers also ran their own crossings in scratch (ff at −40 C, ss at 85 C, sf,
+fs); all held.
+
+- **S_in leaked 4.6 nA into SUM at ff, 85 C, VDDA = 1.7 V** with VIN at its top, 1.7 V: the lvt
+  PMOS of the off S_in sits at Vsg = 0 there (at 1.9 V its gate is 0.2 V above its source, which is
+  why the locked ff_hot corner showed only 8 pA). Fix: S_in became the T-switch the design review
+  proposed (two TGs in series, pw = 32 each, with a shunt TG to VCM at the middle, on while S_in is
+  off); 3.1 pA at that crossing. The case is kept as the row `sum_leakage_low_supply` (sum_leak at
+  1.7 V at every corner), and sum_leak now runs the integrator parent itself, not a copy of its
+  switches. S_in's on-resistance (tg_ron, the series pair) is 47 kohm at ss_cold.
