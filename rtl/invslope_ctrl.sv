@@ -23,13 +23,15 @@
 //   starts, so that the count rounds rather than truncates.
 module invslope_ctrl #(
     // Fixed delays, in counts: D = 2 (synchroniser and counting convention) + round(comparator
-    // delay at the mode's run-down slope + resistor lag R*Cd/6). Comparator delay 0.51 us at
-    // 1.1 mV/us and 0.56 us at 0.41 mV/us (cmp_delay at tt); lag 0.10 us at 8 bits, 1.67 us at 10
-    // (R8, R10 at tt): 0.6 and 2.2 counts, so D8 = 3 and D10 = 4. Checked on the transistor runs at
-    // typical, schematic netlist ('signoff sim signoff/invslope.toml adc8_five --corner tt' and
-    // adc10_fs): see docs/design-notes.md, section Fixed delays, for the codes each run gave.
+    // delay at the mode's run-down slope + resistor lag R*Cd/6 + what else delays the trip).
+    // Set from the transistor runs at typical, schematic netlist ('signoff sim
+    // signoff/invslope.toml adc8_five --corner tt', and adc10_fs): with the present comparator
+    // (0.51 us at 1.1 mV/us, 0.56 us at 0.41 mV/us) adc8_five gives 8, 64, 128, 192, 248 with
+    // D8 = 3, and adc10_fs gave 993 with D10 = 4 (ideal 992), so D10 = 5: the 10-bit trip comes
+    // about 2.7 counts late (lag 1.67 us, comparator 0.56 us, and the rest). docs/design-notes.md,
+    // section Fixed delays, keeps every run.
     parameter int unsigned D8  = 3,
-    parameter int unsigned D10 = 4
+    parameter int unsigned D10 = 5
 ) (
     input  logic       CLK,
     input  logic       RST_N,     // asynchronous assert, synchronous release (synchroniser below)

@@ -103,7 +103,11 @@ D = 2 (synchroniser and counting convention) + round(comparator delay at the run
 resistor lag). First set from the first-cut comparator: with D8 = 2, D10 = 4, adc8_five at tt gave
 9, 65, 129, 193, 249 (ideal 8, 64, 128, 192, 248) and adc10_fs 993 (ideal 992), one count high
 each, so D8 = 3, D10 = 5 (adc8_five then exact, `signoff run`, tt). With the faster comparator
-(0.51 us at 1.1 mV/us, 0.56 us at 0.41 mV/us) the sums are 0.6 and 2.2 counts: D8 = 3, D10 = 4.
+(0.51 us at 1.1 mV/us, 0.56 us at 0.41 mV/us) the sums predicted 0.6 and 2.2 counts, so D8 = 3 and
+D10 = 4 were tried. adc8_three then gave 8, 128, 248 at ss_cold and at ff_hot (exact), but adc10_fs
+at tt gave 993 with D10 = 4: the 10-bit trip is about 2.7 counts late, not 2.2 (the prediction left
+out what else delays the trip, such as the switches' charge and the OTA's settling at the slow
+slope). D10 = 5 again.
 
 ## Crossings (run once, outside CI)
 
