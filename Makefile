@@ -17,14 +17,16 @@ all: cosim
 cosim: $(BUILD)/cosim/invslope_cosim.vvp
 
 $(BUILD)/cosim/invslope_cosim.vvp: $(RTL) tb/invslope_cosim.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ tb/invslope_cosim.sv $(RTL) 2>&1 | grep -v 'sorry: Case unique' || true
-	@test -s $@
+	@mkdir -p $(@D); rm -f $@
+	@# Icarus notes that it ignores 'unique' on a case; that line is dropped, any other is shown,
+	@# and a failed compile fails the target.
+	iverilog -g2012 -o $@ tb/invslope_cosim.sv $(RTL) 2> $(@D)/iverilog.log; st=$$?; \
+	  grep -v 'sorry: Case unique' $(@D)/iverilog.log; exit $$st
 
 $(BUILD)/tb/ctrl_tb.vvp: $(RTL) tb/invslope_ctrl_tb.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $(RTL) tb/invslope_ctrl_tb.sv 2>&1 | grep -v 'sorry: Case unique' || true
-	@test -s $@
+	@mkdir -p $(@D); rm -f $@
+	iverilog -g2012 -o $@ $(RTL) tb/invslope_ctrl_tb.sv 2> $(@D)/iverilog.log; st=$$?; \
+	  grep -v 'sorry: Case unique' $(@D)/iverilog.log; exit $$st
 
 # The control's self-checking bench (signoff bench logic_tb). Prints failures and x_outputs.
 logic_tb: $(BUILD)/tb/ctrl_tb.vvp

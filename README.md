@@ -19,7 +19,7 @@ decks (`benches/`). Design notes and failures: `docs/design-notes.md`; the desig
 ## Block diagram
 
 ```
- VIN   ──[S_in8 ]──┐               ┌──[S_in10 ]── VIN
+ VIN   ──[S_in8 ]──┐               ┌──[S_in10 ]── VIN      S_in: T-switch (2 TGs, shunt to VCM)
  VREFN ──[S_ref8]──┴─ N8       N10 ─┴──[S_ref10]── VREFN
                       │         │
                      R8      R10 = 4·R8          res_xhigh_po w 0.35: 8 and 32 equal 1.27 Mohm units
@@ -40,46 +40,50 @@ the decks); `rtl/invslope_ctrl.sv` (control), `tb/` (its bench and the co-simula
 
 ## Results
 
-Every figure below is from `signoff run signoff/invslope.toml` (the run `make test` makes), on the
-**schematic** netlists (hand-written SPICE with junction areas and estimated wire loads; nothing is
-drawn yet), the control co-simulated from its RTL in Icarus. Corners: tt (1.8 V, 27 C), ss_cold (ss,
-1.7 V, −40 C, passives high), ff_hot (ff, 1.9 V, 85 C, passives low). "Worst" is over the corners
-the row runs at. The full table with every corner is written by each run to
+Every figure below is from `signoff run signoff/invslope.toml` as `make test` runs it (in CI, from a
+fresh clone), on the **schematic** netlists (hand-written SPICE with junction areas and estimated wire
+loads; nothing is drawn yet), with the control co-simulated from its RTL in Icarus. Corners: tt
+(1.8 V, 27 C), ss_cold (ss, 1.7 V, −40 C, passives high), ff_hot (ff, 1.9 V, 85 C, passives low);
+figures are listed in that order. Each run writes the whole table to
 `build/signoff/invslope/spec/table.md`.
 
 | row (limit) | bench | corners | figure | status |
 |---|---|---|---|---|
 | code8_typ: 8-bit, five inputs 1/32–31/32 FS, ≤ 2 LSB | adc8_five | tt | 0 LSB (codes 8, 64, 128, 192, 248) | met |
-| code8_corners: 8-bit, three inputs, ≤ 3 LSB | adc8_three | tt, ss_cold, ff_hot | 0, 1, 0 LSB | met |
+| code8_corners: 8-bit, three inputs, ≤ 3 LSB | adc8_three | tt, ss_cold, ff_hot | 0, 0, 0 LSB (codes 8, 128, 248 at each) | met |
 | order8_corners: codes in order, step ≥ 1 | adc8_three | all three | 120 codes | met |
 | code10_typ: 10-bit at 31/32 FS, ≤ 4 LSB | adc10_fs | tt | 0 LSB (code 992) | met |
 | ota_dc_gain ≥ 55 dB (worst of VOUT = VCM and 0.25 V) | ota_ac | all three | 84.1, 84.2, 81.9 dB | met |
-| ota_phase_margin ≥ 60 deg (48 pF C_int + comparator load) | ota_ac | all three | 79.7, 88.5, 71.6 deg | met |
+| ota_phase_margin ≥ 60 deg (48 pF C_int + comparator load) | ota_ac | all three | 79.8, 88.6, 71.6 deg | met |
 | ota_noise ≤ 10 uV rms, 1 Hz–10 kHz, **estimated from .noise** | ota_noise | tt | 5.32 uV | met (stretch 6 uV met too) |
 | ota_flicker_corner ≤ 488 Hz, **estimated from .noise** | ota_noise | tt | 119 Hz | met |
-| offset_sigma ≤ 3 mV (OTA + 1.9 × comparator, untrimmed, 30 fixed seeds) | offset_mc | tt | 1.89 mV | met |
-| analog_current ≤ 10 uA (mean VDDA current while converting, transient) | adc8_five | tt | 6.56 uA | met |
-| bias_startup_time ≤ 50 us (ramps of 1 us and 1 ms, and EN low → high) | bias_startup | all three | 0.78, 0.85, 0.64 us | met |
+| offset_sigma ≤ 3 mV (OTA + 1.9 × comparator, untrimmed, 30 fixed seeds) | offset_mc | tt | 1.48 mV | met |
+| analog_current ≤ 10 uA (mean VDDA current while converting, transient) | adc8_five | tt | 6.66 uA | met |
+| bias_startup_time ≤ 50 us (ramps of 1 us and 1 ms, and EN low → high) | bias_startup | all three | 0.78, 0.80, 0.65 us | met |
 | bias_startup_current ≥ 20 nA | bias_startup | all three | 243, 179, 320 nA | met |
 | logic_bench, logic_reset: failures 0, unknown outputs 0 (control alone) | logic_tb | none (RTL) | 0, 0 | met |
 | model_agreement ≤ 1 LSB | model_vs_tr | — | — | pending: model not built |
 | flow_route, flow_setup, flow_hold; logic_power (reported) | logic_flow | — | — | pending: flow not built |
-| goal total_current_ua ≤ 12 uA | — | — | analog 6.56 uA; logic power not yet measured | pending: flow not built |
+| goal total_current_ua ≤ 12 uA | — | — | analog 6.66 uA; logic power not measured yet | pending: flow not built |
 
 The project's own rows (review findings; `docs/review.md`):
 
 | row (limit) | bench | corners | figure | status |
 |---|---|---|---|---|
-| switch_ron: each switch over its node range ≤ 100 kΩ (R1) | tg_ron | all three | 9.1, 44.5, 5.8 kΩ | met |
+| switch_ron: each switch over its node range ≤ 100 kΩ (R1) | tg_ron | all three | 10.1, 47.3, 6.2 kΩ (S_in T-switch the worst) | met |
 | switch_ron_sweep: S_rst over 0.1–1.7 V ≤ 100 kΩ (R1) | tg_ron | all three | 7.3, 22.5, 5.1 kΩ | met |
-| sum_leakage: off switches into SUM ≤ 20 pA (R11) | sum_leak | all three | 0.41, 0.0003, 8.1 pA | met |
-| cmp_delay8: comparator delay at 1.1 mV/us ≤ 0.7 us (budget) | cmp_delay | all three | 0.83, 1.03, 0.68 us | **missed**: pending |
-| en_sequence: EN/START sequences, codes ≤ 2 LSB; exactly 2 DONEs (R5, R7) | adc_en | tt | 0 LSB; 2 | met |
+| sum_leakage: off switches into SUM ≤ 20 pA (R11) | sum_leak | all three | 0.008, 0.0005, 3.1 pA | met |
+| sum_leakage_low_supply: the same at VDDA = 1.7 V (a crossing that once failed) | sum_leak | all three at 1.7 V | 0.009, 0.0005, 3.1 pA | met |
+| cmp_delay8: comparator delay at 1.1 mV/us ≤ 0.7 us (budget) | cmp_delay | all three | 0.51, 0.51, 0.51 us | met |
+| en_sequence: EN/START sequences, codes ≤ 2 LSB; exactly 2 DONEs (R5, R7) | adc_en | tt | 0 LSB (128, 128); 2 | met |
 | over_range_flag, over_range_code: 1.06 FS gives OVR and 255 (R4) | adc8_ovr | tt | 1; 255 | met |
 
-Currents at tt (schematic, each block's own bench): OTA 4.29 uA (`ota_ac`), comparator 1.96 uA at
+The verdict of that run is **SIGNOFF OPEN**: every failing item stands in `signoff/pending` (the
+model, the flow and the goal that needs the flow's logic power). CI took 13 min 10 s on 8 cores.
+
+Currents at tt (schematic, each block's own bench): OTA 4.29 uA (`ota_ac`), comparator 1.75 uA at
 balance (`cmp_delay`), bias 0.73 uA from VDDA with its IB_CMP output (`bias_startup`); the converter
-draws 6.56 uA while converting (`adc8_five`) and 0.33 nA with EN low (`adc_en`, 3-29 us).
+draws 6.66 uA while converting (`adc8_five`) and 0.46 nA with EN low (`adc_en`, 3–29 us).
 
 The noise figures are estimates from `.noise`: ngspice has no periodic noise analysis and its
 devices are silent in transient, so the OTA's input noise is taken at one operating point, alone,
