@@ -39,6 +39,12 @@ schematic netlists (estimated wire loads, junction areas) unless they say otherw
   output only through M1's drain conductance), but any converter-level noise estimate from .noise
   leaves out R8/R10.
 
+- **ngspice drops res_xhigh_po's temperature coefficient** (about −2.5e-3/K in the kit's data), so
+  no corner run here moves R8/R10 with temperature; the corners move them only by the kit's
+  res high/low. The swing budget (0.27–0.65 V with the coefficient, VOUT ≥ 0.25 V) was sized by
+  hand for it, and ota_ac judges the gain at 0.25 V for that reason; a simulation that carries the
+  coefficient is not run here.
+
 ## Control and co-simulation (rtl/invslope_ctrl.sv, spice/adc.spice)
 
 - **Over-range tested on the raw count.** Written from the plan's words, OVR compared the raw count
