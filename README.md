@@ -79,7 +79,8 @@ The project's own rows (review findings; `docs/review.md`):
 | over_range_flag, over_range_code: 1.06 FS gives OVR and 255 (R4) | adc8_ovr | tt | 1; 255 | met |
 
 The verdict of that run is **SIGNOFF OPEN**: every failing item stands in `signoff/pending` (the
-model, the flow and the goal that needs the flow's logic power). CI took 13 min 10 s on 8 cores.
+model, the flow and the goal that needs the flow's logic power). CI (`.ci/run` in a fresh clone with an
+empty HOME) took 13 min 1 s on 8 cores.
 
 Currents at tt (schematic, each block's own bench): OTA 4.29 uA (`ota_ac`), comparator 1.75 uA at
 balance (`cmp_delay`), bias 0.73 uA from VDDA with its IB_CMP output (`bias_startup`); the converter
