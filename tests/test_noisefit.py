@@ -1,7 +1,7 @@
 """Tests of scripts/noisefit.py on synthetic spectra of known 1/f and white parts.
 
 The spectra in tests/cases/noise_*.dat (but noise_empty.dat, an empty file, and
-noise_garbled.dat, a spectrum cut off mid-line by a failed run, both kept by hand) are written by this module (write_cases, run as
+noise_garbled.dat, a spectrum cut off mid-line as by a failed run, both stored as written) are written by this module (write_cases, run as
 `python3 tests/test_noisefit.py`) in the form ngspice's wrdata gives: frequency and density in
 V/sqrt(Hz), 20 points per decade from 1 Hz to 1 MHz. test_cases_are_current checks that the stored
 files still equal what write_cases makes. Known answers, for S(f) = A/f + B:

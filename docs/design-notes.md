@@ -131,8 +131,8 @@ high is the locked ss_cold. Schematic netlists, `signoff sim CONFIG BENCH --corn
 | sum_leak | 3.1 pA (4573 pA before the fix) | 3.1 pA | 0.0005 pA |
 | bias_startup t_settle / iref (1 us and 1 ms ramps) | 0.70 us / 315 nA | 0.86 us / 237 nA | 0.60 us / 244 nA |
 
-The OTA and bias designers also ran their own crossings in scratch (ff at −40 C, ss at 85 C, sf,
-fs); all held.
+Other crossings of the OTA and the bias (ff at −40 C, ss at 85 C, sf, fs) were run in scratch
+during their first cuts, with their own headers; all held.
 
 - **S_in leaked 4.6 nA into SUM at ff, 85 C, VDDA = 1.7 V** with VIN at its top, 1.7 V: the lvt
   PMOS of the off S_in sits at Vsg = 0 there (at 1.9 V its gate is 0.2 V above its source, which is
