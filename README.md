@@ -82,9 +82,11 @@ The verdict of that run is **SIGNOFF OPEN**: every failing item stands in `signo
 model, the flow and the goal that needs the flow's logic power). CI (`.ci/run` in a fresh clone with an
 empty HOME) took 13 min 1 s on 8 cores.
 
-Currents at tt (schematic, each block's own bench): OTA 4.29 uA (`ota_ac`), comparator 1.75 uA at
-balance (`cmp_delay`), bias 0.73 uA from VDDA with its IB_CMP output (`bias_startup`); the converter
-draws 6.66 uA while converting (`adc8_five`) and 0.46 nA with EN low (`adc_en`, 3–29 us).
+Currents at tt (schematic): comparator 1.75 uA at balance (`cmp_delay`, figure idd_cmp_ua), bias
+0.73 uA from VDDA with its IB_CMP output (`bias_startup`, its `info:` line); the converter draws
+6.66 uA while converting (`adc8_five`) and 0.46 nA with EN low (`adc_en`, 3–29 us). The OTA's
+4.29 uA (VOUT at VCM) is from the OTA's first-cut operating-point runs outside CI; no bench in the
+sign-off prints it.
 
 The noise figures are estimates from `.noise`: ngspice has no periodic noise analysis and its
 devices are silent in transient, so the OTA's input noise is taken at one operating point, alone,

@@ -80,7 +80,9 @@ First cut (two-stage, PMOS mirror, long-L inverter):
   above its source). Fix: L = 4 (0.8 pA/um), W = 16 for Ron; regular NMOS. sum_leak at ff_hot:
   8.1 pA against 20.
 - Tool traps: a subcircuit parameter named `ln` is ngspice's log function; `signoff sim` on a row
-  with samples uses every core unless given `-j`.
+  with samples uses every core unless given `-j`; a `meas` prints `name = value`, which signoff
+  reads as a figure, so the block benches compute their figures with vector operations (the
+  full-ADC decks' measures, such as code1, are printed and shown by signoff, but no row reads them).
 
 ### Comparator delay (row cmp_delay8, 0.7 us at 1.1 mV/us, every corner)
 
