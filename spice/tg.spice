@@ -18,7 +18,7 @@
 *       NMOS alone conducts at 0.1 V (Vgs ~1.6 V): Ron ~1.3-1.6 kohm; minimum PMOS (off at every bias).
 *   S_rst          (SUM ~0.9 V to VOUT 0.25-0.9 V) nw=8 nl=0.25 pw=2 pl=0.5
 *       Ron ~22 kohm over 0.25-0.9 V at ss, -40 C: Ron x 48 pF ~1 us << RESET/10 = 12.8 us. Off, both are
-*       held hard off (Vgs <= -0.25 V, Vsg <= -1 V): leakage ~fA. Small channel charge onto SUM.
+*       held hard off (Vgs <= -0.25 V, Vsg <= -0.8 V): leakage ~fA. Small channel charge onto SUM.
 *
 * The instance lines are in spice/integrator.spice (the parent), with these sizes.
 *
