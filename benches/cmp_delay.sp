@@ -1,8 +1,14 @@
 invslope comparator: delay on a slow input ramp, and static current at balance
 * runs: one transient, three comparators: 8-bit run-down slope, 10-bit slope, balanced inputs
 
-* Each comparator has its own supply source so its current is measured alone; the 0.25 uA bench
-* current into IB is drawn from that same source (the comparator's whole share is counted).
+* Each comparator has its own supply source so its current is measured alone, and its own
+* invslope_bias (as in the converter) on a shared bias supply, which feeds its IB: the current is
+* the bias's own at each corner (0.18 uA at ss_cold, 0.32 uA at ff_hot, not a fixed 0.25 uA). The
+* current the bias feeds into IB is read by an ammeter and added to the comparator's share. Each
+* bias's OTA output (IB_OTA) is tied to the bias supply, so it carries its current as into the OTA.
+* The EN pin is held high; kit inverters on the bias supply make EN and ENB; ENB (low) enables
+* the comparators too. The transient starts from a DC solution, where the bias's start-up does
+* nothing: the check below fails the run if a bias core sits at rest (an output under 50 nA).
 * INP ramps from 100 mV below INN (the comparator is fully tripped low first, as after INTEGRATE)
 * through 1 kohm; INN sits at 0.9 V through 1 kohm. Delay = time of OUT rising through VDDA/2
 * minus the time the source ramp crosses 0.9 V (the ideal crossing).
@@ -18,6 +24,13 @@ invslope comparator: delay on a slow input ramp, and static current at balance
 .param tstop = {t10 + 8e-6}
 
 Vbuf  vbuf 0 {vdd}
+* bias supply and enable
+Vbias vbias 0 {vdd}
+Venp  enp 0 {vdd}
+XIENB enp 0 0 vbias vbias benb sky130_fd_sc_hd__inv_1
+XIEN  benb 0 0 vbias vbias ben sky130_fd_sc_hd__inv_1
+Cenb  benb 0 20f
+Cen   ben 0 20f
 * half supply, read back in the control section as the OUT threshold
 Vhalf vhalf 0 {vdd/2}
 Vcm   vcmsrc 0 {vcm}
@@ -27,8 +40,9 @@ Vdd8  vdd8 0 {vdd}
 Vr8   r8 0 PWL(0 {vcm-start} {tstop} {vcm-start+s8*tstop})
 Rp8   r8 inp8 1k
 Rn8   vcmsrc inn8 1k
-Ib8   vdd8 ib8 0.25u
-X8    vdd8 0 inp8 inn8 out8 ib8 0 invslope_cmp
+XB8   vbias 0 ben benb vbias bc8 invslope_bias
+Vmc8  bc8 ib8 0
+X8    vdd8 0 inp8 inn8 out8 ib8 benb invslope_cmp
 Xb8   out8 0 0 vbuf vbuf y8 sky130_fd_sc_hd__buf_1
 * inter-block wire loads (20 fF); the buffer's output sees a small local load
 Cp8   inp8 0 20f
@@ -42,8 +56,9 @@ Vdd10 vdd10 0 {vdd}
 Vr10  r10 0 PWL(0 {vcm-start} {tstop} {vcm-start+s10*tstop})
 Rp10  r10 inp10 1k
 Rn10  vcmsrc inn10 1k
-Ib10  vdd10 ib10 0.25u
-X10   vdd10 0 inp10 inn10 out10 ib10 0 invslope_cmp
+XB10   vbias 0 ben benb vbias bc10 invslope_bias
+Vmc10  bc10 ib10 0
+X10   vdd10 0 inp10 inn10 out10 ib10 benb invslope_cmp
 Xb10  out10 0 0 vbuf vbuf y10 sky130_fd_sc_hd__buf_1
 Cp10  inp10 0 20f
 Cn10  inn10 0 20f
@@ -55,8 +70,9 @@ Cy10  y10 0 2f
 Vddb  vddb 0 {vdd}
 Rpb   vcmsrc inpb 1k
 Rnb   vcmsrc innb 1k
-Ibb   vddb ibb 0.25u
-Xbal  vddb 0 inpb innb outb ibb 0 invslope_cmp
+XBb   vbias 0 ben benb vbias bcb invslope_bias
+Vmcb  bcb ibb 0
+Xbal  vddb 0 inpb innb outb ibb benb invslope_cmp
 Xbb   outb 0 0 vbuf vbuf yb sky130_fd_sc_hd__buf_1
 Cpb   inpb 0 20f
 Cnb   innb 0 20f
@@ -65,7 +81,7 @@ Cib   ibb 0 20f
 Cyb   yb 0 2f
 
 .option num_threads=1
-.save v(vhalf) v(out8) v(out10) i(vddb)
+.save v(vhalf) v(out8) v(out10) i(vddb) i(vmc8) i(vmc10) i(vmcb)
 .tran 20n {tstop} 0 20n
 
 .control
@@ -74,6 +90,10 @@ run
 * figures are computed with vector operations, not meas, so only the figures are printed
 let vh = v(vhalf)[0]
 let np = length(time)
+if i(vmc8)[0] < 50e-9 | i(vmc10)[0] < 50e-9 | i(vmcb)[0] < 50e-9
+  echo "ERROR: a bias core is off at the start of the run"
+  quit 1
+end
 * 8-bit slope: OUT must rise once and stay high (no glitch); k8 = first sample above VDDA/2
 let a8 = v(out8) gt vh
 let m8 = vecmin(a8[1,np-1] - a8[0,np-2])
@@ -103,10 +123,10 @@ let tc10 = time[k10-1] + (vh - v(out10)[k10-1])*(time[k10]-time[k10-1])/(v(out10
 * ideal crossings: the source ramps reach VCM at start/slope
 let delay8  = (tc8  - 0.1/1.1e3)*1e6
 let delay10 = (tc10 - 0.1/0.41e3)*1e6
-* balanced comparator: mean supply current from 20 us (settled) to the end; steps are uniform
+* balanced comparator: mean supply current plus the bias's feed into IB, from 20 us (settled) to the end; steps are uniform
 * (20 ns maximum step, nothing moves), so the sample mean is the time mean
 let kb = np - mean(time gt 20e-6)*np
-let idd = -mean(i(vddb)[kb,np-1])*1e6
+let idd = (mean(i(vmcb)[kb,np-1]) - mean(i(vddb)[kb,np-1]))*1e6
 echo "delay8_us = $&delay8"
 echo "delay10_us = $&delay10"
 echo "idd_cmp_ua = $&idd"

@@ -12,20 +12,32 @@ Vdd   vdd 0 {vdd}
 Vbuf  vbuf 0 {vdd}
 Vcm   vcms 0 {vcm}
 
-* ---- OTA as a unity follower at VCM; the bias sinks 0.25 uA from its IB pin
+* ---- the bias, as in the converter: it sinks the OTA's IB and feeds the comparator's (its own
+* mismatch is drawn too). The EN pin is held high; kit inverters on VDDA make ENB and EN. The sweeps
+* are DC solutions, where the bias's start-up does nothing: the check below fails a sample whose
+* bias core sits at rest (an output under 50 nA).
+Venp  enp 0 {vdd}
+XIENB enp 0 0 vdd vdd benb sky130_fd_sc_hd__inv_1
+XIEN  benb 0 0 vdd vdd ben sky130_fd_sc_hd__inv_1
+Cenb  benb 0 20f
+Cen   ben 0 20f
+XBI   vdd 0 ben benb bo bc invslope_bias
+* ammeters: current the bias sinks from the OTA's IB, and sources into the comparator's
+Vmo   oib bo 0
+Vmc   bc cib 0
+
+* ---- OTA as a unity follower at VCM
 Rop   vcms oinp 1k
-XOTA  vdd 0 oinp oout oout oib 0 invslope_ota
-Iob   oib 0 0.25u
+XOTA  vdd 0 oinp oout oout oib benb invslope_ota
 Coi   oinp 0 20f
 Coo   oout 0 20f
 Cob   oib 0 20f
 
-* ---- comparator: INN at VCM through 1 kohm, INP swept through 1 kohm, IB fed 0.25 uA
+* ---- comparator: INN at VCM through 1 kohm, INP swept through 1 kohm, IB fed by the bias
 Vcp   cps 0 {vcm}
 Rcp   cps cinp 1k
 Rcn   vcms cinn 1k
-Icb   vdd cib 0.25u
-XCMP  vdd 0 cinp cinn cout cib 0 invslope_cmp
+XCMP  vdd 0 cinp cinn cout cib benb invslope_cmp
 Xbuf  cout 0 0 vbuf vbuf cy sky130_fd_sc_hd__buf_1
 Ccp   cinp 0 20f
 Ccn   cinn 0 20f
@@ -34,7 +46,7 @@ Ccb   cib 0 20f
 Ccy   cy 0 2f
 
 .option num_threads=1
-.save v(oout) v(cout) v(vdd)
+.save v(oout) v(cout) v(vdd) i(vmo) i(vmc)
 
 .control
 set num_threads=1
@@ -43,6 +55,10 @@ set num_threads=1
 dc vcp 0.88 0.92 400u
 let np = length(v(cout))
 let vh = v(vdd)[0]/2
+if i(vmo)[0] < 50e-9 | i(vmc)[0] < 50e-9
+  echo "ERROR: the bias core is off at the operating point"
+  quit 1
+end
 * OTA follower: same point at every step of the comparator's sweep
 let vos = v(oout)[0] - 0.9
 if abs(vos) > 0.05

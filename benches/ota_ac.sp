@@ -8,9 +8,14 @@ invslope ota_ac: OTA open loop, loaded by C_int and the comparator, output at VC
 * Point A: VOUT = VCM = 0.9 V. Point B: a -0.65 V DC source in series in the feedback path holds
 * VOUT at 0.25 V, the bottom of the integrator's swing at ff, 85 C (design review, finding R3).
 * Each OTA is loaded as in the converter: invslope_cint from OUT to a node held at SUM's level
-* (0.9 V, AC ground), the comparator's INP (its INN at VCM, its IB fed 0.25 uA, its OUT on a
-* sky130_fd_sc_hd__buf_1), and 20 fF on each net between blocks. IB is sunk by a 0.25 uA bench
-* source, as the bias block sinks it; ENB low (enabled). INP is fed from VCM through 1 kOhm.
+* (0.9 V, AC ground), the comparator's INP (its INN at VCM, its IB fed by the bias, its OUT on a
+* sky130_fd_sc_hd__buf_1), and 20 fF on each net between blocks. Each point has its own
+* invslope_bias, which sinks the OTA's IB and feeds the comparator's as in the converter, so the
+* currents are the bias's own at each corner. The EN pin is held high; kit inverters on VDDA make
+* ENB (low) for the bias, OTA and comparator, and EN for the bias. INP is fed from VCM through
+* 1 kOhm. The operating point is a DC solution, where the bias's start-up (a transient circuit)
+* does nothing; the op check below fails the figures if a bias core sits at rest (an output under
+* 50 nA).
 * If the operating point is wrong (a failed op, or the xhigh_po resistor's false solution), both
 * figures are set to 0 so the rows fail.
 
@@ -18,18 +23,25 @@ VDD vdda 0 {vdd}
 VCM vcm 0 0.9
 * SUM level for C_int's bottom plate and the comparator's INN: 0.9 V, AC ground
 VSUM sum 0 0.9
-VENB enb 0 0
 VAC vac 0 dc 0 ac 1
+* bias enable: EN pin high, kit inverters on VDDA make ENB and EN for both bias blocks
+VENP enp 0 {vdd}
+XIENB enp 0 0 vdda vdda benb sky130_fd_sc_hd__inv_1
+XIEN benb 0 0 vdda vdda ben sky130_fd_sc_hd__inv_1
+CENB benb 0 20f
+CEN ben 0 20f
 
 * ---- point A: VOUT = VCM ----
 RINa vcm inpa 1k
-XOa vdda 0 inpa inna outa iba enb invslope_ota
-IBa iba 0 0.25u
+XOa vdda 0 inpa inna outa iba benb invslope_ota
 Lfa outa inna 1e12
 Cfa inna vac 1
 XCa outa sum invslope_cint
-XKa vdda 0 outa sum ka ibka enb invslope_cmp
-IBka vdda ibka 0.25u
+XKa vdda 0 outa sum ka ibka benb invslope_cmp
+XBIa vdda 0 ben benb boa bca invslope_bias
+* ammeters: current the bias sinks from the OTA's IB, and sources into the comparator's
+VMOa iba boa 0
+VMCa bca ibka 0
 XBa ka 0 0 vdda vdda kba sky130_fd_sc_hd__buf_1
 * 20 fF on every net between blocks
 Cba1 outa 0 20f
@@ -42,15 +54,16 @@ Cba7 kba 0 20f
 
 * ---- point B: VOUT = 0.25 V ----
 RINb vcm inpb 1k
-XOb vdda 0 inpb innb outb ibb enb invslope_ota
-IBb ibb 0 0.25u
+XOb vdda 0 inpb innb outb ibb benb invslope_ota
 * v(outb) - v(fbb) = -0.65 V: with INN at VCM, VOUT = 0.25 V
 Vshb outb fbb dc -0.65
 Lfb fbb innb 1e12
 Cfb innb vac 1
 XCb outb sum invslope_cint
-XKb vdda 0 outb sum kb ibkb enb invslope_cmp
-IBkb vdda ibkb 0.25u
+XKb vdda 0 outb sum kb ibkb benb invslope_cmp
+XBIb vdda 0 ben benb bob bcb invslope_bias
+VMOb ibb bob 0
+VMCb bcb ibkb 0
 XBb kb 0 0 vdda vdda kbb sky130_fd_sc_hd__buf_1
 Cbb1 outb 0 20f
 Cbb2 innb 0 20f
@@ -62,7 +75,7 @@ Cbb7 kbb 0 20f
 
 .control
 set num_threads=1
-save outa inna outb innb xoa.x xoa.xd xob.x xob.xd
+save outa inna outb innb xoa.x xoa.xd xob.x xob.xd vmoa#branch vmca#branch vmob#branch vmcb#branch
 op
 * node check: outputs where the feedback puts them, internal nodes inside the rails
 let bad = 0
@@ -83,6 +96,13 @@ if v(xoa.x) < 0 or v(xoa.x) > 1.9 or v(xoa.xd) < 0 or v(xoa.xd) > 1.9
 end
 if v(xob.x) < 0 or v(xob.x) > 1.9 or v(xob.xd) < 0 or v(xob.xd) > 1.9
   let bad = 1
+end
+* the bias must be running (its start-up does nothing in a DC solution): each output > 50 nA
+* (its outputs are 0.18-0.32 uA over the corners in bias_startup; a core at rest gives pA)
+echo "info: bias outputs at the op: OTA $&i(vmoa) A, comparator $&i(vmca) A"
+if i(vmoa) < 50e-9 or i(vmca) < 50e-9 or i(vmob) < 50e-9 or i(vmcb) < 50e-9
+  let bad = 1
+  echo "the bias core is off at the operating point"
 end
 if bad > 0
   echo "operating point check failed: outputs or internal nodes out of range"

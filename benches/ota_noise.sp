@@ -10,21 +10,32 @@ invslope ota_noise: OTA input noise as a unity follower, .noise from 1 Hz to 1 M
 *
 * OTA as a unity follower (OUT tied to INN), INP fed from VCM = 0.9 V through 1 kOhm, loaded as in
 * the converter: invslope_cint from OUT to a node held at SUM's level (0.9 V), the comparator's INP
-* (its INN at VCM, its IB fed 0.25 uA, its OUT on a sky130_fd_sc_hd__buf_1), 20 fF on each net
-* between blocks. IB is sunk by a 0.25 uA bench source; ENB low.
+* (its INN at VCM, its IB fed by the bias, its OUT on a sky130_fd_sc_hd__buf_1), 20 fF on each net
+* between blocks. An invslope_bias sinks the OTA's IB and feeds the comparator's, as in the
+* converter (so its current and its noise are the bias's own); the EN pin is held high and kit
+* inverters on VDDA make ENB (low) for the bias, OTA and comparator, and EN for the bias. The op is
+* a DC solution, where the bias's start-up does nothing: the check below fails if the bias core
+* sits at rest (an output under 50 nA).
 * If the operating point is wrong, no spectrum is written and the post script fails.
 
 VDD vdda 0 {vdd}
 VCM vcm 0 dc 0.9 ac 1
 VSUM sum 0 0.9
-VENB enb 0 0
+* bias enable: EN pin high, kit inverters on VDDA make ENB and EN
+VENP enp 0 {vdd}
+XIENB enp 0 0 vdda vdda benb sky130_fd_sc_hd__inv_1
+XIEN benb 0 0 vdda vdda ben sky130_fd_sc_hd__inv_1
+CENB benb 0 20f
+CEN ben 0 20f
 
 RIN vcm inp 1k
-XO vdda 0 inp out out ib enb invslope_ota
-IB ib 0 0.25u
+XO vdda 0 inp out out ib benb invslope_ota
 XC out sum invslope_cint
-XK vdda 0 out sum k ibk enb invslope_cmp
-IBk vdda ibk 0.25u
+XK vdda 0 out sum k ibk benb invslope_cmp
+XBI vdda 0 ben benb bo bc invslope_bias
+* ammeters: current the bias sinks from the OTA's IB, and sources into the comparator's
+VMO ib bo 0
+VMC bc ibk 0
 XB k 0 0 vdda vdda kb sky130_fd_sc_hd__buf_1
 * 20 fF on every net between blocks
 Cb1 out 0 20f
@@ -36,9 +47,14 @@ Cb6 kb 0 20f
 
 .control
 set num_threads=1
-save out xo.x xo.xd
+save out xo.x xo.xd vmo#branch vmc#branch
 op
 let bad = 0
+echo "info: bias outputs at the op: OTA $&i(vmo) A, comparator $&i(vmc) A"
+if i(vmo) < 50e-9 or i(vmc) < 50e-9
+  let bad = 1
+  echo "the bias core is off at the operating point"
+end
 if abs(v(out) - 0.9) > 0.02
   let bad = 1
 end

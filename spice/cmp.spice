@@ -22,15 +22,15 @@
 * Bias: IB is a diode-connected NMOS (MB) fed ~0.25 uA by invslope_bias; tails are IB units.
 * Park: ENB high pulls IB to VSSA (every tail and M36 off), opens VK (the supply of the load
 *       resistors and of every PMOS load), opens the inverter's pull-up and pulls OUT to VSSA.
-* Current at tt, inputs balanced: 1.75 uA including the 0.25 uA into IB (tail 1 0.5, stage 2 0.5,
-*   stage 3 0.25, stage 4 0.25). Parked (ENB high, IB unfed): 20 pA at tt, 50 pA at ff_hot, OUT low.
+* Current at tt, inputs balanced: 1.75 uA with a 0.25 uA IB feed (tail 1 0.5, stage 2 0.5,
+*   stage 3 0.25, stage 4 0.25); 1.71 uA with the bias's own 0.243 uA (cmp_delay, idd_cmp_ua). Parked (ENB high, IB unfed): 20 pA at tt, 50 pA at ff_hot, OUT low.
 * Headroom (R9) at ss, -40 C, 1.7 V: tail node 0.25 V (Vdsat ~0.1 V: 0.15 V margin); pair drains
 *   1.12 V; stage-2 tail 0.42 V, stage-3 tail 0.43 V.
 * Offset: comparator alone, 30-sample mismatch sigma 0.63 mV (first cut 1.18 mV on the same
 *   samples); up and down DC sweeps trip at the same point (no hysteresis) on all 30.
-* Delay from the ideal crossing (benches/cmp_delay.sp, 1.1 mV/us): 0.51 us at tt, ss_cold and
-*   ff_hot; at 0.41 mV/us 0.54-0.59 us. With the bias's own 0.18 uA at ss_cold (not the bench's
-*   0.25 uA): 0.60 us.
+* Delay from the ideal crossing (benches/cmp_delay.sp, IB fed by invslope_bias, 1.1 mV/us):
+*   0.51 us at tt, 0.60 us at ss_cold (the bias gives 0.18 uA there), 0.45 us at ff_hot; at
+*   0.41 mV/us 0.57 / 0.64 / 0.51 us. With a fixed 0.25 uA feed it was 0.51 us at every corner.
 * Junctions: single finger, ad=as=W*0.29, pd=ps=2*(W+0.29).
 .subckt invslope_cmp VDDA VSSA INP INN OUT IB ENB
 

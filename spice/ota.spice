@@ -5,7 +5,8 @@
 *          its gm is far below the pair's and its gate area is large: despite the NMOS's 8x
 *          flicker coefficient it adds about as much 1/f noise as the pair (about half each at
 *          1 Hz in .noise at tt). A level-shift resistor Rlev gives M1 and M2 equal Vds.
-*          Input noise at tt (.noise estimate): 5.3 uV rms over 1 Hz-10 kHz, 1/f corner ~120 Hz.
+*          Input noise at tt (.noise estimate, ota_noise with IB from invslope_bias): 5.4 uV rms
+*          over 1 Hz-10 kHz, 1/f corner ~157 Hz (5.3 uV and ~119 Hz from an ideal 0.25 uA feed).
 * Stage 2: NMOS common source M6 in weak inversion (gm/I near its maximum), lvt PMOS current
 *          source M7; Miller Cc (cap_mim_m3_1) with a res_high_po nulling resistor Rz.
 * Bias:    IB is the diode M0 (lvt PMOS from VDDA); the bias block sinks 0.25 uA from it.

@@ -10,7 +10,7 @@ Its technique: the integrator OTA's PMOS input pair is sized for flicker. A conv
 for hundreds of microseconds, so the pair's 1/f noise lands in the code; W·L is chosen so the 1/f
 corner of the OTA's input noise sits below the conversion's noise bandwidth, 1/(2·1024 us) = 488 Hz,
 and the `ota_noise` bench shows that corner from `.noise`. The pair is lvt PMOS, W/L = 200/5 um
-(1000 um² each), in weak inversion at 0.625 uA; its corner is about 120 Hz (see the table).
+(1000 um² each), in weak inversion at 0.625 uA; its corner is about 157 Hz (see the table).
 
 Hand-written SPICE on the kit's devices (`spice/`), SystemVerilog control (`rtl/`), plain ngspice
 decks (`benches/`). Design notes and failures: `docs/design-notes.md`; the design review table:
@@ -44,7 +44,9 @@ Every figure below is from `signoff run signoff/invslope.toml` as `make test` ru
 fresh clone), on the **schematic** netlists (hand-written SPICE with junction areas and estimated wire
 loads; nothing is drawn yet), with the control co-simulated from its RTL in Icarus. Corners: tt
 (1.8 V, 27 C), ss_cold (ss, 1.7 V, −40 C, passives high), ff_hot (ff, 1.9 V, 85 C, passives low);
-figures are listed in that order. Each run writes the whole table to
+figures are listed in that order. The block benches (ota_ac, ota_noise, offset_mc, cmp_delay) take
+their bias currents from the bias block, as the converter does, so each corner's figure uses that
+corner's own bias current. Each run writes the whole table to
 `build/signoff/invslope/spec/table.md`.
 
 | row (limit) | bench | corners | figure | status |
@@ -53,11 +55,11 @@ figures are listed in that order. Each run writes the whole table to
 | code8_corners: 8-bit, three inputs, ≤ 3 LSB | adc8_three | tt, ss_cold, ff_hot | 0, 0, 0 LSB (codes 8, 128, 248 at each) | met |
 | order8_corners: codes in order, step ≥ 1 | adc8_three | all three | 120 codes | met |
 | code10_typ: 10-bit at 31/32 FS, ≤ 4 LSB | adc10_fs | tt | 0 LSB (code 992) | met |
-| ota_dc_gain ≥ 55 dB (worst of VOUT = VCM and 0.25 V) | ota_ac | all three | 84.1, 84.2, 81.9 dB | met |
-| ota_phase_margin ≥ 60 deg (48 pF C_int + comparator load) | ota_ac | all three | 79.8, 88.6, 71.6 deg | met |
-| ota_noise ≤ 10 uV rms, 1 Hz–10 kHz, **estimated from .noise** | ota_noise | tt | 5.32 uV | met (stretch 6 uV met too) |
-| ota_flicker_corner ≤ 488 Hz, **estimated from .noise** | ota_noise | tt | 119 Hz | met |
-| offset_sigma ≤ 3 mV (OTA + 1.9 × comparator, untrimmed, 30 fixed seeds) | offset_mc | tt | 1.48 mV | met |
+| ota_dc_gain ≥ 55 dB (worst of VOUT = VCM and 0.25 V) | ota_ac | all three | 84.0, 83.9, 76.8 dB | met |
+| ota_phase_margin ≥ 60 deg (48 pF C_int + comparator load) | ota_ac | all three | 80.5, 82.2, 78.4 deg | met |
+| ota_noise ≤ 10 uV rms, 1 Hz–10 kHz, **estimated from .noise** | ota_noise | tt | 5.39 uV | met (stretch 6 uV met too) |
+| ota_flicker_corner ≤ 488 Hz, **estimated from .noise** | ota_noise | tt | 157 Hz | met |
+| offset_sigma ≤ 3 mV (OTA + 1.9 × comparator, untrimmed, 30 fixed seeds) | offset_mc | tt | 1.53 mV | met |
 | analog_current ≤ 10 uA (mean VDDA current while converting, transient) | adc8_five | tt | 6.66 uA | met |
 | bias_startup_time ≤ 50 us (ramps of 1 us and 1 ms, and EN low → high) | bias_startup | all three | 0.78, 0.80, 0.65 us | met |
 | bias_startup_current ≥ 20 nA | bias_startup | all three | 243, 179, 320 nA | met |
@@ -74,7 +76,7 @@ The project's own rows (review findings; `docs/review.md`):
 | switch_ron_sweep: S_rst over 0.1–1.7 V ≤ 100 kΩ (R1) | tg_ron | all three | 7.3, 22.5, 5.1 kΩ | met |
 | sum_leakage: off switches into SUM ≤ 20 pA (R11) | sum_leak | all three | 0.008, 0.0005, 3.1 pA | met |
 | sum_leakage_low_supply: the same at VDDA = 1.7 V (a crossing that once failed) | sum_leak | all three at 1.7 V | 0.009, 0.0005, 3.1 pA | met |
-| cmp_delay8: comparator delay at 1.1 mV/us ≤ 0.7 us (budget) | cmp_delay | all three | 0.51, 0.51, 0.51 us | met |
+| cmp_delay8: comparator delay at 1.1 mV/us ≤ 0.7 us (budget) | cmp_delay | all three | 0.51, 0.60, 0.45 us | met |
 | en_sequence: EN/START sequences, codes ≤ 2 LSB; exactly 2 DONEs (R5, R7) | adc_en | tt | 0 LSB (128, 128); 2 | met |
 | over_range_flag, over_range_code: 1.06 FS gives OVR and 255 (R4) | adc8_ovr | tt | 1; 255 | met |
 
@@ -83,7 +85,7 @@ model, the flow and the goal that needs the flow's logic power). CI (`.ci/run` i
 empty HOME) took 6 min 24 s on 8 cores on 2026-12-25 (an earlier run of the same
 sources on a busier machine took 13 min 1 s); its figures are the ones in the table above.
 
-Currents at tt (schematic): comparator 1.75 uA at balance (`cmp_delay`, figure idd_cmp_ua), bias
+Currents at tt (schematic): comparator 1.71 uA at balance (`cmp_delay`, figure idd_cmp_ua), bias
 0.73 uA from VDDA with its IB_CMP output (`bias_startup`, its `info:` line); the converter draws
 6.66 uA while converting (`adc8_five`) and 0.46 nA with EN low (`adc_en`, 3–29 us). The OTA's
 4.29 uA (VOUT at VCM) is from the OTA's first-cut operating-point runs outside CI; no bench in the

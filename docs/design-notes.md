@@ -123,12 +123,15 @@ Each block's shortest bench was run once at the crossings the specification's ra
 throwaway configuration outside the repository holding the same cells and benches and three more
 corners: ff, 85 C, 1.7 V, passives low (ff_hot_lowv); ff, 85 C, 1.9 V, passives high
 (ff_hot_passhigh); ss, −40 C, 1.7 V, passives low (ss_cold_passlow). ss, −40 C, 1.7 V with passives
-high is the locked ss_cold. Schematic netlists, `signoff sim CONFIG BENCH --corner X`:
+high is the locked ss_cold. Schematic netlists, `signoff sim CONFIG BENCH --corner X`. The ota_ac and
+cmp_delay rows were run again, with the same throwaway corners, after those benches took their IB
+from the bias block (see Benches below); the first run, with a fixed 0.25 uA feed, gave 81.9 dB /
+71.5 deg, 77.4 / 82.1, 84.4 / 77.8 and 0.51 / 0.58, 0.57 / 0.64, 0.45 / 0.48 us.
 
 | bench | ff_hot_lowv | ff_hot_passhigh | ss_cold_passlow |
 |---|---|---|---|
-| ota_ac gain / PM | 81.9 dB / 71.5 deg | 77.4 dB / 82.1 deg | 84.4 dB / 77.8 deg |
-| cmp_delay delay8 / delay10 | 0.51 / 0.58 us | 0.57 / 0.64 us | 0.45 / 0.48 us |
+| ota_ac gain / PM (IB from the bias block) | 77.8 dB / 77.6 deg | 76.7 dB / 82.6 deg | 84.4 dB / 78.4 deg |
+| cmp_delay delay8 / delay10 (IB from the bias block) | 0.45 / 0.51 us | 0.59 / 0.66 us | 0.45 / 0.50 us |
 | tg_ron ron_max (T-switch S_in) | 8.9 kohm | 6.2 kohm | 47.3 kohm |
 | sum_leak | 3.1 pA (4573 pA before the fix) | 3.1 pA | 0.0005 pA |
 | bias_startup t_settle / iref (1 us and 1 ms ramps) | 0.70 us / 315 nA | 0.86 us / 237 nA | 0.60 us / 244 nA |
@@ -143,3 +146,19 @@ during their first cuts, with their own headers; all held.
   off); 3.1 pA at that crossing. The case is kept as the row `sum_leakage_low_supply` (sum_leak at
   1.7 V at every corner), and sum_leak now runs the integrator parent itself, not a copy of its
   switches. S_in's on-resistance (tg_ron, the series pair) is 47 kohm at ss_cold.
+
+## Benches
+
+- **The block benches fed IB from a fixed 0.25 uA source**, not from the bias block, so their
+  figures at ss_cold and ff_hot were not the circuit's own there: the beta multiplier gives 0.18 uA
+  at ss_cold and 0.32-0.34 uA at ff_hot. Seen at a review of the benches; the comparator's header
+  already held one run with the bias's own current (0.60 us at ss_cold against the bench's 0.51).
+  Fix: ota_ac, ota_noise, offset_mc and cmp_delay each place invslope_bias, enabled through kit
+  inverters, on the IB pins as the converter does, and fail when a bias core sits at rest at the
+  DC operating point (an output under 50 nA; the start-up does nothing in a DC solution). Figures
+  (`signoff sim signoff/invslope.toml BENCH`, schematic), fixed feed → bias block: gain 84.1 / 84.2 /
+  81.9 → 84.0 / 83.9 / 76.8 dB and phase margin 79.8 / 88.6 / 71.6 → 80.5 / 82.2 / 78.4 deg
+  (tt / ss_cold / ff_hot); noise 5.32 → 5.39 uV and 1/f corner 119 → 157 Hz (the bias's own noise
+  reaches the OTA's tail and stage 2); offset sigma 1.48 → 1.53 mV; comparator delay at 1.1 mV/us
+  0.51 / 0.51 / 0.51 → 0.51 / 0.60 / 0.45 us. Every row still met. The full-ADC decks always ran
+  the bias block.
