@@ -82,8 +82,9 @@ The project's own rows (review findings; `docs/review.md`):
 
 The verdict of that run is **SIGNOFF OPEN**: every failing item stands in `signoff/pending` (the
 model, the flow and the goal that needs the flow's logic power). CI (`.ci/run` in a fresh clone with an
-empty HOME) took 6 min 24 s on 8 cores on 2026-12-25 (an earlier run of the same
-sources on a busier machine took 13 min 1 s); its figures are the ones in the table above.
+empty HOME) took 6 min 51 s on 8 cores on 2026-12-25 (an earlier run, before the block benches
+took their bias from the bias block, took 13 min 1 s on a busier machine); its figures are the ones
+in the table above.
 
 Currents at tt (schematic): comparator 1.71 uA at balance (`cmp_delay`, figure idd_cmp_ua), bias
 0.73 uA from VDDA with its IB_CMP output (`bias_startup`, its `info:` line); the converter draws
