@@ -24,7 +24,8 @@ schematic netlists (estimated wire loads, junction areas) unless they say otherw
 - **1.4 mV systematic offset.** Cause: the first-stage output sat at M6's Vgs (0.52 V) while the
   mirror diode sat at 0.82 V, with a first-stage gain of only about 200. Fix: a level-shift resistor
   Rlev in M1's drain; under 0.6 mV at every corner.
-- **Phase margin 59.7 deg at ff_hot** with Rz = 29 kohm. Fix: Rz = 62 kohm; 71.6 deg.
+- **Phase margin 59.7 deg at ff_hot** with Rz = 29 kohm. Fix: Rz = 62 kohm; 71.6 deg (both with the bench's fixed
+  0.25 uA feed; 78.4 deg with the bias block's own current, see Benches).
 - **OTA current 4.55 uA with 12 stage-2 units**, over its 4.5 uA budget (channel-length
   modulation). Fix: 11 units, 4.29 uA at tt.
 - **Noise deck: "no data saved for Noise analysis".** Cause: the `save` list of the operating-point
