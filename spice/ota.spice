@@ -92,8 +92,8 @@ XCc2 Z OUT sky130_fd_pr__cap_mim_m3_1 w=77.4 l=77.4
 * Rz: nulling resistor, res_high_po w = 0.69, l = 130 -> ~62 kOhm (325 Ohm/sq + heads).
 * (1/gm6) * (1 + C_L/Cc) = 15.5 kOhm * 3 = 47 kOhm would cancel the output pole at tt; 62 kOhm puts
 * the left-half-plane zero a little below it, for margin at ff, 85 C, where gm6 is lowest
-* (ota_ac with IB from the bias block: PM 78 deg there; 81 at tt, 82 at ss, -40 C). A first cut: a triode MOS fed from the bias
-* would track gm6 better than poly.
+* (ota_ac with IB from the bias block: PM 78 deg there; 81 at tt, 82 at ss, -40 C). A first cut:
+* a triode MOS fed from the bias would track gm6 better than poly.
 XRz  X Z VSSA sky130_fd_pr__res_high_po w=0.69 l=130
 
 * ---- enable: ENB high parks everything ----
