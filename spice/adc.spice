@@ -1,15 +1,3 @@
-* invslope_adc: the whole converter. Parent level (not a listed cell): decks .include it together
-* with spice/integrator.spice; signoff supplies the leaf cells.
-*
-* The control (rtl/invslope_ctrl.sv) runs as one d_cosim (Icarus) instance, model name
-* invslope_ctrl_cosim, which the deck defines (it names the compiled file). Its phase outputs leave
-* the logic through dac_bridges into kit inverters on VDDA, which drive the switches, so no ideal
-* edge reaches the analog blocks. Digital pins enter the logic through kit buffers on VDDD and
-* adc_bridges whose two thresholds are equal (no unknown state between them, which Icarus would
-* read as a second edge); 0.9 V is mid-supply over the whole 1.7-1.9 V range.
-*
-* Pins as in the architecture's port table; CODE9..CODE0 DONE BUSY OVR UNR are logic outputs
-* (bridged to voltages between VSSD and 1.8 V for the bench).
 .subckt invslope_adc VDDA VSSA VDDD VSSD VIN VCM VREFN CLK RST_N EN START MODE
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE BUSY OVR UNR
 
@@ -36,6 +24,7 @@ XPstart START VSSD VSSD VDDD VDDD START_I sky130_fd_sc_hd__buf_1
 XPmode  MODE  VSSD VSSD VDDD VDDD MODE_I  sky130_fd_sc_hd__buf_1
 
 Abin [CLK_I RST_N_I EN_I START_I MODE_I CMP_BUF] [dclk drst den dstart dmode dcmp] invslope_bin
+* Both thresholds are equal because Icarus reads an unknown input after a level as a second edge.
 .model invslope_bin adc_bridge in_low=0.9 in_high=0.9
 
 * ---- the control (one d_cosim instance) ----

@@ -1,21 +1,3 @@
-* invslope_bias: beta-multiplier (constant-gm) current reference with start-up and power-down.
-*
-* Core: MN1 (1 unit, diode) and MN2a-d (4 units, K = 4) share gate NB; the resistor RB from MN2's
-* sources to VSSA sets the current. The PMOS mirror MP3 (diode, gate PB) / MP4 forces equal branch
-* currents. In weak inversion I = n*VT*ln(K)/RB, PTAT over RB: the least corner spread a beta
-* multiplier gives (strong inversion would add mu(T) and RB squared). Core 2 x 0.25 uA at tt.
-* Outputs: MNO (NMOS unit, gate NB) sinks from IB_OTA; MPO (PMOS unit, gate PB) sources into IB_CMP.
-*
-* Start-up (no static current once running): Y is a capacitive node, 0 at power-up and reset to 0
-* by MNRY while EN is low. X = NOR(Y, ENB): with EN high and Y low, X is high and MNS pulls PB low,
-* turning the PMOS mirror on and charging NB. The weak copy MP5 (gate PB) then charges Y; once Y
-* passes the NOR threshold X falls and MNS turns off. In steady state Y sits at VDDA, X at VSSA and
-* every start-up device has a rail across it or is off: no static current.
-* Power-down (EN low / ENB high): MPPU pulls PB to VDDA, MNPD pulls NB to VSSA, the NOR holds X low
-* so the start-up cannot fight the pull-up, MNRY discharges Y so the core starts again when EN rises.
-*
-* Junctions: single finger, ad = as = W*0.29, pd = ps = 2*(W+0.29) (um, the kit's scale is 1u).
-* Wire loads: 2 fF + 0.1 fF per um of expected route, to VSSA.
 .subckt invslope_bias VDDA VSSA EN ENB IB_OTA IB_CMP
 
 * ---- core NMOS: 5 matched units, W/L = 4/4 (IC ~ 0.5 at 0.25 uA: near weak inversion, so

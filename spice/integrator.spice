@@ -1,18 +1,9 @@
-* invslope_integrator: OTA, integrating R and C, input, reference and reset switches.
-* Parent level (not a listed cell): the decks .include it; signoff supplies the leaf cells.
-* Switch controls come in pairs (X on when high, XB its complement) from kit inverters on VDDA.
-* Switch sizes per use (R1, R11), from spice/tg.spice: S_ref passes 0.1 V (NMOS does the work);
-* S_rst spans 0.25-0.9 V (wide NMOS, Ron x C_int far below RESET/10). S_in passes VIN 0.9-1.7 V and
-* is a T-switch (R11): two TGs in series with a shunt TG from their middle to VCM, on while S_in is
-* off. Off, the inner TG has ~0 V across it (its middle held at VCM, the far side at SUM's level),
-* so the outer TG's leakage goes to VCM, not into SUM. A single TG leaked 4.6 nA into SUM at ff,
-* 85 C, VDDA = 1.7 V with VIN = 1.7 V (lvt PMOS at Vsg = 0; sum_leak at that crossing). Each series
-* TG has twice the first cut's PMOS width (pw = 32), so the pair's Ron stays that of one first-cut
-* TG (~45 kohm at ss, -40 C). The shunt only holds the middle against leakage: minimum NMOS, long
-* lvt PMOS (pl = 4) so that, while S_in is on, its own leakage from VIN into VCM stays in pA.
 .subckt invslope_integrator VDDA VSSA VIN VREFN VCM IB ENB VOUT SUM
 + IN8 IN8B REF8 REF8B IN10 IN10B REF10 REF10B RST RSTB
-* input T-switches of each mode (outer a, inner b, shunt s to VCM) and the reference switches
+* INPUT AND REFERENCE SWITCHES
+* S_in is a T-switch (outer a, inner b, shunt s to VCM, on while S_in is off) so that an off S_in
+* with VIN at 1.7 V leaks into VCM, not into SUM. Each series TG has pw = 32 so the pair's Ron
+* stays that of one TG of half the width.
 XSin8a  VIN   M8  IN8   IN8B   VDDA VSSA invslope_tg nw=2 nl=0.25 pw=32 pl=4
 XSin8b  M8    N8  IN8   IN8B   VDDA VSSA invslope_tg nw=2 nl=0.25 pw=32 pl=4
 XSin8s  M8    VCM IN8B  IN8    VDDA VSSA invslope_tg nw=0.42 nl=0.25 pw=0.42 pl=4

@@ -1,16 +1,3 @@
-* invslope_rint: the integrating resistors, res_xhigh_po w = 0.35 um (first cut, schematic).
-* R8  = 8 units in series from N8 to SUM   (~10.15 MOhm; R8 * C_int 48.1 pF = 488 us)
-* R10 = 32 units in series from N10 to SUM (= 4 * R8, ~40.6 MOhm, for the 10-bit mode)
-* One unit segment for both (w = 0.35 um, l = 172.2 um, ~1.269 MOhm at tt): the 1:4 ratio is a
-* count of equal units, so it holds across corners, and the series segments with a capacitance at
-* every joint let the simulation show the resistor's distributed lag (R * Cd / 6).
-* Each segment is its own instance (its own mismatch draw).
-* Unit: 2000 Ohm/sq * (l - 0.06) / (w_eff ~ 0.27) -> 1.269 MOhm; its poly-to-substrate capacitance
-* (0.106 fF/um2 over ~47 um2, ~4.9 fF, half at each end) is in the kit model, tied to SUB.
-* Wire load at each joint between segments: 2 fF + 0.1 fF/um * 3 um jumper (serpentine legs abut)
-* = 2.3 fF. R10's distributed C: 32 * 4.9 fF + 31 * 2.3 fF ~ 0.23 pF (R8: 8 * 4.9 + 7 * 2.3 ~ 56 fF).
-* ngspice drops the resistor's temperature coefficient and gives its body no thermal noise
-* (the body is a voltage-dependent behavioural resistor); only the 2 heads per unit are noisy.
 .subckt invslope_rint SUM N8 N10 SUB
 * R8: 8 units from N8 to SUM (unit l = 172.2 um: 1/8 of 10.15 MOhm)
 XR8_1 N8 R8_1 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
