@@ -12,7 +12,7 @@ Vstart start_s 0 PWL(0 0 149.8u 0 149.805u {vdd})
 Vvin   vin_s   0 PWL(0 0.925 560u 0.925 560.005u 1.3 1075u 1.3 1075.005u 1.675)
 
 .tran 0.2u 1720u
-.save v(done) v(code)
+.save v(done) v(code) v(xdut.vout)
 .control
 set num_threads=1
 run
@@ -24,5 +24,12 @@ let step = min(code2 - code1, code3 - code2)
 echo "codes $&code1 $&code2 $&code3 (ideal 8 128 248)"
 echo "err_max_lsb = $&emax"
 echo "order_min_step = $&step"
+* OTA offset as the converter sees it: VOUT 50 us into the second RESET (S_rst closed, so VOUT =
+* SUM = VCM + Vos), an analog figure that moves with mismatch where the codes may not
+meas tran tdone1 when v(done)=0.9 fall=1
+let tprobe = tdone1 + 50e-6
+meas tran vreset find v(xdut.vout) at=$&tprobe
+let vos_reset_mv = (vreset - 0.9) * 1000
+echo "vos_reset_mv = $&vos_reset_mv"
 .endc
 .end

@@ -1,17 +1,4 @@
-* bias_startup: invslope_bias start-up from a supply ramp of {tramp}, then EN low 100 us and high
-* runs: one transient (ramp, 100 us wait, EN low 100 us, EN high, 100 us) and vector arithmetic on it
-*
-* Figures:
-*   t_settle_us  worst of two settling times, each from an event to the first sample after the last
-*                one outside +-10% of the final output current, taken over both output currents:
-*                (a) from the end of the supply ramp (t = tramp) to the moment EN goes low;
-*                (b) from EN's rising edge at the pin to the end of the run.
-*                A current already inside the band at the event and staying there counts as 0 us
-*                (settled before the ramp ended); it is never negative. A current still outside the
-*                band when its window ends gives the whole window (100 us), which fails the row.
-*   iref_na      the smaller of the two output currents at the end of the run, in nA, signed so that
-*                a current in the wrong direction is negative (a stuck core shows leakage only).
-* No measure here can fail silently: the figures come from vector arithmetic on the whole run.
+invslope bias_startup: bias start-up from a supply ramp of {tramp}, then EN low 100 us and high
 
 .csparam tramp = {tramp}
 .csparam vdd = {vdd}
@@ -25,7 +12,7 @@
 VSUP SUP 0 PWL(0 0 {tramp} {vdd})
 RSUP SUP VDDA 10
 CDEC VDDA 0 1n
-* the bias's own supply current goes through VIDB (information only)
+* the bias's own supply current goes through VIDB (figure idd_bias_ua, with its IB_CMP output)
 VIDB VDDA VDDB 0
 
 * ---- EN pin: held high with the supply, low for 100 us from toff; 5 ns edges through 50 ohm
@@ -69,6 +56,11 @@ save time i(vmo) i(vmc) i(vidb)
 let tend = ton + 100e-6
 * 0.2 us largest step: the settling time is resolved to 0.2 us
 tran 0.1u $&tend 0 0.2u
+* FIGURES
+* t_settle_us is the worst of two settling times to within 10% of the final output current, over
+* both outputs: from the end of the ramp to EN falling, and from EN rising to the end. A current
+* still outside the band when its window ends gives the whole window (100 us). iref_na is the
+* smaller output current at the end, signed so that a current in the wrong direction is negative.
 let n = length(time)
 let io = i(vmo)
 let ic = i(vmc)
@@ -97,11 +89,13 @@ let tlast = time[n-1]
 if tlast ge (tend - 1e-9)
   echo "t_settle_us = $&t_settle_us"
   echo "iref_na = $&iref_na"
+  let idd_bias_ua = 1e6 * i(vidb)[n-1]
+  echo "idd_bias_ua = $&idd_bias_ua"
 else
   echo "error: the transient stopped at $&tlast s before its end $&tend s; no figure"
 end
-* information only (not a figure): the bias's own supply current, on at the end, and the largest
-* sample from 50 to 90 us into EN low
+* the bias's current while on is the figure idd_bias_ua above; the largest sample from 50 to 90 us
+* into EN low is information only
 let ion = i(vidb)[n-1]
 let moff = (time ge (toff + 50e-6)) * (time le (toff + 90e-6))
 let ioff = vecmax(i(vidb) * moff)

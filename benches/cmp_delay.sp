@@ -1,22 +1,17 @@
-invslope comparator: delay on a slow input ramp, and static current at balance
-* runs: one transient, three comparators: 8-bit run-down slope, 10-bit slope, balanced inputs
+invslope cmp_delay: comparator delay on slow input ramps, and its current at balance
 
-* Each comparator has its own supply source so its current is measured alone, and its own
-* invslope_bias (as in the converter) on a shared bias supply, which feeds its IB: the current is
-* the bias's own at each corner (0.18 uA at ss_cold, 0.32 uA at ff_hot, not a fixed 0.25 uA). The
-* current the bias feeds into IB is read by an ammeter and added to the comparator's share. Each
-* bias's OTA output (IB_OTA) is tied to the bias supply, so it carries its current as into the OTA.
-* The EN pin is held high; kit inverters on the bias supply make EN and ENB; ENB (low) enables
-* the comparators too. The transient starts from a DC solution, where the bias's start-up does
-* nothing: the check below fails the run if a bias core sits at rest (an output under 50 nA).
-* INP ramps from 100 mV below INN (the comparator is fully tripped low first, as after INTEGRATE)
-* through 1 kohm; INN sits at 0.9 V through 1 kohm. Delay = time of OUT rising through VDDA/2
-* minus the time the source ramp crosses 0.9 V (the ideal crossing).
-* OUT is loaded by a sky130_fd_sc_hd__buf_1 on its own supply (its current is not the comparator's).
+* Delay is OUT rising through VDDA/2 minus the time the source ramp crosses INN's 0.9 V. Each
+* comparator has its own supply, so its current is read alone, and its own bias block, whose
+* output current is added to the comparator's share.
+
+* SCHEMATIC BLOCKS
+* The drawn configurations list only drawn cells; the sign-off run of the models configuration
+* drops these copies, since it supplies its own cells.
+.include $ROOT/spice/bias.spice
 
 .param vcm = 0.9
 .param start = 0.1
-* 8-bit slope 1.1 mV/us (ss_cold's run-down slope), 10-bit slope 0.41 mV/us (R3)
+* 8-bit slope 1.1 mV/us (ss_cold's run-down slope), 10-bit slope 0.41 mV/us
 .param s8  = 1.1e3
 .param s10 = 0.41e3
 .param t8  = {start/s8}

@@ -1,23 +1,10 @@
 invslope ota_ac: OTA open loop, loaded by C_int and the comparator, output at VCM and at 0.25 V
-* Runs an operating point (node check), then .ac from 1 mHz to 100 MHz.
-* Figures: dc_gain_db (dB), pm_deg (deg), each the worst of the two output points.
-*
-* The loop is closed for DC by a 1e12 H inductor from OUT to INN (bench only: it sets the operating
-* point) and broken for AC: INN is driven through 1 F from the AC source, so T = -v(out)/v(inn) is
-* the open-loop gain. At 1 mHz the inductor is 6e9 Ohm against an output resistance of ~2 MOhm.
-* Point A: VOUT = VCM = 0.9 V. Point B: a -0.65 V DC source in series in the feedback path holds
-* VOUT at 0.25 V, the bottom of the integrator's swing at ff, 85 C (design review, finding R3).
-* Each OTA is loaded as in the converter: invslope_cint from OUT to a node held at SUM's level
-* (0.9 V, AC ground), the comparator's INP (its INN at VCM, its IB fed by the bias, its OUT on a
-* sky130_fd_sc_hd__buf_1), and 20 fF on each net between blocks. Each point has its own
-* invslope_bias, which sinks the OTA's IB and feeds the comparator's as in the converter, so the
-* currents are the bias's own at each corner. The EN pin is held high; kit inverters on VDDA make
-* ENB (low) for the bias, OTA and comparator, and EN for the bias. INP is fed from VCM through
-* 1 kOhm. The operating point is a DC solution, where the bias's start-up (a transient circuit)
-* does nothing; the op check below fails the figures if a bias core sits at rest (an output under
-* 50 nA).
-* If the operating point is wrong (a failed op, or the xhigh_po resistor's false solution), both
-* figures are set to 0 so the rows fail.
+
+* SCHEMATIC BLOCKS
+* The drawn configurations list only drawn cells; the sign-off run of the models configuration
+* drops these copies, since it supplies its own cells.
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/cint.spice
 
 VDD vdda 0 {vdd}
 VCM vcm 0 0.9
@@ -31,9 +18,19 @@ XIEN benb 0 0 vdda vdda ben sky130_fd_sc_hd__inv_1
 CENB benb 0 20f
 CEN ben 0 20f
 
+* LOOP
+* A 1e12 H inductor from OUT to INN closes the loop for DC only, and INN is driven through 1 F
+* from the AC source, so T = -v(out)/v(inn) is the open-loop gain. At 1 mHz the inductor is
+* 6e9 ohm against an output resistance of about 2 Mohm.
+* Each point has its own bias block, so the OTA's and the comparator's currents are the bias's
+* own at each corner. The bias's start-up does nothing in a DC solution, so the op check below
+* fails the figures when a bias core sits at rest.
+
 * ---- point A: VOUT = VCM ----
 RINa vcm inpa 1k
-XOa vdda 0 inpa inna outa iba benb invslope_ota
+* the OTA's own supply, for its current (figure idd_ota_ua at VOUT = VCM)
+VDOa vdoa 0 {vdd}
+XOa vdoa 0 inpa inna outa iba benb invslope_ota
 Lfa outa inna 1e12
 Cfa inna vac 1
 XCa outa sum invslope_cint
@@ -52,7 +49,7 @@ Cba5 ibka 0 20f
 Cba6 ka 0 20f
 Cba7 kba 0 20f
 
-* ---- point B: VOUT = 0.25 V ----
+* ---- point B: VOUT = 0.25 V, the bottom of the swing at ff, 85 C ----
 RINb vcm inpb 1k
 XOb vdda 0 inpb innb outb ibb benb invslope_ota
 * v(outb) - v(fbb) = -0.65 V: with INN at VCM, VOUT = 0.25 V
@@ -75,9 +72,10 @@ Cbb7 kbb 0 20f
 
 .control
 set num_threads=1
-save outa inna outb innb xoa.x xoa.xd xob.x xob.xd vmoa#branch vmca#branch vmob#branch vmcb#branch
+save outa inna outb innb vdoa#branch vmoa#branch vmca#branch vmob#branch vmcb#branch
 op
-* node check: outputs where the feedback puts them, internal nodes inside the rails
+* node check: outputs and inputs where the feedback puts them (only the top cell's labelled
+* nets are probed, because a drawn block's inner nets may lose their names)
 let bad = 0
 if abs(v(outa) - 0.9) > 0.02
   let bad = 1
@@ -91,12 +89,6 @@ end
 if abs(v(innb) - 0.9) > 0.02
   let bad = 1
 end
-if v(xoa.x) < 0 or v(xoa.x) > 1.9 or v(xoa.xd) < 0 or v(xoa.xd) > 1.9
-  let bad = 1
-end
-if v(xob.x) < 0 or v(xob.x) > 1.9 or v(xob.xd) < 0 or v(xob.xd) > 1.9
-  let bad = 1
-end
 * the bias must be running (its start-up does nothing in a DC solution): each output > 50 nA
 * (its outputs are 0.18-0.32 uA over the corners in bias_startup; a core at rest gives pA)
 echo "info: bias outputs at the op: OTA $&i(vmoa) A, comparator $&i(vmca) A"
@@ -108,6 +100,7 @@ if bad > 0
   echo "operating point check failed: outputs or internal nodes out of range"
 end
 let bad_op = bad
+let idd_ota_ua = -1e6 * i(vdoa)
 ac dec 20 1e-3 1e8
 let ta = -v(outa)/v(inna)
 let tb = -v(outb)/v(innb)
@@ -171,5 +164,8 @@ if op1.bad_op > 0 or ok < 1
   let pm_deg = 0
 end
 print dc_gain_db pm_deg
+if op1.bad_op < 1
+  echo "idd_ota_ua = $&op1.idd_ota_ua"
+end
 .endc
 .end
