@@ -28,8 +28,8 @@ module invslope_ctrl #(
     // signoff/invslope.toml adc8_five --corner tt', and adc10_fs): with the present comparator
     // (0.51 us at 1.1 mV/us, 0.56 us at 0.41 mV/us) adc8_five gives 8, 64, 128, 192, 248 with
     // D8 = 3, and adc10_fs gave 993 with D10 = 4 (ideal 992), so D10 = 5: the 10-bit trip comes
-    // about 2.7 counts late (lag 1.67 us, comparator 0.56 us, and the rest). docs/design-notes.md,
-    // section Fixed delays, keeps every run.
+    // about 2.7 counts late (lag 1.67 us, comparator 0.56 us, and the rest). The design notes,
+    // section Fixed delays, keep every run.
     parameter int unsigned D8  = 3,
     parameter int unsigned D10 = 5
 ) (

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generates docs/conversion.png from the waveform that 'make demo' leaves in its run folder.
+"""Generates doc/conversion.png from the waveform that 'make demo' leaves in its run folder.
 
 Usage: python3 scripts/plot_conversion.py [build/signoff/invslope.sim.demo/spec/demo/tt/demo_wave.txt]
 The PNG is generated: rerun this script after 'make demo' to renew it.
@@ -28,5 +28,5 @@ ax[1].set_xlabel("time (us)")
 ax[1].legend(loc="upper left", fontsize=8)
 ax[1].set_xlim(100, 700)
 fig.tight_layout()
-fig.savefig("docs/conversion.png", dpi=80)
-print("wrote docs/conversion.png")
+fig.savefig("doc/conversion.png", dpi=80)
+print("wrote doc/conversion.png")

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Generates docs/ota_noise.png: the OTA's input noise density against frequency at tt, from the
+"""Generates doc/ota_noise.png: the OTA's input noise density against frequency at tt, from the
 ota_noise bench's .noise spectrum, with the fitted 1/f and white lines of scripts/noisefit.py.
 
     python3 scripts/plot_noise.py [SPECTRUM] [PNG]
 
 SPECTRUM defaults to the tt run of `signoff sim signoff/invslope.toml ota_noise --corner tt`,
-PNG to docs/ota_noise.png. The figure is an estimate from .noise (no periodic noise analysis).
+PNG to doc/ota_noise.png. The figure is an estimate from .noise (no periodic noise analysis).
 """
 import math
 import os
@@ -20,7 +20,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import noisefit  # noqa: E402
 
 DEFAULT_SPECTRUM = "build/signoff/invslope.sim.ota_noise/spec/ota_noise/tt/ota_noise_spectrum.dat"
-DEFAULT_PNG = "docs/ota_noise.png"
+DEFAULT_PNG = "doc/ota_noise.png"
 
 
 def main(argv):

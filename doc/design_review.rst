@@ -1,0 +1,182 @@
+Design review table
+===================
+
+Each finding of the plan's design review (R1–R11), of the second reading of the plan (S1–S3), of
+the review of the first whole converter (L1–L4) and of the review of the plan for the drawn core
+(D1–D5) is listed with its failing case, its severity, the fix or the reason for none, and the test
+or run that covers it. The sign-off configurations are ``signoff/invslope.toml`` (kind models, every
+locked row), ``signoff/invslope_ota.toml`` and ``signoff/invslope_cmp.toml`` (kind analog, the drawn
+blocks), all run by ``make test``. Figures name their bench and corner (tt, ss_cold, ff_hot in that
+order) and say whether the netlist is the schematic or the extracted layout.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - R1
+     - ss, −40 C, 1.7 V, 1/32 FS: S_in and S_rst near 0.9 V conduct weakly (Ron of MΩ); S_in's Ron adds to R8 and RESET leaves charge on C_int
+     - serious
+     - switches sized per use (lvt PMOS, wide NMOS) for Ron ≤ 100 kΩ at the slow-cold corner
+     - project rows ``switch_ron`` and ``switch_ron_sweep`` (``tg_ron``), every corner; ``adc8_three`` at ss_cold. Met: worst 47.3 kΩ (the S_in T-switch at ss_cold), schematic; adc8_three at ss_cold gives 8, 128, 248 (exact), extracted OTA and comparator
+   * - R2
+     - tt, 10-bit, 31/32 FS: R10's distributed lag and the slower comparator slope give 4–5 LSB against the 4 LSB row
+     - serious
+     - R10 of 32 segments; per-mode fixed delays D8, D10 removed in logic; S_ref closes on a falling edge
+     - ``adc10_fs`` at tt (row ``code10_typ``). Met: code 992 (exact) with D10 = 5, extracted OTA and comparator. R10's distributed capacitance is about 0.25 pF, over its 0.2 pF budget (design notes)
+   * - R3
+     - ff, 85 C: low R·C and R's dropped temperature coefficient push VOUT to 0.16 V, where stage 2 leaves saturation; ss, −40 C: a slower run-down slope than the comparator budget assumed
+     - serious
+     - C_int 48 pF, swing 0.42 V, VOUT ≥ 0.25 V; OTA gain judged at VOUT = 0.25 V; comparator delay budgeted at each corner's slope
+     - ``ota_ac`` at both output points and ``cmp_delay`` at 1.1 mV/us, every corner; ``adc8_three`` at ff_hot and ss_cold. Met: gain ≥ 74.2 dB, comparator delay 0.55, 0.66, 0.48 us, extracted
+   * - R4
+     - input 1.0–1.12 FS: the count wraps to a small code and OVR stays 0
+     - serious
+     - N+1-bit counter, OVR and a clamp to 2^N−1
+     - logic bench at 1.05, 1.12, 1.2 FS in both modes; ``adc8_ovr`` at tt (rows ``over_range_flag``, ``over_range_code``). Met: OVR = 1, CODE 255
+   * - R5
+     - START with EN low, or EN falling mid-conversion: a conversion runs with no bias and the comparator's output floats
+     - serious
+     - EN low returns the control to idle; ENB parks the OTA and the comparator
+     - logic bench cases; ``adc_en`` at tt (rows ``en_sequence``, ``en_sequence_done``). Met: two DONEs, both codes 128 (ideal 128), extracted OTA and comparator
+   * - R6
+     - an input near zero trips at count 0–1 and the subtraction wraps to full scale
+     - serious
+     - UNR below D, clamp at 0
+     - logic bench with the comparator rising 3, 2, 1, 0 cycles before DEINTEGRATE in both modes. Met: the eight cases give UNR and CODE 0
+   * - R7
+     - 48 pF load: phase margin ≥ 65° needs Cc ≈ 25–35 pF; WAKE of 64 us is shorter than start-up plus Cc slewing
+     - serious
+     - Cc 24 pF with a nulling resistor, stage 2 at 2.8 uA; WAKE 128 cycles
+     - ``ota_ac`` every corner; ``bias_startup``; ``adc_en``. Met: phase margin ≥ 78.3 deg extracted; bias settles within 0.75 us
+   * - R8
+     - tt: a 1.0 uA tail leaves 5.5–6.2 uV of white noise, so the 6 uV stretch is at risk
+     - minor
+     - tail 1.25 uA; noise budgeted at 6.8 uV against 10
+     - ``ota_noise`` at tt. Met: 5.39 uV rms (stretch 6 uV met), 1/f corner 156 Hz, extracted, estimated from .noise
+   * - R9
+     - ss, −40 C, 1.7 V: the comparator's NMOS pair at 0.9 V may push its tail out of saturation
+     - minor
+     - comparator headroom ≥ 50 mV; regular-Vt pair with Vdsat ≈ 0.1 V tails
+     - ``offset_mc`` with 30 fixed-seed samples at ss_cold and ff_hot (project row ``offset_sigma_corners``) beside the locked row at tt; ``adc8_three`` at ss_cold. Met: sigma 1.71, 1.75, 1.75 mV (tt, ss_cold, ff_hot), extracted; the tail node sits 0.15 V above Vdsat at ss_cold
+   * - R10
+     - START in the DONE cycle or in WAKE is dropped and a host waiting for DONE hangs
+     - minor
+     - one START held and run next; BUSY output
+     - logic bench (START in WAKE, in the DONE cycle, during a conversion). Met
+   * - R11
+     - ff, 85 C, 1.9 V: an off low-Vt switch with one terminal at a rail leaks nA through R into SUM
+     - serious
+     - S_in as a T-switch (series TGs, shunt to VCM); lvt PMOS at L = 4 um
+     - project rows ``sum_leakage`` and ``sum_leakage_low_supply`` (``sum_leak`` on the integrator), every corner. Met: 3.1 pA at ff_hot; the crossing ff, 85 C, 1.7 V leaked 4.6 nA through a single TG and is kept as the second row
+
+Cases not reached by those reads: a clock that stops mid-INTEGRATE and VDDA different from VDDD
+have not been run. Switch states before RST_N are covered by the logic bench's reset test (only
+S_RST closed in reset) and by its random-state test (S_IN and S_REF never on together from any
+register contents).
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - S1
+     - OVR tested on the raw count: inputs at codes 2^N−2 and 2^N−1 read OVR, and at 10 bits codes from about 1020 up were lost
+     - serious
+     - OVR and the clamp test count − D; the no-trip time-out is 2^N·9/8 + D
+     - logic bench at codes 2^N−2, 2^N−1 (no flag) and 2^N (OVR) in both modes. Met
+   * - S2
+     - a drawn OTA held to one extracted row lets the extracted phase margin or noise miss unseen
+     - serious
+     - rows 3 and 4 judged on the extracted OTA; its kind-analog configuration carries the gain, phase-margin and noise rows
+     - ``signoff/invslope_ota.toml`` holds ``ota_dc_gain``, ``ota_phase_margin`` (every corner), ``ota_noise`` and ``ota_flicker_corner`` (tt) on the extracted OTA, and ``signoff/invslope.toml`` has the OTA's ``layout`` key. Met: gain 84.0, 83.9, 74.2 dB, phase margin 80.5, 82.4, 78.3 deg, noise 5.39 uV and corner 156 Hz at tt, extracted; both configurations give SIGNOFF PASS
+   * - S3
+     - START at the same edge as EN rising either skipped WAKE or was lost
+     - serious
+     - WAKE always follows EN rising; that START is held with its MODE
+     - logic bench case; ``adc_en`` starts with this sequence. Met
+
+Review of the first whole converter
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - L1
+     - Rlev was res_xhigh_po: ngspice drops its temperature coefficient, so no corner moves it by +17% / −15%, and its body can settle at a false operating point
+     - minor
+     - Rlev as six res_high_po segments (coefficient modelled)
+     - a scratch follower deck (schematic, no mismatch): systematic offset 0.043 / 0.047 / 0.097 mV against 0.6 mV; the old resistor gave a false operating point at ff_hot (XD at −1.4e9 V). ``ota_ac`` and ``offset_mc`` now run the new resistor at every corner
+   * - L2
+     - the OTA's current came from runs outside CI
+     - minor
+     - each block's current printed by a sign-off bench at every corner
+     - ``ota_ac`` (idd_ota_ua, project row ``ota_current`` ≤ 4.5 uA at tt), ``cmp_delay`` (idd_cmp_ua), ``bias_startup`` (idd_bias_ua). Met: OTA 4.44 uA at tt, extracted
+   * - L3
+     - no ``.noise`` figure contains R8 or R10, whose 4kTR is three times the OTA's noise
+     - minor
+     - the converter's noise stated as the OTA's estimate plus 4kTR over 1/(2·T1)
+     - the README, section Noise: 18.9 uV rms in each mode, computed and labelled so
+   * - L4
+     - block files opened with long narratives and some comments sent the reader to the plan
+     - minor
+     - narratives moved into the design notes; short reasons beside the devices
+     - every ``spice/*.spice`` file now starts at its ``.subckt`` line; the touched benches keep only their title line on top
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - D1
+     - the OTA's kind-analog configuration listed the bias and C_int, which are not drawn, so every row there failed; left out, ngspice could not find them
+     - serious
+     - list only drawn blocks; block benches include the blocks that stay schematic
+     - ``signoff/invslope_ota.toml`` lists the OTA and the comparator, ``signoff/invslope_cmp.toml`` the comparator; ``ota_ac``, ``ota_noise`` and ``cmp_delay`` include ``spice/bias.spice`` (and ``spice/cint.spice``), which the models configuration drops. Both analog configurations pass
+   * - D2
+     - with the OTA's layout key set, the fault ``ota_no_rz`` patches a schematic that no bench simulates, so it is not caught
+     - serious
+     - circuit faults patch blocks that stay schematic
+     - ``ota_no_rz`` is removed; ``bias_startup_on_nb`` patches ``spice/bias.spice`` (the start-up pull-down on NB instead of PB) and is caught by ``bias_startup_current`` (243 nA to 0.002 nA at tt, one run before it was committed); the layout fault ``ota_layout_z_via`` patches the OTA's layout script
+   * - D3
+     - Cc as two 77.4 um MIM squares: the generator clamps a unit to 30 × 30 um, LVS fails on size and the small Cc loses the phase margin
+     - serious
+     - Cc as equal units ≤ 30 um in schematic and layout; metal 4 for the top plate
+     - Cc is 14 units of 30 × 28.3 um (24.0 pF) in both; LVS matches (58 devices, 7 ports); phase margin 78.3 (ff_hot, worst) deg extracted
+   * - D4
+     - the model bench and long configurations run one after another push CI over 30 minutes
+     - minor
+     - the model's own row on a model-only bench; configurations side by side; CI timed
+     - ``make test`` runs the three configurations side by side; CI took @@CI@@. The model is not built yet
+   * - D5
+     - the stock flow reports power only at its slow and fast corners with a default toggle rate
+     - minor
+     - an OpenSTA step after the flow with the typical library and a conversion's activity
+     - not built yet: the flow and ``logic_power`` stand in ``signoff/pending``

@@ -10,11 +10,11 @@ Its technique: the integrator OTA's PMOS input pair is sized for flicker. A conv
 for hundreds of microseconds, so the pair's 1/f noise lands in the code; W·L is chosen so the 1/f
 corner of the OTA's input noise sits below the conversion's noise bandwidth, 1/(2·1024 us) = 488 Hz,
 and the `ota_noise` bench shows that corner from `.noise`. The pair is lvt PMOS, W/L = 200/5 um
-(1000 um² each), in weak inversion at 0.625 uA; its corner is about 157 Hz (see the table).
+(1000 um² each), in weak inversion at 0.625 uA; its corner is 156 Hz on the extracted OTA (see the table).
 
 Hand-written SPICE on the kit's devices (`spice/`), SystemVerilog control (`rtl/`), plain ngspice
-decks (`benches/`). Design notes and failures: `docs/design-notes.md`; the design review table:
-`docs/review.md`.
+decks (`benches/`), Magic Tcl layouts of the OTA and the comparator (`layout/`). Design notes and
+failures: `doc/design-notes.md`; the design review table: `doc/design_review.rst`.
 
 ## Block diagram
 
@@ -36,39 +36,42 @@ decks (`benches/`). Design notes and failures: `docs/design-notes.md`; the desig
 
 Files: `spice/bias.spice`, `ota.spice`, `cmp.spice`, `tg.spice`, `rint.spice`, `cint.spice` (leaf
 cells, one subcircuit each); `spice/integrator.spice` and `spice/adc.spice` (parents, included by
-the decks); `rtl/invslope_ctrl.sv` (control), `tb/` (its bench and the co-simulation wrapper).
+the decks); `layout/invslope_ota.tcl` and `layout/invslope_cmp.tcl` (the drawn blocks);
+`rtl/invslope_ctrl.sv` (control), `tb/` (its bench and the co-simulation wrapper).
 
 ## Results
 
-Every figure below is from `signoff run signoff/invslope.toml` as `make test` runs it (in CI, from a
-fresh clone), on the **schematic** netlists (hand-written SPICE with junction areas and estimated wire
-loads; nothing is drawn yet), with the control co-simulated from its RTL in Icarus. Corners: tt
-(1.8 V, 27 C), ss_cold (ss, 1.7 V, −40 C, passives high), ff_hot (ff, 1.9 V, 85 C, passives low);
-figures are listed in that order. The block benches (ota_ac, ota_noise, offset_mc, cmp_delay) take
-their bias currents from the bias block, as the converter does, so each corner's figure uses that
-corner's own bias current. Each run writes the whole table to
-`build/signoff/invslope/spec/table.md`.
+Every figure below is from `signoff run` on the configurations in `signoff/`, as `make test` runs
+them. The OTA and the comparator are **extracted** from their layouts (Magic, capacitance only).
+The bias, the switches, R8/R10 and C_int are **schematic** (hand-written SPICE with junction areas
+and estimated wire loads). The control is co-simulated from its RTL in Icarus. Corners: tt (1.8 V,
+27 C), ss_cold (ss, 1.7 V, −40 C, passives high), ff_hot (ff, 1.9 V, 85 C, passives low), listed in
+that order. Each run writes its whole table to `build/signoff/NAME/spec/table.md`. Note that
+signoff's table for `signoff/invslope.toml` says "met on the schematic" on every row, the drawn
+blocks' rows too. Its notes list the cells that it simulated from SPICE with no layout extracted,
+and the OTA and the comparator are not among them. The run folder's `netlists/` holds their
+extracted netlists, and the figures differ from `--schematic` runs (table below).
 
 | row (limit) | bench | corners | figure | status |
 |---|---|---|---|---|
 | code8_typ: 8-bit, five inputs 1/32–31/32 FS, ≤ 2 LSB | adc8_five | tt | 0 LSB (codes 8, 64, 128, 192, 248) | met |
-| code8_corners: 8-bit, three inputs, ≤ 3 LSB | adc8_three | tt, ss_cold, ff_hot | 0, 0, 0 LSB (codes 8, 128, 248 at each) | met |
+| code8_corners: 8-bit, three inputs, ≤ 3 LSB | adc8_three | all three | 0, 0, 0 LSB (codes 8, 128, 248 at each) | met |
 | order8_corners: codes in order, step ≥ 1 | adc8_three | all three | 120 codes | met |
 | code10_typ: 10-bit at 31/32 FS, ≤ 4 LSB | adc10_fs | tt | 0 LSB (code 992) | met |
-| ota_dc_gain ≥ 55 dB (worst of VOUT = VCM and 0.25 V) | ota_ac | all three | 84.0, 83.9, 76.8 dB | met |
-| ota_phase_margin ≥ 60 deg (48 pF C_int + comparator load) | ota_ac | all three | 80.5, 82.2, 78.4 deg | met |
-| ota_noise ≤ 10 uV rms, 1 Hz–10 kHz, **estimated from .noise** | ota_noise | tt | 5.39 uV | met (stretch 6 uV met too) |
-| ota_flicker_corner ≤ 488 Hz, **estimated from .noise** | ota_noise | tt | 157 Hz | met |
-| offset_sigma ≤ 3 mV (OTA + 1.9 × comparator, untrimmed, 30 fixed seeds) | offset_mc | tt | 1.53 mV | met |
-| analog_current ≤ 10 uA (mean VDDA current while converting, transient) | adc8_five | tt | 6.66 uA | met |
-| bias_startup_time ≤ 50 us (ramps of 1 us and 1 ms, and EN low → high) | bias_startup | all three | 0.78, 0.80, 0.65 us | met |
+| ota_dc_gain ≥ 55 dB (worst of VOUT = VCM and 0.25 V), extracted OTA | ota_ac | all three | 84.0, 83.9, 74.2 dB | met |
+| ota_phase_margin ≥ 60 deg (C_int + comparator load), extracted OTA | ota_ac | all three | 80.5, 82.4, 78.3 deg | met |
+| ota_noise ≤ 10 uV rms, 1 Hz–10 kHz, extracted OTA, **estimated from .noise** | ota_noise | tt | 5.39 uV | met (stretch 6 uV met too) |
+| ota_flicker_corner ≤ 488 Hz, extracted OTA, **estimated from .noise** | ota_noise | tt | 156 Hz | met |
+| offset_sigma ≤ 3 mV (OTA + 1.9 × comparator, untrimmed, 30 fixed seeds) | offset_mc | tt | 1.71 mV | met |
+| analog_current ≤ 10 uA (mean VDDA current while converting, transient) | adc8_five | tt | 7.16 uA | met |
+| bias_startup_time ≤ 50 us (ramps of 1 us and 1 ms, and EN low → high) | bias_startup | all three | 0.75, 0.75, 0.64 us | met |
 | bias_startup_current ≥ 20 nA | bias_startup | all three | 243, 179, 320 nA | met |
 | logic_bench, logic_reset: failures 0, unknown outputs 0 (control alone) | logic_tb | none (RTL) | 0, 0 | met |
 | model_agreement ≤ 1 LSB | model_vs_tr | — | — | pending: model not built |
 | flow_route, flow_setup, flow_hold; logic_power (reported) | logic_flow | — | — | pending: flow not built |
-| goal total_current_ua ≤ 12 uA | — | — | analog 6.66 uA; logic power not measured yet | pending: flow not built |
+| goal total_current_ua ≤ 12 uA | — | — | analog 7.16 uA; logic power not measured yet | pending: flow not built |
 
-The project's own rows (review findings; `docs/review.md`):
+The project's own rows (review findings, `doc/design_review.rst`):
 
 | row (limit) | bench | corners | figure | status |
 |---|---|---|---|---|
@@ -76,45 +79,112 @@ The project's own rows (review findings; `docs/review.md`):
 | switch_ron_sweep: S_rst over 0.1–1.7 V ≤ 100 kΩ (R1) | tg_ron | all three | 7.3, 22.5, 5.1 kΩ | met |
 | sum_leakage: off switches into SUM ≤ 20 pA (R11) | sum_leak | all three | 0.008, 0.0005, 3.1 pA | met |
 | sum_leakage_low_supply: the same at VDDA = 1.7 V (a crossing that once failed) | sum_leak | all three at 1.7 V | 0.009, 0.0005, 3.1 pA | met |
-| cmp_delay8: comparator delay at 1.1 mV/us ≤ 0.7 us (budget) | cmp_delay | all three | 0.51, 0.60, 0.45 us | met |
+| cmp_delay8: comparator delay at 1.1 mV/us ≤ 0.7 us (budget), extracted comparator | cmp_delay | all three | 0.55, 0.66, 0.48 us | met |
+| ota_current: the OTA's own current ≤ 4.5 uA (budget, tt) | ota_ac | tt | 4.44 uA | met |
+| offset_sigma_corners: offset sigma ≤ 3 mV at the extremes (R9) | offset_mc | ss_cold, ff_hot | 1.75, 1.75 mV | met |
 | en_sequence: EN/START sequences, codes ≤ 2 LSB; exactly 2 DONEs (R5, R7) | adc_en | tt | 0 LSB (128, 128); 2 | met |
 | over_range_flag, over_range_code: 1.06 FS gives OVR and 255 (R4) | adc8_ovr | tt | 1; 255 | met |
 
-The verdict of that run is **SIGNOFF OPEN**: every failing item stands in `signoff/pending` (the
-model, the flow and the goal that needs the flow's logic power). CI (`.ci/run` in a fresh clone with an
-empty HOME) took 6 min 51 s on 8 cores on 2026-12-25 (an earlier run, before the block benches
-took their bias from the bias block, took 13 min 1 s on a busier machine); its figures are the ones
-in the table above.
+The drawn blocks have configurations of their own, `signoff/invslope_ota.toml` and
+`signoff/invslope_cmp.toml` (kind analog). Each requires zero DRC errors in the kit's KLayout deck
+and in Magic's full rules, an LVS match, and its rows on the extracted netlist at the three corners.
 
-Currents at tt (schematic): comparator 1.71 uA at balance (`cmp_delay`, figure idd_cmp_ua), bias
-0.73 uA from VDDA with its IB_CMP output (`bias_startup`, its `info:` line); the converter draws
-6.66 uA while converting (`adc8_five`) and 0.46 nA with EN low (`adc_en`, 3–29 us). The OTA's
-4.29 uA (VOUT at VCM) is from the OTA's first-cut operating-point runs outside CI; no bench in the
-sign-off prints it.
+| block | size | DRC | LVS | rows on the extracted netlist |
+|---|---|---|---|---|
+| OTA (`layout/invslope_ota.tcl`) | 267 × 208 um (55,606 um²) | 0 errors | match (58 devices, 7 ports) | ota_dc_gain, ota_phase_margin (every corner), ota_noise, ota_flicker_corner (tt): met |
+| comparator (`layout/invslope_cmp.tcl`) | 89 × 149 um (13,145 um²) | 0 errors | match (74 devices, 7 ports) | cmp_delay8 (every corner): met |
 
-The noise figures are estimates from `.noise`: ngspice has no periodic noise analysis and its
-devices are silent in transient, so the OTA's input noise is taken at one operating point, alone,
-as a unity follower, and integrated over 1 Hz–10 kHz by `scripts/noisefit.py` (tested in
-`tests/test_noisefit.py`). ngspice drops the thermal noise of res_xhigh_po, so the integrating
-resistors' noise is not in any figure here.
+Schematic against extracted, same benches and corners (`signoff sim ... --schematic`, wire
+estimates removed, against `signoff run`):
 
-![input noise](docs/ota_noise.png)
+| figure | schematic | extracted |
+|---|---|---|
+| ota_ac dc_gain_db | 84.04, 83.94, 74.23 dB | 84.04, 83.93, 74.22 dB |
+| ota_ac pm_deg | 80.55, 82.36, 78.30 deg | 80.55, 82.38, 78.35 deg |
+| ota_noise vn_1_10k_uv, corner_hz (tt) | 5.386 uV, 156.4 Hz | 5.394 uV, 156.0 Hz |
+| cmp_delay delay8_us | 0.387, 0.431, 0.328 us | 0.549, 0.662, 0.484 us |
+| cmp_delay delay10_us | 0.419, 0.459, 0.382 us | 0.593, 0.662, 0.533 us |
+| offset_mc offset_in_mv, sigma of 30 samples | 1.58, 1.59, 1.51 mV | 1.71, 1.75, 1.75 mV |
 
-![a conversion](docs/conversion.png)
+The comparator's wiring slows it by about 0.16–0.23 us, as parasitics would. The OTA's phase margin
+rises by up to 0.05 deg where it should fall, because Magic's extraction counts about 4% more Cc
+(design notes, Layout). The two offset columns draw their samples over different instance lists,
+so they differ by about the spread of a 30-sample sigma (±13%).
+
+The verdict of `signoff/invslope.toml` is **SIGNOFF OPEN**: every failing item stands in
+`signoff/pending` (the model, the flow, and the goal that needs the flow's logic power). The two
+drawn configurations give SIGNOFF PASS. @@CITIME@@
+
+### Currents
+
+| block | tt (uA) | ss_cold (uA) | ff_hot (uA) | bench (figure) |
+|---|---|---|---|---|
+| OTA | 4.44 | 3.16 | 5.96 | ota_ac (idd_ota_ua), output at VCM |
+| comparator, with its IB feed | 2.21 | 1.62 | 2.92 | cmp_delay (idd_cmp_ua), inputs balanced |
+| bias, with its IB_CMP output | 0.73 | 0.54 | 0.96 | bias_startup (idd_bias_ua) |
+
+The converter draws 7.16 uA while converting at tt (`adc8_five`, extracted OTA and
+comparator). With EN low it draws 0.47 nA (`adc_en`, tt, extracted OTA and comparator).
+
+### Noise
+
+The noise figures are estimates from `.noise`. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the OTA's input noise is taken at one operating point, alone, as
+a unity follower, and integrated over 1 Hz–10 kHz by `scripts/noisefit.py` (tested in
+`tests/test_noisefit.py`).
+
+ngspice gives res_xhigh_po's body no thermal noise, so R8 and R10 are in no `.noise` figure. The
+converter's input noise is therefore stated as the OTA's estimate plus the resistor's 4kTR over the
+conversion's noise bandwidth 1/(2·T1), sqrt(4kTR/(2·T1)) at 300 K with the nominal R, and the
+two added as an rms sum:
+
+| mode | R | T1 | 1/(2·T1) | 4kTR term | OTA (`ota_noise`, tt, extracted, 1 Hz–10 kHz) | total, rms sum | in LSB |
+|---|---|---|---|---|---|---|---|
+| 8-bit | R8 = 10.15 MΩ | 256 us | 1953 Hz | 18.1 uV | 5.39 uV | 18.9 uV | 0.006 |
+| 10-bit | R10 = 40.6 MΩ | 1024 us | 488 Hz | 18.1 uV | 5.39 uV | 18.9 uV | 0.024 |
+
+The OTA's term is its 1 Hz–10 kHz figure, wider than either conversion band, so the totals are upper
+bounds for that part. The resistor term does not depend on the mode, because R·1/(2·T1) is the same.
+
+![input noise](doc/ota_noise.png)
+
+The plot is generated by `scripts/plot_noise.py` from the spectrum of `ota_noise` at tt in the
+sign-off run (`build/signoff/invslope/spec/ota_noise/tt/`, extracted OTA).
+
+### Layout
+
+![OTA layout](doc/layout_ota.png)
+
+![comparator layout](doc/layout_cmp.png)
+
+Both pictures are generated by `make layout-png` (`scripts/plot_layout.py`, KLayout's Python
+module) from the GDS that `make layout` builds in `build/layout/`. No GDS, `.mag` or extraction
+output is committed.
+
+![a conversion](doc/conversion.png)
+
+The conversion above is from `make demo` on the schematic netlists, before the layouts
+(`scripts/plot_conversion.py`).
 
 ## Set-up
 
-The project needs, on the machine: ngspice 45 with d_cosim (Icarus), Icarus Verilog, Yosys, the
-SKY130 kit in `$PDK_ROOT`, Python 3 with numpy and pytest, and **`signoff`**, the project's sign-off
-tool. Only a `signoff run` whose last line reads **SIGNOFF PASS** is signed off; SIGNOFF OPEN means
-that every failure stands on the pending list (`signoff/pending`), which `make test` prints.
+The project needs, on the machine: ngspice 45 with d_cosim (Icarus), Icarus Verilog, Yosys, Magic,
+Netgen and KLayout, the SKY130 kit in `$PDK_ROOT`, Python 3 with numpy and pytest, and
+**`signoff`**, the project's sign-off tool. Only a `signoff run` whose last line reads
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure stands on the pending list
+(`signoff/pending`), which `make test` prints.
 
-    make demo    # one 8-bit conversion on transistors at typical (tt); prints its code
-    make test    # unit tests, then 'signoff run' on every configuration in signoff/, then the pending list
+    make            # the co-simulation binary and the layouts (build/layout/*.gds)
+    make test       # unit tests, then 'signoff run' on every configuration in signoff/, side by side, then the pending list
+    make demo       # one 8-bit conversion on transistors at typical (tt); prints its code
+    make mismatch   # the converter under mismatch (adc8_three, 8 fixed seeds, tt); recorded in runs/
+    make layout-png # renders the layouts to doc/layout_*.png ($PYTHON_EXE, which has KLayout's module)
 
-`.ci/run` installs what the tests use and calls `make test`.
+`.ci/run` installs what the tests use and calls `make test`. The plot scripts also import
+matplotlib (`python3 -m pip install matplotlib`), which CI does not need.
 
-While designing, one bench at one corner: `signoff sim signoff/invslope.toml BENCH --corner tt`.
+While designing, one bench at one corner: `signoff sim signoff/invslope.toml BENCH --corner tt`
+(add `--schematic` to simulate the drawn blocks from their schematics).
 
 ## Conversion and fixed delays
 

@@ -1,0 +1,407 @@
+# invslope — design notes
+
+These notes describe how each block works and keep each design failure met while building the
+converter, with its cause and fix, and each attempt at a missed limit (what changed, the figure, the
+run). Figures name the run that made them. They are from the schematic netlists (estimated wire
+loads, junction areas) unless they say extracted.
+
+## Converter (spice/adc.spice, spice/integrator.spice)
+
+The two parent levels are not listed cells. The decks include them and signoff supplies the leaf
+cells. The control (`rtl/invslope_ctrl.sv`) runs as one d_cosim (Icarus) instance, whose model the
+deck defines. Its phase outputs leave the logic through dac_bridges into kit inverters on VDDA, and
+those inverters drive the switches, so no ideal edge reaches an analog block. Digital pins enter the
+logic through kit buffers on VDDD and adc_bridges whose two thresholds are both 0.9 V. An unknown
+between two thresholds would reach Icarus, which reads an unknown followed by a 1 as a second edge.
+The result pins are bridged to 0 and 1.8 V for the bench.
+
+Switch controls come in pairs (on when high, and the complement) from kit inverters on VDDA. The
+switches are sized per use:
+
+| switch | passes | NMOS W/L | PMOS W/L (lvt) | Ron, worst at ss, −40 C, 1.7 V |
+|---|---|---|---|---|
+| S_in8, S_in10 | VIN 0.9–1.7 V | 2/0.25, two in series | 32/4, two in series | 47 kΩ (series pair) |
+| S_in shunt to VCM | middle of the T-switch | 0.42/0.25 | 0.42/4 | holds the middle only |
+| S_ref8, S_ref10 | VREFN 0.1 V | 1/0.25 | 0.42/0.5 | 1.3–1.6 kΩ (NMOS alone) |
+| S_rst | SUM to VOUT 0.25–0.9 V | 8/0.25 | 2/0.5 | 22 kΩ, Ron·C_int ≈ 1 us |
+
+- The PMOS devices are lvt because a regular PMOS does not conduct at 0.9–1.1 V at ss, −40 C and
+  1.7 V. L = 4 um where a PMOS must hold off VIN = 1.7 V against VDDA = 1.9 V at ff, 85 C, where
+  its gate is only 0.2 V above its source.
+- S_in is a T-switch: two TGs in series and a shunt TG from their middle to VCM, on while S_in is
+  off. Off, the inner TG has almost no voltage across it, so the outer TG's leakage goes to VCM and
+  not into SUM. Each series TG has twice the first cut's PMOS width, so the pair's Ron is that of
+  the first single TG.
+- S_rst is held hard off (Vgs ≤ −0.25 V, Vsg ≤ −0.8 V), so its leakage is in fA.
+
+## Integrating R and C (spice/rint.spice, spice/cint.spice)
+
+- R8 is 8 and R10 is 32 equal res_xhigh_po units in series (w = 0.35 um, l = 172.2 um, about
+  1.27 MΩ each at tt), so R8 ≈ 10.15 MΩ and R10 = 4·R8. The 1:4 ratio is a count of equal units and
+  holds across corners. Each unit is its own instance (its own mismatch draw), and the capacitance
+  at every joint lets the simulation show the distributed lag R·Cd/6.
+- A unit's poly-to-substrate capacitance (about 4.9 fF, half at each end) is in the kit model. With
+  2.3 fF of jumper at each joint, R10's distributed capacitance is about 0.23 pF and R8's 56 fF.
+- C_int is four 77.4 um square cap_mim_m3_1 units, 12.03 pF each (2.0 fF/um² over (77.4 + 0.15)²
+  um²), 48.1 pF in all, so R8·C_int = 488 us and the swing is 0.42 V at tt. The kit's first terminal
+  is the top plate. The bottom plate (metal 3, with its substrate capacitance) is placed on the OTA
+  output, the low-impedance side, and the top plate on SUM.
+- **C_int's plates were the other way round.** The file's comment said the bottom plate sat on the
+  OTA output, but the instances put the kit's first terminal, the top plate, there. The kit's
+  ngspice model has no plate-to-substrate capacitance, so no figure moved. Fix: the instances now
+  put the top plate on SUM, as the comment and the OTA's Cc have it.
+
+## Bias (spice/bias.spice)
+
+The bias is a beta multiplier. MN1 (one unit, a diode) and MN2a–d (four units) share the gate NB,
+and RB from MN2's sources to VSSA sets the current. The PMOS mirror MP3/MP4 forces equal branch
+currents. In weak inversion I = n·VT·ln(K)/RB, which is PTAT over RB and gives the least corner
+spread a beta multiplier can. The core carries 2 × 0.25 uA at tt. MNO sinks one unit from the OTA's
+IB and MPO sources one unit into the comparator's.
+
+- Start-up draws no static current once the core runs. Y is a capacitive node, 0 at power-up and
+  reset to 0 by MNRY while EN is low. X = NOR(Y, ENB). With EN high and Y low, X is high and MNS
+  pulls PB low, which turns the PMOS mirror on and charges NB. The weak copy MP5 then charges Y, and
+  once Y passes the NOR's threshold X falls and MNS turns off.
+- Power-down: MPPU pulls PB to VDDA and MNPD pulls NB to VSSA. The NOR holds X low so that the
+  start-up cannot fight the pull-up, and MNRY discharges Y so that the core starts again when EN
+  rises.
+
+- **False current in the start-up bench.** The default trapezoidal integration rang on the bench's
+  10 ohm / 1 nF supply node at 0.2 us steps and showed ±0.12 uA that was not there in the EN-low
+  window. Fix: `option method=gear` in benches/bias_startup.sp; EN-low current now reads 20 pA.
+- **A figure printed as `-0`.** Clamping with `x*(x gt 0)` printed a negative zero, which a lone
+  maximum judges as negative. Fix: clamp with `(x+|x|)/2`.
+- The core current moves with corner as a beta multiplier's does: 179 nA (ss_cold), 243 nA (tt),
+  320 nA (ff_hot) at the outputs; bias plus its outputs 0.99 uA at tt against 0.6 uA of budget plus
+  0.5 uA of outputs. Start-up within 1 us at every corner and both ramps
+  (`signoff sim signoff/invslope.toml bias_startup --corner X`, schematic).
+
+## OTA (spice/ota.spice)
+
+The OTA is a two-stage Miller amplifier whose output rises when INP rises. IB is the diode M0, one
+lvt PMOS unit from VDDA, and the bias block sinks about 0.25 uA from it. ENB high parks the block.
+
+The input pair M1/M2 is lvt PMOS, W/L = 200/5 each, in weak inversion, with its n-well on the tail.
+We chose the large gate area for flicker noise: at 1000 um² per device the pair's own 1/f corner
+sits near 90 Hz. At 0.625 uA a side the pair runs at gm/I ≈ 19 (gm ≈ 12 uS), which keeps the white
+noise low. |Vgs| is 0.38 V at tt and 0.60 V at ss, −40 C, which leaves the tail 0.12 V above its
+Vds,sat at 1.7 V. At equal area a shorter, wider pair has more gm per uA, so L stays at 5 um.
+
+- The NMOS mirror is five 6/20 devices in series on each side (composite 6/100, L = 20 um being the
+  kit model's longest bin). It runs in strong inversion, so its gm is far below the pair's and its
+  noise referred to the input drops by (gm3/gm1)². Its 600 um² of gate per side offsets the NMOS's
+  8× flicker coefficient. In .noise at tt the mirror gives about half the 1/f noise at 1 Hz.
+- Rlev lifts M1's drain XD to the level of the mirror diode (about 0.84 V, while X sits at M6's Vgs,
+  about 0.52 V), so M1 and M2 see equal Vds and the first stage's finite gain (about 200) adds no
+  systematic offset. It carries M1's drain current, which a current source sets, so its own noise
+  reaches X only through M1's gds.
+- M6 (40/1) runs in weak inversion, gm6 ≈ 65 uS at 2.8 uA, against 48 pF on OUT. L = 1 um gives
+  the output resistance and keeps M6 saturated down to VOUT = 0.25 V.
+- Cc is 24.0 pF, 14 equal cap_mim_m3_1 units of 30 × 28.3 um. It sets the unity-gain frequency near
+  70 kHz. The bottom plate (metal 3, with its substrate capacitance) is on OUT and the top plate on Z.
+  Rz (res_high_po 0.69 × 130, about 62 kΩ) puts the left-half-plane zero a little below the output
+  pole, for margin at ff, 85 C, where gm6 is lowest. A triode MOS fed from the bias would track gm6
+  better than poly.
+- Every current source is the same lvt PMOS unit, W/L = 4/4 (0.25 uA in weak inversion), and ratios
+  are set by unit count because the kit's Vth depends on W. The tail has 5 units (1.25 uA) and stage
+  2 has 11 (2.8 uA at VOUT = VCM). The OTA draws 4.44 uA at tt with the bias block's current
+  (`ota_ac`, figure idd_ota_ua).
+- Parked, a local inverter pulls M0's gate line to VDDA (every PMOS source off) and the mirror gates,
+  X, OUT and TAIL go to VSSA. The OUT pull-down (W = 1 um) empties C_int's top plate within WAKE.
+
+Failures and attempts:
+
+- **Mirror ratios set by width came out short** (tail 1.10 instead of 1.25 uA, stage 2 2.70
+  instead of 3.0 uA). Cause: the kit's threshold voltage depends on W. Fix: one unit W/L = 4/4,
+  ratios by count of separate instances.
+- **1.4 mV systematic offset.** Cause: the first-stage output sat at M6's Vgs (0.52 V) while the
+  mirror diode sat at 0.82 V, with a first-stage gain of only about 200. Fix: a level-shift resistor
+  Rlev in M1's drain; under 0.6 mV at every corner.
+- **Phase margin 59.7 deg at ff_hot** with Rz = 29 kohm. Fix: Rz = 62 kohm; 71.6 deg (both with the bench's fixed
+  0.25 uA feed; 78.4 deg with the bias block's own current, see Benches).
+- **OTA current 4.55 uA with 12 stage-2 units**, over its 4.5 uA budget (channel-length
+  modulation). Fix: 11 units, 4.29 uA at tt.
+- **Noise deck: "no data saved for Noise analysis".** Cause: the `save` list of the operating-point
+  check also blocked the noise vectors. Fix: `delete all` before `noise`.
+- **R10's distributed capacitance is about 0.25 pF against its 0.2 pF budget** (0.16 pF from the
+  kit model's poly-to-substrate capacitance, 0.07 pF from the estimated wire loads), so the lag
+  R10·Cd/6 is 1.67 us at tt, not 1.4 us. It is a fixed delay removed in logic (D10), so no
+  specification limit moves; the budget line is noted as exceeded.
+- **ngspice drops the thermal noise of res_xhigh_po's body** (a voltage-dependent behavioural
+  resistor): a 1.27 Mohm unit shows 1.9 nV/rtHz against an expected 145. res_high_po is right
+  (32.0 against 32.06 nV/rtHz). The OTA's noise figure is not affected (Rlev's noise reaches the
+  output only through M1's drain conductance), but any converter-level noise estimate from .noise
+  leaves out R8/R10.
+
+- **ngspice drops res_xhigh_po's temperature coefficient** (about −2.5e-3/K in the kit's data), so
+  no corner run here moves R8/R10 with temperature; the corners move them only by the kit's
+  res high/low. The swing budget (0.27–0.65 V with the coefficient, VOUT ≥ 0.25 V) was sized by
+  hand for it, and ota_ac judges the gain at 0.25 V for that reason; a simulation that carries the
+  coefficient is not run here.
+- **Rlev was res_xhigh_po** (w = 0.35, l = 74, about 545 kΩ). ngspice drops that model's
+  temperature coefficient, so no corner moved Rlev by its +17% at −40 C or −15% at 85 C, and its
+  behavioural body can settle at a false operating point. A follower deck at ff_hot found one: XD
+  at −1.4e9 V and a 374 mV offset. Fix: six res_high_po segments of 0.35 × 90.2 um in series (about
+  91 kΩ each), whose coefficient is modelled. The systematic offset of a unity follower at VCM with
+  the bias block's current and no mismatch is 0.043 / 0.047 / 0.097 mV at tt / ss_cold / ff_hot
+  (0.047 / 0.151 mV at tt / ss_cold with the old resistor). The DC gain at ff_hot fell from 76.8 to
+  74.2 dB, because the modelled resistance at res low and 85 C moves M1's Vds. Both runs are from a
+  scratch follower deck built from offset_mc's OTA part, schematic netlist.
+- **Cc as two 77.4 um MIM squares could not be drawn.** The kit's Magic generator clamps a
+  cap_mim_m3_1 unit to 30 × 30 um. Fix: 14 separate units of 30 × 28.3 um (24.02 pF by the kit's
+  model against 24.05 pF before). ota_ac on the schematic after both repairs: 84.04 / 83.94 /
+  74.23 dB, 80.3 / 82.2 / 78.1 deg; ota_noise 5.39 uV, 156 Hz.
+
+## Control and co-simulation (rtl/invslope_ctrl.sv, spice/adc.spice)
+
+- **Over-range tested on the raw count.** Written from the plan's words, OVR compared the raw count
+  (code plus the fixed delay D) with 2^N, so an input at code 254 read OVR with CODE 255, and at 10
+  bits codes from about 1020 up were lost. Fix: OVR and the clamp test count - D; the no-trip
+  time-out is 2^N·9/8 + D. The logic bench converts codes 2^N-2, 2^N-1 and 2^N in both modes.
+- **START at the same edge as EN rising.** Either WAKE was skipped (START taken at once) or the START
+  was lost (not "in WAKE"). Fix: WAKE always follows EN rising; a START seen at that edge is held with
+  its MODE and run after WAKE. Logic bench case and the transistor deck adc_en.
+- **"Error: time reversal in Icarus Shim VPI".** ngspice steps back after a rejected time point;
+  with a 1 ps Verilog precision the shim reports any step back longer than one tick, and signoff
+  rightly voids a run with an error in it. Fix: the co-simulation wrapper runs at a 10 ns tick
+  (tb/invslope_cosim.sv), far below the 1 us clock; phase edges move by at most 10 ns (0.01 count).
+- **Yosys's slang front end has no `$onehot`.** Fix: the legal-state test written out as a loop.
+
+## Comparator (spice/cmp.spice)
+
+The comparator is open loop. OUT goes high when INP (the integrator output, 0.25 to 0.9 V) rises
+above INN (SUM, about VCM). Along the signal path, as INP rises through INN:
+
+- Stage 1: the offset-setting pair M1/M2 (regular Vt, four 2/6 units a side) drives the res_high_po
+  loads R1/R3 (2.2 MΩ each). N1 falls and N3 rises with a gain of about 12 (9.4 at ff_hot, 14.5 at
+  ss_cold). There is no mirror, so there is no large-gate pole. Resistor mismatch is 0.07% per load.
+- Stage 2: M21/M22 drive lvt PMOS loads, three diode units and two cross-coupled units a side. The
+  positive feedback is 2/3 of the diodes' conductance, set by unit count, so it stays below 1 at
+  every corner and sample and the stage has no hysteresis. The gain is about 7, and the diodes bound
+  the swing.
+- Stage 3: a five-transistor stage M31/M32 with the lvt mirror M33/M34. At balance N5 equals N33.
+- Stage 4: M35a–c (three units matched to M33, gate N5) work against M36a–b (two IB units). At
+  balance M35a–c would carry 0.75 uA against 0.5 uA, so N6 sits high and OUT low and the trip is never
+  early. N6 falls once N5 is about 15 mV above balance, about 2 uV at the input.
+- Output: the inverter M7/M10. N6 swings rail to rail, so the inverter draws no standing current.
+
+IB is a diode-connected NMOS (MB) fed by the bias block, and every tail is a set of IB units. With
+ENB high, IB is pulled to VSSA, VK (the supply of the load resistors and of every PMOS load) is
+opened, the inverter's pull-up is opened and OUT is pulled to VSSA. Parked, it draws 20 pA at tt and
+50 pA at ff_hot. At ss, −40 C and 1.7 V the tail node sits at 0.25 V, 0.15 V above a Vdsat of about
+0.1 V. The comparator alone has a 30-sample mismatch sigma of 0.63 mV, and up and down DC sweeps
+trip at the same point on every sample.
+
+First cut (two-stage, PMOS mirror, long-L inverter):
+- **1.9 us slow.** The high-gain first-stage node carried a 130 fF second-stage gate and had to
+  recover from the rail on gm·slope·t. Fix: first-stage gain limited by a resistor between the
+  mirror nodes; small second-stage gates.
+- **Regular PMOS mirror 1/8 left the pair's drains at 0.58 V, in triode** (Vsg ≈ 1.2 V). Fix: size
+  the mirror for Vsg and check at ss_cold.
+- **Stage-2 PMOS at a shorter L than the mirror gave mV of systematic offset and early trips at
+  ff_hot** (short-channel Vth differs with L). Fix: a replica branch.
+- **Inverter threshold and balance level crossed over temperature** (early trips at ff_hot). Fix:
+  a third stage referenced to the replica; inverter threshold below the balance level everywhere.
+- **lvt pair and mirror gave sigma 2.5–3.5 mV** (lvt mismatch 5.5 and 10.9 mV·um). Fix: regular-Vt
+  pair 8/6, mirror 4/16.
+- **Parked current 0.46 uA (tt), 1.1 uA (ff_hot)**: a PMOS-diode-plus-NMOS-diode path conducted
+  with IB at zero. Fix: ENB switches off the small diodes' supply.
+- **The S_in lvt PMOS leaked 2.3 nA/um at L = 0.35** (VIN 1.7 V, VDDA 1.9 V: its gate only 0.2 V
+  above its source). Fix: L = 4 (0.8 pA/um), W = 16 for Ron; regular NMOS. sum_leak at ff_hot:
+  8.1 pA against 20.
+- Tool traps: a subcircuit parameter named `ln` is ngspice's log function; `signoff sim` on a row
+  with samples uses every core unless given `-j`; a `meas` prints `name = value`, which signoff
+  reads as a figure, so the block benches compute their figures with vector operations (the
+  full-ADC decks' measures, such as code1, are printed and shown by signoff, but no row reads them).
+
+### Comparator delay (row cmp_delay8, 0.7 us at 1.1 mV/us, every corner)
+
+The first cut missed the architecture's delay budget: 0.83 us (tt), 1.03 us (ss_cold), 0.68 us
+(ff_hot), `signoff sim signoff/invslope.toml cmp_delay --corner X`, schematic. Shrinking its PMOS
+mirror trades offset for delay (tt, 1.1 mV/us: sigma 1.0 mV / 0.82 us, 1.11 / 0.70, 1.22 / 0.57,
+1.4 / 0.51), so the topology was changed instead. Attempts (same bench, schematic):
+
+1. Resistor loads on the 8/6 pair, a low-gain second stage (PMOS load of diode units), a PMOS
+   common-source stage, the inverter: 1.11 us at tt (stage-2 pair in triode with regular-Vt
+   loads), 0.98 us with lvt loads. Missed; no other corner run.
+2. Resistor loads (res_xhigh_po, 2.2 Mohm), a preamplifier with diode plus cross-coupled lvt loads
+   (positive feedback 2/3 of the diode conductance by unit count: no hysteresis), a five-transistor
+   stage, a trip-margin stage of 3 matched units against one IB unit, the inverter:
+   0.448 / 0.447 / 0.467 us, 1.75 uA at tt. But res_xhigh_po's voltage-dependent body overflowed
+   in one mismatch sample ("out of range for ^"), which voids the offset row.
+3. Attempt 2 with res_high_po loads (4 × w 0.35, l 552 per side): **0.507 / 0.508 / 0.508 us**
+   (met), delay10 0.54–0.59 us, 1.754 uA at tt, offset_mc sigma 1.48 mV over 30 samples
+   (comparator alone 0.63 mV). Kept.
+- Trip margin set by channel length failed over corners (a 1/10 sink against the balance current
+  held at tt, not at ss_cold). Fix: the ratio by unit count.
+
+### Comparator delay on the extracted layout
+
+The row missed at ss_cold once the comparator was drawn. Each attempt below is the extracted delay8
+at tt / ss_cold / ff_hot, from `signoff run signoff/invslope_cmp.toml` or `signoff sim
+signoff/invslope_cmp.toml cmp_delay --corner X`:
+
+1. First cut passing DRC and LVS: 1.05 / 1.23 / 1.01 us. The metal-3 columns stood side by side and
+   the channel tracks were in alphabetical order, so P1–P3 and N1–N3 coupled 14 fF each, N5–N6
+   6.5 fF, and N6 carried 31 fF against the 3 fF estimated.
+2. Each column placed near its own net's stubs, and the high-impedance nets (N1, N3, P1, P3, N5,
+   N6) given a quiet track or an empty slot beside them: 0.697 / 0.826 / 0.607 us.
+3. Stages 3 and 4 in one mixed row, so N5 and N6 stay short: 0.658 / 0.786 / 0.567 us.
+4. The stage-2 pair moved into the load row: 0.658 / 0.796 / 0.567 us, worse, reverted. With the
+   pair back and the rows centred: 0.648 / 0.779 / 0.564 us.
+5. Schematic runs at ss_cold with added capacitance showed where the delay goes: 8 fF on N5 costs
+   75 ns and on N6 54 ns, while only 6–9 fF of wiring was left on them. Most of their load is
+   their own gates, and they slew on 0.125–0.25 uA. A second stage-3 tail unit alone gave 0.599 /
+   0.714 / 0.543 us (still missed).
+6. A second stage-3 tail unit and a second M36 unit, which keeps the stage-4 ratio at 2/3 and so the
+   trip margin: **0.549 / 0.662 / 0.484 us, met** (delay10 0.593 / 0.662 / 0.533 us). It costs
+   0.5 uA: the comparator draws 2.21 uA at tt, 0.01 uA over its 2.2 uA budget line, and the
+   converter 7.16 uA against the 7.3 uA budget and the 10 uA limit. Kept.
+
+The schematic's wire estimates (2 fF + 0.1 fF/um) were three to nine times too small here: P1/P3
+came out at about 28 fF against 3 fF, N1/N3 at 18 against 5, N5/N6 at 6–9 against 3. The blocks
+that stay schematic (bias, switches, R, C_int) still carry such estimates, so their figures may be
+optimistic by as much.
+
+## Fixed delays (D8, D10 in rtl/invslope_ctrl.sv)
+
+D = 2 (synchroniser and counting convention) + round(comparator delay at the run-down slope +
+resistor lag). First set from the first-cut comparator: with D8 = 2, D10 = 4, adc8_five at tt gave
+9, 65, 129, 193, 249 (ideal 8, 64, 128, 192, 248) and adc10_fs 993 (ideal 992), one count high
+each, so D8 = 3, D10 = 5 (adc8_five then exact, `signoff run`, tt). With the faster comparator
+(0.51 us at 1.1 mV/us, 0.56 us at 0.41 mV/us) the sums predicted 0.6 and 2.2 counts, so D8 = 3 and
+D10 = 4 were tried. adc8_three then gave 8, 128, 248 at ss_cold and at ff_hot (exact), but adc10_fs
+at tt gave 993 with D10 = 4: the 10-bit trip is about 2.7 counts late, not 2.2 (the prediction left
+out what else delays the trip, such as the switches' charge and the OTA's settling at the slow
+slope). D10 = 5 again.
+
+## Crossings (run once, outside CI)
+
+Each block's shortest bench was run once at the crossings the specification's ranges allow, with a
+throwaway configuration outside the repository holding the same cells and benches and three more
+corners: ff, 85 C, 1.7 V, passives low (ff_hot_lowv); ff, 85 C, 1.9 V, passives high
+(ff_hot_passhigh); ss, −40 C, 1.7 V, passives low (ss_cold_passlow). ss, −40 C, 1.7 V with passives
+high is the locked ss_cold. Schematic netlists, `signoff sim CONFIG BENCH --corner X`. The ota_ac and
+cmp_delay rows were run again, with the same throwaway corners, after those benches took their IB
+from the bias block (see Benches below); the first run, with a fixed 0.25 uA feed, gave 81.9 dB /
+71.5 deg, 77.4 / 82.1, 84.4 / 77.8 and 0.51 / 0.58, 0.57 / 0.64, 0.45 / 0.48 us.
+
+| bench | ff_hot_lowv | ff_hot_passhigh | ss_cold_passlow |
+|---|---|---|---|
+| ota_ac gain / PM (IB from the bias block) | 77.8 dB / 77.6 deg | 76.7 dB / 82.6 deg | 84.4 dB / 78.4 deg |
+| cmp_delay delay8 / delay10 (IB from the bias block) | 0.45 / 0.51 us | 0.59 / 0.66 us | 0.45 / 0.50 us |
+| tg_ron ron_max (T-switch S_in) | 8.9 kohm | 6.2 kohm | 47.3 kohm |
+| sum_leak | 3.1 pA (4573 pA before the fix) | 3.1 pA | 0.0005 pA |
+| bias_startup t_settle / iref (1 us and 1 ms ramps) | 0.70 us / 315 nA | 0.86 us / 237 nA | 0.60 us / 244 nA |
+
+Other crossings of the OTA and the bias (ff at −40 C, ss at 85 C, sf, fs) were run in scratch
+during their first cuts, with their own headers; all held.
+
+- **S_in leaked 4.6 nA into SUM at ff, 85 C, VDDA = 1.7 V** with VIN at its top, 1.7 V: the lvt
+  PMOS of the off S_in sits at Vsg = 0 there (at 1.9 V its gate is 0.2 V above its source, which is
+  why the locked ff_hot corner showed only 8 pA). Fix: S_in became the T-switch the design review
+  proposed (two TGs in series, pw = 32 each, with a shunt TG to VCM at the middle, on while S_in is
+  off); 3.1 pA at that crossing. The case is kept as the row `sum_leakage_low_supply` (sum_leak at
+  1.7 V at every corner), and sum_leak now runs the integrator parent itself, not a copy of its
+  switches. S_in's on-resistance (tg_ron, the series pair) is 47 kohm at ss_cold.
+
+### After the layouts
+
+The drawn blocks' shortest benches were run once more on their extracted netlists at two crossings,
+with a throwaway configuration outside the repository that includes `signoff/invslope_ota.toml` or
+`signoff/invslope_cmp.toml` and adds the corners (`signoff sim CONFIG BENCH --corner X`). Every row
+held.
+
+| bench | ff, 85 C, 1.7 V, passives low | ss, −40 C, 1.7 V, passives low |
+|---|---|---|
+| ota_ac gain / PM | 75.7 dB / 77.5 deg | 84.5 dB / 78.0 deg |
+| ota_noise vn / 1/f corner | 6.05 uV / 283 Hz | 4.69 uV / 215 Hz |
+| cmp_delay delay8 / delay10 | 0.48 / 0.53 us | 0.49 / 0.50 us |
+
+## Layout (layout/invslope_ota.tcl, layout/invslope_cmp.tcl)
+
+Each block is one Magic Tcl script that places the kit's generated devices and wires them on metal
+1 to 4. `make layout` runs both into `build/layout/`. The two analog configurations check them:
+zero DRC errors in the KLayout deck and in Magic's full rules, and an LVS match (netgen), with the
+shorted dummies dropped.
+
+OTA, 267 × 208 um:
+
+- The input pair is four W = 50 units a device, ABBA over BAAB, with a dummy at each row end, in
+  its own n-well on TAIL. The pair's dummies are shorted to TAIL, not VDDA, because tied to VDDA
+  their p+ would forward-bias the TAIL well by about 0.5 V.
+- The NMOS mirror stacks are interdigitated in one row with dummies on VSSA. The 19 PMOS current
+  source units stand in one row with dummies on VDDA.
+- Cc is 2 × 7 units, with the bottom plates merged on metal 3 (OUT) and the top plates strapped on
+  metal 4 to a Z bus. Rz and Rlev lie beside M6.
+- Gate and source/drain columns leave each row as metal-1 stubs into channels of metal-2 tracks,
+  one track a net, and metal-3 spines on the left join a net's tracks.
+- VSSA is the only substrate net. Every port is labelled on metal in the top cell.
+
+Comparator, 89 × 149 um:
+
+- Every MOS is a one-finger device with its own guard ring. Rings of equal height are shared by
+  abutment. Rings of unequal height stand 0.5 um apart, because their contact rows would overlap
+  out of step, and are joined on metal 1.
+- The pair is four 2/6 units a side in two rows, D A B B A D over D B A A B D. The two load
+  resistors are one array of 34 res_high_po bars of l = 138 um, the sides interleaved ABBA with a
+  dummy bar at each end. Both chains start at VK, so N1 and N3 leave next to the transistors.
+- Stages 3 and 4 share one row, so N5 and N6 stay short. Each net's metal-3 column stands near its
+  own stubs, and the high-impedance nets keep a quiet track or an empty slot beside them.
+
+Failures:
+
+- **Magic's gencell placed nothing in batch mode** ("Box tool must be present"). Fix: `box 0 0 0 0`
+  after `load`. The OTA script places devices by origin (`gencell_makecell`, then `getcell`),
+  because plain `gencell` places by bounding box, which moves with the contact options.
+- **LU.3 in Magic's rules:** the middle pair units of the OTA sat about 23 um from an n-tap. Fix: a
+  third TAIL tap down the middle, with a symmetric gap so the centroid is kept.
+- **Metal-3 minimum area** at Rz's via stack and at single-track port columns. Fix: a 0.6 × 0.6 um
+  pad, and columns that run 0.4 um past their end tracks.
+- **Contact spacing where guard rings of unequal height were shared** (licon.2, ct.1_b, ct.2,
+  mcon.2). Fix: such rings stand apart.
+- **LVS failed on the estimated wire loads** ("the schematic holds ideal elements"). Fix: the drawn
+  blocks' schematics lose their wire loads, which the extraction now gives.
+- **ota_ac and ota_noise probed the OTA's inner nets** X and XD. Inner nets of a drawn block keep
+  their names only while the layout matches, so the planted layout fault voided the runs instead
+  of failing the row. The probes guarded against res_xhigh_po's false operating point in Rlev,
+  which is now res_high_po, so they were removed; the benches check only labelled nets.
+
+Extracted against schematic (`signoff sim ... --schematic`, same benches, wire loads removed from
+both schematics): the OTA's gain moved by under 0.01 dB and its noise from 5.386 to 5.394 uV. Its
+phase margin rose by up to 0.04 deg instead of falling. Magic's extraction adds the metal-4 to
+metal-3 overlap across each MIM's top plate on top of the MIM device itself (74.5 fF on one
+generator unit, about 4.4%), so the extracted Cc is about 25.1 pF against 24.0 pF, and a larger Cc
+gives more margin. The kit's generator cell alone shows it; we have not worked round it, and C_int
+would show it too once drawn. The comparator's wiring (about 350 fF) slowed it, as described under
+Comparator.
+
+## Planted faults
+
+- `bias_startup_on_nb` (circuit): the start-up pull-down MNS drawn on NB instead of PB holds the
+  core off. Caught by `bias_startup_current`: 243 nA to 0.002 nA at tt in one run before it was
+  committed (`signoff sim signoff/invslope.toml bias_startup --corner tt` on a patched copy). It
+  replaces `ota_no_rz`, which patched the OTA's schematic; once the OTA is drawn no bench simulates
+  that file.
+- `ota_layout_z_via` (layout): the via stack that joins the Cc top-plate bus Z to Rz is drawn at
+  Rz's X end. Cc then lands straight on X and Rz hangs from X. Caught by `ota_phase_margin`: 80.5
+  to 46.7 deg at tt and 78.3 to 44.8 deg at ff_hot on a patched copy. A first version of this fault
+  (the via stack left out, Z floating) made the operating point singular, which is a crash rather
+  than a figure, so the via stack is moved instead.
+
+## Benches
+
+- **The block benches fed IB from a fixed 0.25 uA source**, not from the bias block, so their
+  figures at ss_cold and ff_hot were not the circuit's own there: the beta multiplier gives 0.18 uA
+  at ss_cold and 0.32-0.34 uA at ff_hot. Seen at a review of the benches; the comparator's header
+  already held one run with the bias's own current (0.60 us at ss_cold against the bench's 0.51).
+  Fix: ota_ac, ota_noise, offset_mc and cmp_delay each place invslope_bias, enabled through kit
+  inverters, on the IB pins as the converter does, and fail when a bias core sits at rest at the
+  DC operating point (an output under 50 nA; the start-up does nothing in a DC solution). Figures
+  (`signoff sim signoff/invslope.toml BENCH`, schematic), fixed feed → bias block: gain 84.1 / 84.2 /
+  81.9 → 84.0 / 83.9 / 76.8 dB and phase margin 79.8 / 88.6 / 71.6 → 80.5 / 82.2 / 78.4 deg
+  (tt / ss_cold / ff_hot); noise 5.32 → 5.39 uV and 1/f corner 119 → 157 Hz (the bias's own noise
+  reaches the OTA's tail and stage 2); offset sigma 1.48 → 1.53 mV; comparator delay at 1.1 mV/us
+  0.51 / 0.51 / 0.51 → 0.51 / 0.60 / 0.45 us. Every row still met. The full-ADC decks always ran
+  the bias block.
