@@ -76,7 +76,11 @@ mismatch: cosim layout
 	@{ echo "# make mismatch: signoff sim signoff/sweeps/adc8_mismatch.toml adc8_three --corner tt --samples 8"; \
 	  echo "# run on $$(date -u +%Y-%m-%d), layouts from layout/*.tcl"; \
 	  signoff sim signoff/sweeps/adc8_mismatch.toml adc8_three --corner tt --samples 8 \
-	    --out $(BUILD)/mismatch 2>&1; echo "# exit status $$?"; } | tee runs/adc8_mismatch.txt
+	    --out $(BUILD)/mismatch 2>&1; echo "# exit status $$?"; \
+	  echo "# each run's own log, voided runs too:"; \
+	  for d in $(BUILD)/mismatch/spec/adc8_three/*/; do \
+	    echo "$$(basename $$d): $$(grep -h -E '^codes|^Error|vos_reset_mv =' $$d/run.log | tr '\n' ' ')"; \
+	  done; } | tee runs/adc8_mismatch.txt
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py $(BUILD)/layout/invslope_ota.gds doc/layout_ota.png

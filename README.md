@@ -46,44 +46,47 @@ them. The OTA and the comparator are **extracted** from their layouts (Magic, ca
 The bias, the switches, R8/R10 and C_int are **schematic** (hand-written SPICE with junction areas
 and estimated wire loads). The control is co-simulated from its RTL in Icarus. Corners: tt (1.8 V,
 27 C), ss_cold (ss, 1.7 V, −40 C, passives high), ff_hot (ff, 1.9 V, 85 C, passives low), listed in
-that order. Each run writes its whole table to `build/signoff/NAME/spec/table.md`. Note that
+that order. In the tables, "extracted" means the block's own netlist is its extracted layout (a
+bench's loads may include the bias and C_int as schematic), and "mixed" means a whole converter
+with the OTA and the comparator extracted and the bias, switches, R8/R10 and C_int as schematic.
+Each run writes its whole table to `build/signoff/NAME/spec/table.md`. Note that
 signoff's table for `signoff/invslope.toml` says "met on the schematic" on every row, the drawn
 blocks' rows too. Its notes list the cells that it simulated from SPICE with no layout extracted,
 and the OTA and the comparator are not among them. The run folder's `netlists/` holds their
 extracted netlists, and the figures differ from `--schematic` runs (table below).
 
-| row (limit) | bench | corners | figure | status |
-|---|---|---|---|---|
-| code8_typ: 8-bit, five inputs 1/32–31/32 FS, ≤ 2 LSB | adc8_five | tt | 0 LSB (codes 8, 64, 128, 192, 248) | met |
-| code8_corners: 8-bit, three inputs, ≤ 3 LSB | adc8_three | all three | 0, 0, 0 LSB (codes 8, 128, 248 at each) | met |
-| order8_corners: codes in order, step ≥ 1 | adc8_three | all three | 120 codes | met |
-| code10_typ: 10-bit at 31/32 FS, ≤ 4 LSB | adc10_fs | tt | 0 LSB (code 992) | met |
-| ota_dc_gain ≥ 55 dB (worst of VOUT = VCM and 0.25 V), extracted OTA | ota_ac | all three | 84.0, 83.9, 74.2 dB | met |
-| ota_phase_margin ≥ 60 deg (C_int + comparator load), extracted OTA | ota_ac | all three | 80.5, 82.4, 78.3 deg | met |
-| ota_noise ≤ 10 uV rms, 1 Hz–10 kHz, extracted OTA, **estimated from .noise** | ota_noise | tt | 5.39 uV | met (stretch 6 uV met too) |
-| ota_flicker_corner ≤ 488 Hz, extracted OTA, **estimated from .noise** | ota_noise | tt | 156 Hz | met |
-| offset_sigma ≤ 3 mV (OTA + 1.9 × comparator, untrimmed, 30 fixed seeds) | offset_mc | tt | 1.71 mV | met |
-| analog_current ≤ 10 uA (mean VDDA current while converting, transient) | adc8_five | tt | 7.16 uA | met |
-| bias_startup_time ≤ 50 us (ramps of 1 us and 1 ms, and EN low → high) | bias_startup | all three | 0.75, 0.75, 0.64 us | met |
-| bias_startup_current ≥ 20 nA | bias_startup | all three | 243, 179, 320 nA | met |
-| logic_bench, logic_reset: failures 0, unknown outputs 0 (control alone) | logic_tb | none (RTL) | 0, 0 | met |
-| model_agreement ≤ 1 LSB | model_vs_tr | — | — | pending: model not built |
-| flow_route, flow_setup, flow_hold; logic_power (reported) | logic_flow | — | — | pending: flow not built |
-| goal total_current_ua ≤ 12 uA | — | — | analog 7.16 uA; logic power not measured yet | pending: flow not built |
+| row (limit) | bench | corners | netlist | figure | status |
+|---|---|---|---|---|---|
+| code8_typ: 8-bit, five inputs 1/32–31/32 FS, ≤ 2 LSB | adc8_five | tt | mixed | 0 LSB (codes 8, 64, 128, 192, 248) | met |
+| code8_corners: 8-bit, three inputs, ≤ 3 LSB | adc8_three | all three | mixed | 0, 0, 0 LSB (codes 8, 128, 248 at each) | met |
+| order8_corners: codes in order, step ≥ 1 | adc8_three | all three | mixed | 120 codes | met |
+| code10_typ: 10-bit at 31/32 FS, ≤ 4 LSB | adc10_fs | tt | mixed | 0 LSB (code 992) | met |
+| ota_dc_gain ≥ 55 dB (worst of VOUT = VCM and 0.25 V), extracted OTA | ota_ac | all three | extracted | 84.0, 83.9, 74.2 dB | met |
+| ota_phase_margin ≥ 60 deg (C_int + comparator load), extracted OTA | ota_ac | all three | extracted | 80.5, 82.4, 78.3 deg | met |
+| ota_noise ≤ 10 uV rms, 1 Hz–10 kHz, extracted OTA, **estimated from .noise** | ota_noise | tt | extracted | 5.39 uV | met (stretch 6 uV met too) |
+| ota_flicker_corner ≤ 488 Hz, extracted OTA, **estimated from .noise** | ota_noise | tt | extracted | 156 Hz | met |
+| offset_sigma ≤ 3 mV (OTA + 1.9 × comparator, untrimmed, 30 fixed seeds) | offset_mc | tt | extracted | 1.71 mV | met |
+| analog_current ≤ 10 uA (mean VDDA current while converting, transient) | adc8_five | tt | mixed | 7.16 uA | met |
+| bias_startup_time ≤ 50 us (ramps of 1 us and 1 ms, and EN low → high) | bias_startup | all three | schematic bias | 0.75, 0.75, 0.64 us | met |
+| bias_startup_current ≥ 20 nA | bias_startup | all three | schematic bias | 243, 179, 320 nA | met |
+| logic_bench, logic_reset: failures 0, unknown outputs 0 (control alone) | logic_tb | none (RTL) | RTL | 0, 0 | met |
+| model_agreement ≤ 1 LSB | model_vs_tr | — | — | — | pending: model not built |
+| flow_route, flow_setup, flow_hold; logic_power (reported) | logic_flow | — | — | — | pending: flow not built |
+| goal total_current_ua ≤ 12 uA | — | — | — | analog 7.16 uA; logic power not measured yet | pending: flow not built |
 
 The project's own rows (review findings, `doc/design_review.rst`):
 
-| row (limit) | bench | corners | figure | status |
-|---|---|---|---|---|
-| switch_ron: each switch over its node range ≤ 100 kΩ (R1) | tg_ron | all three | 10.1, 47.3, 6.2 kΩ (S_in T-switch the worst) | met |
-| switch_ron_sweep: S_rst over 0.1–1.7 V ≤ 100 kΩ (R1) | tg_ron | all three | 7.3, 22.5, 5.1 kΩ | met |
-| sum_leakage: off switches into SUM ≤ 20 pA (R11) | sum_leak | all three | 0.008, 0.0005, 3.1 pA | met |
-| sum_leakage_low_supply: the same at VDDA = 1.7 V (a crossing that once failed) | sum_leak | all three at 1.7 V | 0.009, 0.0005, 3.1 pA | met |
-| cmp_delay8: comparator delay at 1.1 mV/us ≤ 0.7 us (budget), extracted comparator | cmp_delay | all three | 0.55, 0.66, 0.48 us | met |
-| ota_current: the OTA's own current ≤ 4.5 uA (budget, tt) | ota_ac | tt | 4.44 uA | met |
-| offset_sigma_corners: offset sigma ≤ 3 mV at the extremes (R9) | offset_mc | ss_cold, ff_hot | 1.75, 1.75 mV | met |
-| en_sequence: EN/START sequences, codes ≤ 2 LSB; exactly 2 DONEs (R5, R7) | adc_en | tt | 0 LSB (128, 128); 2 | met |
-| over_range_flag, over_range_code: 1.06 FS gives OVR and 255 (R4) | adc8_ovr | tt | 1; 255 | met |
+| row (limit) | bench | corners | netlist | figure | status |
+|---|---|---|---|---|---|
+| switch_ron: each switch over its node range ≤ 100 kΩ (R1) | tg_ron | all three | schematic | 10.1, 47.3, 6.2 kΩ (S_in T-switch the worst) | met |
+| switch_ron_sweep: S_rst over 0.1–1.7 V ≤ 100 kΩ (R1) | tg_ron | all three | schematic | 7.3, 22.5, 5.1 kΩ | met |
+| sum_leakage: off switches into SUM ≤ 20 pA (R11) | sum_leak | all three | schematic | 0.008, 0.0005, 3.1 pA | met |
+| sum_leakage_low_supply: the same at VDDA = 1.7 V (a crossing that once failed) | sum_leak | all three at 1.7 V | schematic | 0.009, 0.0005, 3.1 pA | met |
+| cmp_delay8: comparator delay at 1.1 mV/us ≤ 0.7 us (budget), extracted comparator | cmp_delay | all three | extracted | 0.55, 0.66, 0.48 us | met |
+| ota_current: the OTA's own current ≤ 4.5 uA (budget, tt) | ota_ac | tt | extracted | 4.44 uA | met |
+| offset_sigma_corners: offset sigma ≤ 3 mV at the extremes (R9) | offset_mc | ss_cold, ff_hot | extracted | 1.75, 1.75 mV | met |
+| en_sequence: EN/START sequences, codes ≤ 2 LSB; exactly 2 DONEs (R5, R7) | adc_en | tt | mixed | 0 LSB (128, 128); 2 | met |
+| over_range_flag, over_range_code: 1.06 FS gives OVR and 255 (R4) | adc8_ovr | tt | mixed | 1; 255 | met |
 
 The drawn blocks have configurations of their own, `signoff/invslope_ota.toml` and
 `signoff/invslope_cmp.toml` (kind analog). Each requires zero DRC errors in the kit's KLayout deck
@@ -114,6 +117,30 @@ so they differ by about the spread of a 30-sample sigma (±13%).
 The verdict of `signoff/invslope.toml` is **SIGNOFF OPEN**: every failing item stands in
 `signoff/pending` (the model, the flow, and the goal that needs the flow's logic power). The two
 drawn configurations give SIGNOFF PASS. @@CITIME@@
+
+### The converter under mismatch
+
+`make mismatch` runs `adc8_three` at tt with 8 fixed-seed mismatch samples (mixed netlist: the
+extracted OTA and comparator, the rest schematic) and records the result in
+`runs/adc8_mismatch.txt`, failures too. It is too long for the sign-off run.
+
+| sample | codes (ideal 8, 128, 248) | in order, within 3 LSB | VOUT − VCM in RESET (mV) |
+|---|---|---|---|
+| nominal | 8, 128, 248 | yes | 0.05 |
+| 1 | 8, 128, 248 | yes | −0.09 |
+| 2 | 8, 128, 248 | yes | 0.67 |
+| 3 | 7, 127, 248 in its log; voided | listed miss (see below) | −0.36 |
+| 4 | 8, 128, 248 | yes | −0.12 |
+| 5 | 7, 127, 247 | yes | 0.63 |
+| 6 | 9, 129, 249 | yes | −0.14 |
+| 7 | 8, 128, 248 | yes | −0.10 |
+| 8 | 8, 128, 248 | yes | 0.21 |
+
+Seven of the eight samples give codes in order and within 3 LSB (at most 1 LSB off). Sample 3 is a
+listed miss: signoff voids the run, because ngspice printed an error ("out of range for ^" in the
+behavioural body of one R8 segment, res_xhigh_po) during the first Newton steps of the operating
+point. ngspice then reached the operating point by gmin stepping and the conversion ran, but a run
+with an error in it gives no figure. R8 and R10 stay res_xhigh_po, as specified.
 
 ### Currents
 

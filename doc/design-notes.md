@@ -46,10 +46,18 @@ switches are sized per use:
   um²), 48.1 pF in all, so R8·C_int = 488 us and the swing is 0.42 V at tt. The kit's first terminal
   is the top plate. The bottom plate (metal 3, with its substrate capacitance) is placed on the OTA
   output, the low-impedance side, and the top plate on SUM.
+- **res_xhigh_po's body overflowed under mismatch.** In `make mismatch` (adc8_three, 8 samples at
+  tt) sample 3 printed "-1.3404e+159, 2 out of range for ^" in one R8 segment's behavioural body
+  during the first Newton steps of the operating point. ngspice recovered by gmin stepping and the
+  conversion gave 7, 127, 248, but signoff voids a run with an error in it, so the sample is a
+  listed miss in the README. The comparator's loads met the same overflow once and became
+  res_high_po. R8 and R10 stay res_xhigh_po as specified; a starting point for the integrator's
+  nodes (`.nodeset`) is the next thing to try, and has not been tried.
 - **C_int's plates were the other way round.** The file's comment said the bottom plate sat on the
   OTA output, but the instances put the kit's first terminal, the top plate, there. The kit's
-  ngspice model has no plate-to-substrate capacitance, so no figure moved. Fix: the instances now
-  put the top plate on SUM, as the comment and the OTA's Cc have it.
+  ngspice model has no plate-to-substrate capacitance, so in simulation the swap moves only its
+  small series resistance from one plate to the other. Fix: the instances now put the top plate on
+  SUM, as the comment and the OTA's Cc have it.
 
 ## Bias (spice/bias.spice)
 
