@@ -118,8 +118,8 @@ let tc10 = time[k10-1] + (vh - v(out10)[k10-1])*(time[k10]-time[k10-1])/(v(out10
 * ideal crossings: the source ramps reach VCM at start/slope
 let delay8  = (tc8  - 0.1/1.1e3)*1e6
 let delay10 = (tc10 - 0.1/0.41e3)*1e6
-* balanced comparator: mean supply current plus the bias's feed into IB, from 20 us (settled) to the end; steps are uniform
-* (20 ns maximum step, nothing moves), so the sample mean is the time mean
+* balanced comparator: mean supply current plus the bias's feed into IB, from 20 us (settled) to
+* the end; steps are uniform (20 ns maximum step, nothing moves), so the sample mean is the time mean
 let kb = np - mean(time gt 20e-6)*np
 let idd = (mean(i(vmcb)[kb,np-1]) - mean(i(vddb)[kb,np-1]))*1e6
 echo "delay8_us = $&delay8"

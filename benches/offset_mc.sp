@@ -1,7 +1,7 @@
 invslope offset: OTA follower offset and comparator trip point, referred to the input
-* runs: DC sweeps (coarse, then fine) of the comparator's INP around VCM; the OTA follower, a separate instance, sits at its point
 
-* Sign convention (architecture, section Conversion): the code sees vin - Vos + k*Vc in input terms.
+* SIGN CONVENTION
+* The code sees vin - Vos + k*Vc in input terms.
 *   Vos = OTA follower output - VCM (SUM sits at VCM + Vos, and INTEGRATE sees vin - Vos);
 *   Vc  = INP - INN at the comparator's trip (it trips when VOUT = SUM + Vc, which lengthens the
 *         run-down by Vc*R*C/Vref, i.e. k*Vc in input terms with k = R*C/T1 = 1.9 at 8 bits).

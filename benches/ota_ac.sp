@@ -97,7 +97,7 @@ if i(vmoa) < 50e-9 or i(vmca) < 50e-9 or i(vmob) < 50e-9 or i(vmcb) < 50e-9
   echo "the bias core is off at the operating point"
 end
 if bad > 0
-  echo "operating point check failed: outputs or internal nodes out of range"
+  echo "operating point check failed: an output, an input or a bias current out of range"
 end
 let bad_op = bad
 let idd_ota_ua = -1e6 * i(vdoa)

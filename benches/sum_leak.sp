@@ -1,18 +1,14 @@
-invslope switches: leakage into SUM from every off switch (R11)
-* runs: one operating point of the integrator (spice/integrator.spice) with every switch off
+invslope sum_leak: leakage into SUM from every off switch of the integrator
 
-* The integrator as in the converter: the T-switches S_in8/S_in10 from VIN (their shunts to VCM on),
-* S_ref8/S_ref10 from VREFN, invslope_rint between SUM and N8/N10, S_rst between SUM and VOUT, and
-* the OTA (active, fed 0.25 uA at IB). All series switches are off (phase commands low through kit
-* inverters on VDDA). VIN sits at its top, 1.7 V, VREFN at 0.1 V and VOUT at the bottom of its
-* swing, 0.25 V: the largest voltages across the off switches. N8 and N10 both float. In operation
-* one mode's pair is always off and floating while the other's node is driven (its leakage then
-* flows into the driving switch, not into SUM); running both pairs off and floating at once counts
-* both modes' worst case together, so this single case bounds both.
-* SUM is held at 0.9 V by a bench source; its current is the net leakage into SUM (the OTA's input
-* gate included). gmin is lowered so that the simulator's own shunt conductances add no pA.
+* CASE
+* Every series switch is off, with VIN at its top (1.7 V), VREFN at 0.1 V and VOUT at the bottom of
+* its swing (0.25 V), the largest voltages across the off switches. N8 and N10 both float, which
+* counts both modes' worst case at once (in operation the driven mode's leakage flows into its
+* own switch, not into SUM). SUM is held at 0.9 V and its source current is the net leakage, the
+* OTA's input gate included. gmin is lowered so that the simulator's shunts add no pA.
 
 .include $ROOT/spice/integrator.spice
+.include $ROOT/spice/bias.spice
 .option gmin=1e-15
 Vdd   vdd 0 {vdd}
 * phase commands low: every series switch off, the T-switch shunts on
@@ -29,8 +25,15 @@ Vcm   vcms 0 0.9
 Rcm   vcms vcm 1k
 Vvo   vos 0 0.25
 Rvo   vos vout 1k
-* the bias's sink at the OTA's IB pin
-Iib   ib 0 0.25u
+* the bias block sinks the OTA's IB, as in the converter; its comparator output feeds a diode
+Venp  enp 0 {vdd}
+XIENB enp 0 0 vdd vdd benb sky130_fd_sc_hd__inv_1
+XIEN  benb 0 0 vdd vdd ben sky130_fd_sc_hd__inv_1
+Cenb  benb 0 20f
+Cen   ben 0 20f
+XBI   vdd 0 ben benb bo bc invslope_bias
+Vmo   ib bo 0
+XDC   bc bc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * SUM held at VCM; i(Vsum) is the leakage
 Vsum  sum 0 0.9
 
@@ -44,7 +47,7 @@ Cwo   vout 0 20f
 Cwi   ib 0 20f
 
 .option num_threads=1
-.save v(xint.n8) v(xint.n10) v(xint.m8) v(sum) v(vout) v(ctlo) v(ctlb) v(vdd) i(vsum)
+.save v(xint.n8) v(xint.n10) v(xint.m8) v(sum) v(vout) v(ctlo) v(ctlb) v(vdd) i(vsum) i(vmo)
 
 .control
 set num_threads=1
@@ -57,6 +60,11 @@ if v(ctlo) > 0.05 | v(ctlb) < 0.95*v(vdd)
 end
 if abs(v(xint.n8) - 0.9) > 0.1 | abs(v(xint.n10) - 0.9) > 0.1 | abs(v(xint.m8) - 0.9) > 0.05
   echo "ERROR: N8, N10 or the T-switch middle far from VCM, the operating point is not credible"
+  quit 1
+end
+* the bias's start-up does nothing in a DC solution: its core must be running
+if i(vmo) < 50e-9
+  echo "ERROR: the bias core is off at the operating point"
   quit 1
 end
 if abs(v(vout) - 0.25) > 0.05

@@ -1,5 +1,4 @@
-invslope switches: on-resistance of each use size over the node voltage (R1)
-* runs: one DC sweep of the node voltage 0.1-1.7 V, three switches (the S_in T-switch, S_ref, S_rst sizes)
+invslope tg_ron: on-resistance of each switch size over the node voltage, 0.1-1.7 V
 
 * Each switch has both terminals at the swept voltage VA; its B side sits 1 mV above, through a
 * test source whose current gives Ron = 1 mV / |I|. EN/ENB come from kit inverters on VDDA, the

@@ -8,7 +8,6 @@ Needs KLayout's Python module (in $PYTHON_EXE) and the kit's layer colours from 
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # layers shown: wells, diffusion, poly, local interconnect, metals, MIM

@@ -413,3 +413,8 @@ Comparator.
   reaches the OTA's tail and stage 2); offset sigma 1.48 → 1.53 mV; comparator delay at 1.1 mV/us
   0.51 / 0.51 / 0.51 → 0.51 / 0.60 / 0.45 us. Every row still met. The full-ADC decks always ran
   the bias block.
+- **sum_leak still fed the OTA's IB from a fixed 0.25 uA source** after the other block benches
+  had moved to the bias block. Seen at a review of the change. Fix: sum_leak places invslope_bias
+  as the others do, with the same check that its core runs at the operating point. Leakage into
+  SUM at ff_hot 3.100 → 3.097 pA, and 3.101 → 3.098 pA at 1.7 V (`signoff sim
+  signoff/invslope.toml sum_leak`, schematic switches and R, extracted OTA).
