@@ -174,7 +174,7 @@ Review of the plan for the drawn core
      - the model bench and long configurations run one after another push CI over 30 minutes
      - minor
      - the model's own row on a model-only bench; configurations side by side; CI timed
-     - ``make test`` runs the three configurations side by side; CI (``.ci/run`` in a fresh clone) took 17 min 5 s on 8 cores. The model is not built yet
+     - ``make test`` runs the three configurations side by side; CI (``.ci/run`` in a fresh clone) took 17 min 13 s on 8 cores. The model is not built yet
    * - D5
      - the stock flow reports power only at its slow and fast corners with a default toggle rate
      - minor

@@ -117,7 +117,7 @@ so they differ by about the spread of a 30-sample sigma (±13%).
 The verdict of `signoff/invslope.toml` is **SIGNOFF OPEN**: every failing item stands in
 `signoff/pending` (the model, the flow, and the goal that needs the flow's logic power). The two
 drawn configurations give SIGNOFF PASS. CI (`.ci/run` in a fresh clone with an empty HOME, the
-three configurations side by side) took 17 min 5 s on 8 cores on 2026-12-25 and gave the figures
+three configurations side by side) took 17 min 13 s on 8 cores on 2026-12-25 and gave the figures
 above.
 
 ### The converter under mismatch
