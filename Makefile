@@ -3,6 +3,8 @@
 #   make test       unit tests, then signoff run on every configuration in signoff/, then the pending list
 #   make demo       one 8-bit conversion on transistors at typical; prints its code
 #   make mismatch   the converter under mismatch (adc8_three, 8 samples, tt), recorded in runs/
+#   make ramp       the model's 10-bit ramp and its INL at typical, recorded in runs/
+#   make plots      renews the datasheet's PNGs in doc/ (needs matplotlib)
 #   make layout-png renders the drawn blocks to doc/layout_*.png
 SHELL := /bin/bash
 BUILD := build
@@ -15,7 +17,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS ?= invslope_ota invslope_cmp
 LAYOUTS := $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS))
 
-.PHONY: all cosim layout layout-png logic_tb unit test signoff mismatch demo clean
+.PHONY: all cosim layout layout-png logic_tb unit test signoff mismatch ramp plots demo clean
 
 all: cosim layout
 
@@ -40,13 +42,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	  echo "layout $* failed: see $(@D)/$*.log" >&2; rm -f $*.gds; exit 1; fi
 	@test -s $@ || { echo "layout $* wrote no GDS: see $(@D)/$*.log" >&2; exit 1; }
 
-$(BUILD)/tb/ctrl_tb.vvp: $(RTL) tb/invslope_ctrl_tb.sv
-	@mkdir -p $(@D); rm -f $@
-	iverilog -g2012 -o $@ $(RTL) tb/invslope_ctrl_tb.sv 2> $(@D)/iverilog.log; st=$$?; \
-	  grep -v 'sorry: Case unique' $(@D)/iverilog.log; exit $$st
-
-# The control's self-checking bench (signoff bench logic_tb). Prints failures and x_outputs.
-logic_tb: $(BUILD)/tb/ctrl_tb.vvp
+# The control's self-checking bench around the model (signoff bench logic_tb). Prints failures
+# and x_outputs. It compiles each time, so a patched copy of the RTL is never run from an old binary.
+logic_tb:
+	@mkdir -p $(BUILD)/tb; rm -f $(BUILD)/tb/ctrl_tb.vvp
+	@iverilog -g2012 -o $(BUILD)/tb/ctrl_tb.vvp $(RTL) model/invslope_model.sv tb/invslope_ctrl_tb.sv \
+	  2> $(BUILD)/tb/iverilog.log; st=$$?; grep -v 'sorry: Case unique' $(BUILD)/tb/iverilog.log >&2; \
+	  [ $$st -eq 0 ] || { echo "logic_tb: compile failed" >&2; exit 1; }
 	@vvp -n $(BUILD)/tb/ctrl_tb.vvp | grep -v '\$$finish called'
 
 unit:
@@ -81,6 +83,24 @@ mismatch: cosim layout
 	  for d in $(BUILD)/mismatch/spec/adc8_three/*/; do \
 	    echo "$$(basename $$d): $$(grep -h -E '^codes|^Error|vos_reset_mv =' $$d/run.log | tr '\n' ' ')"; \
 	  done; } | tee runs/adc8_mismatch.txt
+
+# The model's 10-bit ramp at typical (block runs, then the model), recorded in runs/ whether it
+# passes or not.
+ramp: cosim layout
+	@mkdir -p runs
+	@{ echo "# make ramp: signoff sim signoff/invslope.toml model_ramp --corner tt"; \
+	  echo "# run on $$(date -u +%Y-%m-%d); OTA and comparator extracted from layout/*.tcl, the rest schematic"; \
+	  signoff sim signoff/invslope.toml model_ramp --corner tt --out $(BUILD)/ramp 2>&1; echo "# exit status $$?"; \
+	  echo "# the model's parameters from this run's block runs:"; \
+	  sed 's/^/#   /' $(BUILD)/ramp/spec/model_ramp/tt/model_params.txt 2>&1; } | tee runs/model_ramp.txt
+
+# The datasheet's plots. Needs matplotlib (python3 -m pip install matplotlib); not run by CI.
+plots: ramp layout-png
+	signoff sim signoff/invslope.toml ota_noise --corner tt > /dev/null
+	$(PYTHON) scripts/plot_noise.py
+	bash scripts/demo.sh > /dev/null
+	$(PYTHON) scripts/plot_conversion.py
+	$(PYTHON) scripts/plot_ramp.py
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py $(BUILD)/layout/invslope_ota.gds doc/layout_ota.png

@@ -100,6 +100,10 @@ let x1 = $lo + 4e-6*(k2-1)
 let vt = x1 + 4e-6*(vh - v(cout)[k2-1])/(v(cout)[k2] - v(cout)[k2-1])
 let vc = vt - 0.9
 let off = (1.9*vc - ($vos))*1e3
+let vos_ota_mv = $vos*1e3
+let vc_cmp_mv = vc*1e3
 echo "offset_in_mv = $&off"
+echo "vos_ota_mv = $&vos_ota_mv"
+echo "vc_cmp_mv = $&vc_cmp_mv"
 .endc
 .end

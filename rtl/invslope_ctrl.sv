@@ -1,35 +1,6 @@
-// invslope_ctrl: phase sequencer and counter of the invslope dual-slope ADC.
-//
-// Phases (architecture, section Conversion): WAKE (128 cycles after EN rises) -> RESET (128) ->
-// INTEGRATE (2^N) -> DEINTEGRATE (to the comparator's trip, at most 2^N*9/8 + D cycles) -> DONE (1).
-// N = 8 (MODE = 0) or 10 (MODE = 1), latched at START.
-//
-// Rules kept here:
-// - START is taken only while EN is high. A START in IDLE (awake) starts RESET at once. One START
-//   that arrives in WAKE or DONE, or at the very edge where EN is seen rising, is held with its MODE
-//   and run next; WAKE always follows EN rising, so that START runs after WAKE. START while a
-//   conversion runs (RESET, INTEGRATE, DEINTEGRATE) is ignored. BUSY is high from the edge that takes
-//   or holds a START to the end of the DONE cycle of the conversion it ran (it stays high when a held
-//   START follows).
-// - EN low returns the control to IDLE at the next edge, clears a held START and BUSY, and opens
-//   every switch but S_RST at once (the phase outputs are gated by EN).
-// - The raw count in DEINTEGRATE includes a fixed delay D (synchroniser latency, counting
-//   convention, comparator delay at the mode's run-down slope, resistor lag), one design constant per
-//   mode, removed here and never trimmed per part. The code is count - D. UNR: the comparator is seen
-//   past threshold at a raw count below D (the code would be negative): CODE = 0. OVR: count - D >=
-//   2^N, or no trip by 2^N*9/8 + D: CODE = 2^N - 1. The counter has 11 bits (N+1 at 10 bits).
-// - S_IN and S_REF are decoded from separate one-hot state bits so that they are never on together
-//   for any register contents, reset or not. S_REF closes on the falling edge after DEINTEGRATE
-//   starts, so that the count rounds rather than truncates.
+// Phase sequencer and counter of the invslope dual-slope converter.
 module invslope_ctrl #(
-    // Fixed delays, in counts: D = 2 (synchroniser and counting convention) + round(comparator
-    // delay at the mode's run-down slope + resistor lag R*Cd/6 + what else delays the trip).
-    // Set from the transistor runs at typical, schematic netlist ('signoff sim
-    // signoff/invslope.toml adc8_five --corner tt', and adc10_fs): with the present comparator
-    // (0.51 us at 1.1 mV/us, 0.56 us at 0.41 mV/us) adc8_five gives 8, 64, 128, 192, 248 with
-    // D8 = 3, and adc10_fs gave 993 with D10 = 4 (ideal 992), so D10 = 5: the 10-bit trip comes
-    // about 2.7 counts late (lag 1.67 us, comparator 0.56 us, and the rest). The design notes,
-    // section Fixed delays, keep every run.
+    // fixed delays in counts, removed from the raw count (never trimmed per part)
     parameter int unsigned D8  = 3,
     parameter int unsigned D10 = 5
 ) (
@@ -119,6 +90,7 @@ module invslope_ctrl #(
       OVR       <= 1'b0;
       UNR       <= 1'b0;
     end else if (!EN || !legal) begin
+      // EN low (or an illegal state) returns to IDLE and drops a held START
       st    <= 6'b1 << IDLE;
       cnt   <= '0;
       awake <= 1'b0;
@@ -130,6 +102,7 @@ module invslope_ctrl #(
       unique case (1'b1)
         st[IDLE]: begin
           cnt <= '0;
+          // a START before WAKE has run is held with its MODE and run after WAKE
           if (!awake) begin
             st <= 6'b1 << WAKE;
             if (START) begin
@@ -180,6 +153,8 @@ module invslope_ctrl #(
             cnt <= cnt + 11'd1;
           end
         end
+        // the raw count holds the fixed delay D: under D is under-range, 2^N or more over-range,
+        // and no trip by 2^N*9/8 + D ends the conversion as over-range
         st[DEINT]: begin
           if (cmp_s2) begin
             st   <= 6'b1 << DONE_S;
@@ -207,6 +182,7 @@ module invslope_ctrl #(
             cnt <= cnt + 11'd1;
           end
         end
+        // a START in the DONE cycle runs next, BUSY kept high
         st[DONE_S]: begin
           cnt <= '0;
           if (pend || START) begin

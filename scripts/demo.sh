@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # make demo: one 8-bit conversion of VIN = VCM + 0.4 V (1/2 of full scale) on transistors at the
-# typical corner (schematic netlist, the control co-simulated in Icarus); prints its code.
+# typical corner (OTA and comparator extracted, the rest schematic; the control co-simulated in
+# Icarus); prints its code.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=$(signoff sim signoff/invslope.toml demo --corner tt)

@@ -1,24 +1,26 @@
-// Self-checking Icarus bench of invslope_ctrl alone (no analog model yet).
-//
-// The integrator and comparator are stood in for by a timed comparator edge: in DEINTEGRATE the
-// comparator rises (c + delta) clock periods after S_REF closes, where c is the ideal code (in counts)
-// and delta = D - 2 + 0.25 is a fixed delay whose integer part the control removes (D is the DUT's
-// per-mode constant; the 2 is the synchroniser and counting convention, see rtl/invslope_ctrl.sv).
-// For the under-range cases the comparator is instead raised k cycles before DEINTEGRATE starts.
-//
-// Prints, as the sign-off reads them:  failures = N   and   x_outputs = N
-// failures counts every failed check; x_outputs is the largest number of output bits seen unknown
-// at any sample from the reset test on.
+// Self-checking bench of the control around the real-number model; prints failures and x_outputs.
 `timescale 1ns / 1ps
 module invslope_ctrl_tb;
   localparam real T = 1000.0;  // 1 MHz
 
   logic CLK = 1'b0, RST_N = 1'b0, EN = 1'b0, START = 1'b0, MODE = 1'b0;
-  logic CMP = 1'b0;
+  logic CMP;
   logic S_RST, S_IN8, S_REF8, S_IN10, S_REF10, DONE, BUSY, OVR, UNR;
   logic [9:0] CODE;
 
   invslope_ctrl dut (.*);
+
+  // ---- the analog part: the real-number model at its typical parameters ----
+  // The count's edges (codes 2^N - 2 to 2^N, a comparator up k cycles early) are placed by a timed
+  // comparator edge instead, because an input that lands on a given count depends on the model's
+  // delays to a fraction of a count.
+  real VIN = 0.9, VCM = 0.9, VREFN = 0.1;
+  logic cmp_model, cmp_timed = 1'b0;
+  bit   use_model = 1'b1;
+  assign CMP = use_model ? cmp_model : cmp_timed;
+
+  invslope_model analog (.VIN, .VCM, .VREFN, .EN, .S_RST, .S_IN8, .S_REF8, .S_IN10, .S_REF10,
+                         .CMP(cmp_model));
 
   always #(T / 2) CLK = ~CLK;
 
@@ -29,11 +31,14 @@ module invslope_ctrl_tb;
   wire ref_any = S_REF8 | S_REF10;
   wire in_any  = S_IN8 | S_IN10;
 
-  // ---- comparator stand-in ----
-  real c_target = 0.0;       // ideal code of the present input, in counts
-  int  unr_k    = -1;        // >= 0: raise CMP k cycles before DEINTEGRATE instead
+  // ---- timed comparator edge ----
+  // In DEINTEGRATE it rises (c + D - 2 + 0.25) periods after S_REF closes, c the ideal code in
+  // counts (the 2 is the synchroniser and counting convention); for under-range it rises k cycles
+  // before DEINTEGRATE instead.
+  real c_target = 0.0;
+  int  unr_k    = -1;
   real t_ref    = 0.0;
-  bit  cmp_model_on = 1'b1;  // off while a test drives CMP itself
+  bit  cmp_model_on = 1'b1;  // off while a test drives the state itself
 
   function automatic real delta_for(input logic m);
     return (m ? real'(dut.D10) : real'(dut.D8)) - 2.0 + 0.25;
@@ -43,10 +48,10 @@ module invslope_ctrl_tb;
 
   always #5 begin
     if (cmp_model_on) begin
-      if (S_RST) CMP = 1'b0;
+      if (S_RST) cmp_timed = 1'b0;
       else if (ref_any && unr_k < 0 &&
                ($realtime - t_ref) >= (c_target + delta_for(dut.mode_q)) * T)
-        CMP = 1'b1;
+        cmp_timed = 1'b1;
     end
   end
 
@@ -62,7 +67,7 @@ module invslope_ctrl_tb;
       n = dut.mode_q ? 1024 : 256;
       if (in_cycles == n - unr_k - 1) begin
         #(T / 4);
-        CMP = 1'b1;
+        cmp_timed = 1'b1;
       end
     end
   end
@@ -145,6 +150,41 @@ module invslope_ctrl_tb;
     cycles(140);
   endtask
 
+  // Convert an input through the model: the code within `bound` of the ideal 2^N (VIN - VCM) / 0.8
+  // V, clamped to 0 .. 2^N - 1, and the flags as expected.
+  task automatic convert_v(input logic m, input real vin, input int bound, input bit exp_ovr,
+                           input bit exp_unr, input string name);
+    bit came;
+    real ideal;
+    int n, err;
+    n = m ? 1024 : 256;
+    ideal = n * (vin - 0.9) / 0.8;
+    if (ideal < 0.0) ideal = 0.0;
+    if (ideal > n - 1) ideal = n - 1;
+    @(negedge CLK);
+    VIN = vin;
+    pulse_start(m);
+    check(BUSY === 1'b1, {name, ": BUSY after START"});
+    wait_done(3000, came);
+    check(came, {name, ": DONE came"});
+    if (came) begin
+      err = int'(CODE) - $rtoi(ideal + 0.5);
+      check(err <= bound && err >= -bound,
+            $sformatf("%s: CODE %0d, ideal %.2f, bound %0d", name, CODE, ideal, bound));
+      check(OVR === exp_ovr, $sformatf("%s: OVR %0b, expected %0b", name, OVR, exp_ovr));
+      check(UNR === exp_unr, $sformatf("%s: UNR %0b, expected %0b", name, UNR, exp_unr));
+    end
+    cycles(2);
+    check(BUSY === 1'b0, {name, ": BUSY low after DONE"});
+  endtask
+
+  // code bounds around the model: 1 LSB at 8 bits, 2 LSB at 10 bits
+  localparam int B8 = 1, B10 = 2;
+
+  function automatic real vin_of(input int n, input real code);
+    return 0.9 + 0.8 * code / n;
+  endfunction
+
   int t_en, t_in;
   bit came;
 
@@ -165,59 +205,52 @@ module invslope_ctrl_tb;
 
     wake();
 
-    // ---- ordinary conversions, both modes ----
-    convert(1'b0, 8.0,   8,   0, 0, "8-bit 1/32 FS");
-    convert(1'b0, 128.0, 128, 0, 0, "8-bit 1/2 FS");
-    convert(1'b0, 248.0, 248, 0, 0, "8-bit 31/32 FS");
-    convert(1'b0, 100.1, 100, 0, 0, "8-bit 100.1 (+0.25) rounds down");
-    convert(1'b0, 100.3, 101, 0, 0, "8-bit 100.3 (+0.25) rounds up");
-    convert(1'b1, 32.0,  32,  0, 0, "10-bit 1/32 FS");
-    convert(1'b1, 992.0, 992, 0, 0, "10-bit 31/32 FS");
+    // ---- fixed inputs through the model, both modes ----
+    convert_v(1'b0, vin_of(256, 8),    B8,  0, 0, "model 8-bit 1/32 FS");
+    convert_v(1'b0, vin_of(256, 128),  B8,  0, 0, "model 8-bit 1/2 FS");
+    convert_v(1'b0, vin_of(256, 248),  B8,  0, 0, "model 8-bit 31/32 FS");
+    convert_v(1'b1, vin_of(1024, 32),  B10, 0, 0, "model 10-bit 1/32 FS");
+    convert_v(1'b1, vin_of(1024, 512), B10, 0, 0, "model 10-bit 1/2 FS");
+    convert_v(1'b1, vin_of(1024, 992), B10, 0, 0, "model 10-bit 31/32 FS");
 
-    // ---- near full scale: the flag tests the count after D is removed ----
-    convert(1'b0, 254.0,  254,  0, 0, "8-bit code 2^N-2");
-    convert(1'b0, 255.0,  255,  0, 0, "8-bit code 2^N-1");
-    convert(1'b0, 256.0,  255,  1, 0, "8-bit code 2^N is OVR");
-    convert(1'b1, 1022.0, 1022, 0, 0, "10-bit code 2^N-2");
-    convert(1'b1, 1023.0, 1023, 0, 0, "10-bit code 2^N-1");
-    convert(1'b1, 1024.0, 1023, 1, 0, "10-bit code 2^N is OVR");
+    // ---- ramps through the model ----
+    for (int k = 0; k < 32; k++)
+      convert_v(1'b0, vin_of(256, 8 * k + 3.3), B8, 0, 0, $sformatf("model 8-bit ramp %0d", k));
+    for (int k = 0; k < 16; k++)
+      convert_v(1'b1, vin_of(1024, 64 * k + 21.7), B10, 0, 0, $sformatf("model 10-bit ramp %0d", k));
 
-    // ---- R4: above full scale ----
-    convert(1'b0, 1.05 * 256,  255,  1, 0, "R4 8-bit 1.05 FS");
-    convert(1'b0, 1.12 * 256,  255,  1, 0, "R4 8-bit 1.12 FS");
-    convert(1'b0, 1.2 * 256,   255,  1, 0, "R4 8-bit 1.2 FS (no trip)");
-    convert(1'b1, 1.05 * 1024, 1023, 1, 0, "R4 10-bit 1.05 FS");
-    convert(1'b1, 1.12 * 1024, 1023, 1, 0, "R4 10-bit 1.12 FS");
-    convert(1'b1, 1.2 * 1024,  1023, 1, 0, "R4 10-bit 1.2 FS (no trip)");
+    // ---- R4 and R6 through the model: over and under the range ----
+    convert_v(1'b0, vin_of(256, 1.1 * 256),   0, 1, 0, "model R4 8-bit 1.1 FS");
+    convert_v(1'b1, vin_of(1024, 1.1 * 1024), 0, 1, 0, "model R4 10-bit 1.1 FS");
+    convert_v(1'b0, 0.89, 0, 0, 1, "model R6 8-bit 10 mV under VCM");
+    convert_v(1'b1, 0.89, 0, 0, 1, "model R6 10-bit 10 mV under VCM");
 
-    // ---- R6: comparator already past threshold 3, 2, 1, 0 cycles before DEINTEGRATE ----
-    for (int k = 3; k >= 0; k--) begin
-      unr_k = k;
-      convert(1'b0, 0.0, 0, 0, 1, $sformatf("R6 8-bit CMP up %0d cycles early", k));
-      convert(1'b1, 0.0, 0, 0, 1, $sformatf("R6 10-bit CMP up %0d cycles early", k));
-    end
-    unr_k = -1;
-    convert(1'b0, 0.0, 0, 0, 0, "8-bit zero input: code 0, no wrap");
+    // ---- MODE changes between conversions ----
+    convert_v(1'b0, vin_of(256, 77.4),  B8,  0, 0, "model MODE 8 after 10");
+    convert_v(1'b1, vin_of(1024, 700),  B10, 0, 0, "model MODE 10 after 8");
+    convert_v(1'b0, vin_of(256, 200.6), B8,  0, 0, "model MODE 8 after 10, again");
 
-    // ---- R10: START in DONE is held and run next; BUSY stays high ----
-    c_target = 60.0;
+    // ---- R10: START in DONE is held and run next, BUSY stays high; VIN moves in DONE ----
+    @(negedge CLK);
+    VIN = vin_of(256, 60);
     pulse_start(1'b0);
     wait_done(3000, came);
-    check(came, "R10 DONE: first DONE");
-    // START in the DONE cycle itself
+    check(came && CODE === 10'd60, $sformatf("R10 DONE: first conversion (came %0b CODE %0d)", came, CODE));
     START = 1'b1; MODE = 1'b0;
+    VIN = vin_of(256, 170);
     @(posedge CLK);   // the edge that ends DONE samples it
     @(negedge CLK);
     START = 1'b0;
-    c_target = 70.0;
     cycles(1);
     check(BUSY === 1'b1, "R10 DONE: BUSY stays high for the held START");
     wait_done(3000, came);
-    check(came && CODE === 10'd70, $sformatf("R10 DONE: held START converted (came %0b CODE %0d)", came, CODE));
+    check(came && CODE >= 10'd169 && CODE <= 10'd171,
+          $sformatf("R10 DONE: held START converted (came %0b CODE %0d)", came, CODE));
     cycles(2);
 
     // ---- R5: EN falling mid-conversion ----
-    c_target = 100.0;
+    @(negedge CLK);
+    VIN = vin_of(256, 100);
     pulse_start(1'b0);
     wait (in_any);
     cycles(50);
@@ -230,15 +263,16 @@ module invslope_ctrl_tb;
     wait_done(2000, came);
     check(!came, "R5: no DONE after EN fell");
 
-    // ---- R10: START in WAKE is held and run after WAKE ----
+    // ---- R7, R10: START in WAKE is held and run after WAKE, in its own MODE ----
     @(negedge CLK);
     EN = 1'b1;
+    VIN = vin_of(1024, 360);
     cycles(40);
-    c_target = 90.0;
     pulse_start(1'b1);
     check(BUSY === 1'b1, "R10 WAKE: BUSY after START in WAKE");
     wait_done(3000, came);
-    check(came && CODE === 10'd90 && !OVR && !UNR, "R10 WAKE: held START converted in 10-bit mode");
+    check(came && CODE >= 10'd358 && CODE <= 10'd362 && !OVR && !UNR,
+          $sformatf("R10 WAKE: held START converted in 10-bit mode (CODE %0d)", CODE));
     cycles(2);
 
     // ---- EN rising and START at the same edge: WAKE runs whole, START held with its MODE ----
@@ -246,8 +280,8 @@ module invslope_ctrl_tb;
     EN = 1'b0;
     cycles(5);
     @(negedge CLK);
+    VIN = vin_of(1024, 500);
     EN = 1'b1; START = 1'b1; MODE = 1'b1;
-    c_target = 500.0;
     t_en = $rtoi($realtime / T);
     @(negedge CLK);
     START = 1'b0; MODE = 1'b0;
@@ -257,18 +291,42 @@ module invslope_ctrl_tb;
     check(S_IN10 === 1'b1, "EN+START: held MODE (10-bit) used");
     check(t_in - t_en >= 256, $sformatf("EN+START: WAKE + RESET of 256 cycles (saw %0d)", t_in - t_en));
     wait_done(3000, came);
-    check(came && CODE === 10'd500, "EN+START: converted after WAKE");
+    check(came && CODE >= 10'd498 && CODE <= 10'd502,
+          $sformatf("EN+START: converted after WAKE (CODE %0d)", CODE));
     cycles(2);
 
     // ---- a START while a conversion runs is ignored ----
-    c_target = 30.0;
+    @(negedge CLK);
+    VIN = vin_of(256, 30);
     pulse_start(1'b0);
     cycles(200);
     pulse_start(1'b1);
     wait_done(3000, came);
-    check(came && CODE === 10'd30, "START during a conversion: first result");
+    check(came && CODE >= 10'd29 && CODE <= 10'd31, "START during a conversion: first result");
     wait_done(1500, came);
     check(!came, "START during a conversion: ignored");
+
+    // ---- edges of the count, timed comparator ----
+    use_model = 1'b0;
+    convert(1'b0, 100.1, 100, 0, 0, "8-bit 100.1 (+0.25) rounds down");
+    convert(1'b0, 100.3, 101, 0, 0, "8-bit 100.3 (+0.25) rounds up");
+    convert(1'b0, 254.0,  254,  0, 0, "8-bit code 2^N-2");
+    convert(1'b0, 255.0,  255,  0, 0, "8-bit code 2^N-1");
+    convert(1'b0, 256.0,  255,  1, 0, "8-bit code 2^N is OVR");
+    convert(1'b1, 1022.0, 1022, 0, 0, "10-bit code 2^N-2");
+    convert(1'b1, 1023.0, 1023, 0, 0, "10-bit code 2^N-1");
+    convert(1'b1, 1024.0, 1023, 1, 0, "10-bit code 2^N is OVR");
+    convert(1'b0, 1.05 * 256,  255,  1, 0, "R4 8-bit 1.05 FS");
+    convert(1'b0, 1.2 * 256,   255,  1, 0, "R4 8-bit 1.2 FS (no trip)");
+    convert(1'b1, 1.05 * 1024, 1023, 1, 0, "R4 10-bit 1.05 FS");
+    convert(1'b1, 1.2 * 1024,  1023, 1, 0, "R4 10-bit 1.2 FS (no trip)");
+    for (int k = 3; k >= 0; k--) begin
+      unr_k = k;
+      convert(1'b0, 0.0, 0, 0, 1, $sformatf("R6 8-bit CMP up %0d cycles early", k));
+      convert(1'b1, 0.0, 0, 0, 1, $sformatf("R6 10-bit CMP up %0d cycles early", k));
+    end
+    unr_k = -1;
+    convert(1'b0, 0.0, 0, 0, 0, "8-bit zero input: code 0, no wrap");
 
     // ---- phases exclusive from any register contents ----
     cmp_model_on = 1'b0;
@@ -291,7 +349,7 @@ module invslope_ctrl_tb;
 
   // A hang is a failure, not a silent end.
   initial begin
-    #(T * 60000);
+    #(T * 200000);
     $display("FAIL bench timed out");
     $display("failures = %0d", failures + 1);
     $display("x_outputs = %0d", x_max);

@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+"""The model's command benches: block runs at the sign-off's corner, then the real-number model.
+
+model_bench.py five     model codes for adc8_five's five inputs        err_max_lsb
+model_bench.py vs_tr    model and transistor codes for adc8_three's    code_diff_max_lsb
+model_bench.py ramp     10-bit ramp through the model                  inl10_lsb
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LSB8 = 0.8 / 256
+VCM = 0.9
+
+# adc8_five's and adc8_three's inputs
+FIVE = [0.925, 1.1, 1.3, 1.5, 1.675]
+THREE = [0.925, 1.3, 1.675]
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open|^Undefined parameter|Too (few|many) parameters")
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class Failed(Exception):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise Failed(f"{name} is not set: run this through the sign-off (signoff sim or run)")
+    return value
+
+
+def subckts(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def inline(path, given, seen=()):
+    """The deck's text with the project's includes read in; files whose cells the sign-off supplies
+    are left out, as the sign-off does for a deck."""
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).split("\n"):
+        match = re.match(r"""(?i)^\s*\.inc\w*\s+['"]?([^'"\s]+)""", line)
+        if not match:
+            if line.strip().lower() != ".end":
+                lines.append(line)
+            continue
+        other = Path(match[1]) if Path(match[1]).is_absolute() else path.parent / match[1]
+        if not other.exists():
+            raise Failed(f"{path}: included file {match[1]} is missing")
+        cells = subckts(other.read_text())
+        if cells and cells <= given or other in seen:
+            continue
+        lines += inline(other, given, (*seen, path))
+    return lines
+
+
+def run_deck(name, deck, folder, header, netlist):
+    """One block run: header and the sign-off's cells, then the deck's body. Returns its figures."""
+    given = subckts(Path(netlist).read_text())
+    body = inline(ROOT / deck, given)[1:]
+    text = "\n".join([f"invslope {name}: block run for the model", f'.include "{header}"',
+                      f'.include "{netlist}"', *body, ".end", ""])
+    cosim = re.search(r'sim_args=\["([^"]+)"\]', text)
+    if cosim:
+        # ngspice lowers the case of a path in sim_args, so the binary is linked into the folder
+        link = folder / "cosim.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(cosim[1])
+        text = text.replace(cosim[1], "./cosim.vvp")
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    output = log.read_text(errors="replace")
+    errors = [line for line in output.split("\n") if ERROR.search(line)]
+    if status or errors:
+        raise Failed(f"block run {name} failed (exit {status}): {errors[:2]}; see {log}")
+    values = {}
+    for line in output.split("\n"):
+        match = VALUE.match(line)
+        if match:
+            values[match[1]] = float(match[2])
+    return values, output
+
+
+def need(values, name, run):
+    if name not in values or not math.isfinite(values[name]):
+        raise Failed(f"block run {run} printed no {name}")
+    return values[name]
+
+
+def deck_param(deck, name):
+    match = re.search(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)", (ROOT / deck).read_text())
+    if not match:
+        raise Failed(f"{deck} has no .param {name}")
+    return float(match[1])
+
+
+def block_parameters(folder, header, netlist):
+    """The model's parameters from the block runs at this corner."""
+    p = {"VDD": float(env("SIGNOFF_VDD")), "TEMP_C": float(env("SIGNOFF_TEMP"))}
+
+    ota, _ = run_deck("model_ota", "benches/model_ota.sp", folder, header, netlist)
+    for level, key in (("1.3", "1V3"), ("0.9", "0V9"), ("0.5", "0V5"), ("0.3", "0V3"), ("0.2", "0V2"), ("0.1", "0V1")):
+        p[f"A_DB_{key}"] = need(ota, f"gain_db_at_{level}", "model_ota")
+    p["UGF_HZ"] = need(ota, "ugf_hz", "model_ota")
+    # white-equivalent density of the .noise estimate over 1 Hz to 10 kHz
+    p["EN_OTA"] = need(ota, "vn_1_10k_v", "model_ota") / math.sqrt(10e3 - 1)
+
+    rsw, _ = run_deck("model_rsw", "benches/model_rsw.sp", folder, header, netlist)
+    p["R8"] = need(rsw, "r8_ohm", "model_rsw")
+    p["R10"] = need(rsw, "r10_ohm", "model_rsw")
+    p["TLAG8"] = need(rsw, "tlag8_s", "model_rsw")
+    p["TLAG10"] = need(rsw, "tlag10_s", "model_rsw")
+    p["C_INT"] = need(rsw, "cint_f", "model_rsw")
+    for mode in ("8", "10"):
+        for level, key in (("0.925", "0V925"), ("1.1", "1V1"), ("1.3", "1V3"), ("1.5", "1V5"), ("1.7", "1V7")):
+            p[f"RON_IN{mode}_{key}"] = need(rsw, f"ron_in{mode}_at_{level}", "model_rsw")
+        p[f"RON_REF{mode}"] = need(rsw, f"ron_ref{mode}", "model_rsw")
+    p["RON_RST"] = need(rsw, "ron_rst", "model_rsw")
+
+    off, _ = run_deck("offset", "benches/offset_mc.sp", folder, header, netlist)
+    p["VOS_OTA"] = need(off, "vos_ota_mv", "offset") * 1e-3
+    p["VOS_CMP"] = need(off, "vc_cmp_mv", "offset") * 1e-3
+
+    # cmp_delay's delay runs from the ramp crossing VCM, so it holds the offset's share VOS/slope;
+    # the model trips at the offset and adds the rest
+    cmp, _ = run_deck("cmp_delay", "benches/cmp_delay.sp", folder, header, netlist)
+    p["SLOPE8"] = deck_param("benches/cmp_delay.sp", "s8")
+    p["SLOPE10"] = deck_param("benches/cmp_delay.sp", "s10")
+    p["TD8"] = need(cmp, "delay8_us", "cmp_delay") * 1e-6 - p["VOS_CMP"] / p["SLOPE8"]
+    p["TD10"] = need(cmp, "delay10_us", "cmp_delay") * 1e-6 - p["VOS_CMP"] / p["SLOPE10"]
+    if p["TD8"] <= 0 or p["TD10"] <= 0:
+        raise Failed(f"comparator delay less its offset's share is not positive: {p['TD8']}, {p['TD10']}")
+    return p
+
+
+def run_model(folder, params, inputs, name):
+    """Compile the control and the model with these parameters, convert the inputs."""
+    lines = [f"{mode} {vin:.6f}" for mode, vin in inputs]
+    (folder / f"{name}_inputs.txt").write_text("\n".join(lines) + "\n")
+    binary = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary)]
+    command += [f"-Pinvslope_model_run.{key}={value!r}" for key, value in params.items()]
+    command += [str(ROOT / f) for f in ("rtl/invslope_ctrl.sv", "model/invslope_model.sv", "tb/invslope_model_run.sv")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    compile_log = "\n".join(line for line in (done.stdout + done.stderr).split("\n") if "sorry: Case unique" not in line)
+    (folder / f"{name}_iverilog.log").write_text(compile_log)
+    if done.returncode:
+        raise Failed(f"the model did not compile: see {folder}/{name}_iverilog.log")
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["vvp", "-n", str(binary), f"+inputs={name}_inputs.txt"], cwd=folder,
+                                stdout=out, stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    codes = [int(m[1]) for m in re.finditer(r"(?m)^conv\s+\d+\s+\d+\s+\S+\s+(\d+)\s+\d\s+\d\s*$", text)]
+    if status or "FAIL" in text or len(codes) != len(inputs):
+        raise Failed(f"the model run {name} failed or gave {len(codes)} of {len(inputs)} codes: see {log}")
+    return codes, log
+
+
+def transistor_codes(folder, header, netlist):
+    """adc8_three on transistors at this corner: its three codes."""
+    if not (ROOT / "build/cosim/invslope_cosim.vvp").exists():
+        raise Failed("build/cosim/invslope_cosim.vvp is missing: run make cosim")
+    values, output = run_deck("adc8_three", "benches/adc8_three.sp", folder, header, netlist)
+    match = re.search(r"(?m)^codes\s+(\S+)\s+(\S+)\s+(\S+)", output)
+    if not match:
+        raise Failed("the transistor run printed no codes")
+    return [round(float(x)) for x in match.groups()]
+
+
+def main(which):
+    folder = Path(env("SIGNOFF_DIR"))
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    params = block_parameters(folder, header, netlist)
+    (folder / "model_params.txt").write_text("".join(f"{k} {v!r}\n" for k, v in params.items()))
+    for key, value in params.items():
+        print(f"param {key} {value:.6g}")
+
+    if which == "five":
+        codes, _ = run_model(folder, params, [(0, v) for v in FIVE], "five")
+        ideal = [round(256 * (v - VCM) / 0.8) for v in FIVE]
+        print("codes " + " ".join(map(str, codes)) + " (ideal " + " ".join(map(str, ideal)) + ")")
+        print(f"err_max_lsb = {max(abs(c - i) for c, i in zip(codes, ideal))}")
+    elif which == "vs_tr":
+        model, _ = run_model(folder, params, [(0, v) for v in THREE], "three")
+        transistors = transistor_codes(folder, header, netlist)
+        print("model codes " + " ".join(map(str, model)))
+        print("transistor codes " + " ".join(map(str, transistors)))
+        print(f"code_diff_max_lsb = {max(abs(m - t) for m, t in zip(model, transistors))}")
+    elif which == "ramp":
+        ramp = folder / "ramp_inputs.txt"
+        subprocess.run([sys.executable, str(ROOT / "scripts/ramp_inputs.py"), str(ramp)], check=True)
+        inputs = []
+        for line in ramp.read_text().split("\n"):
+            if line.strip() and not line.startswith("#"):
+                mode, vin = line.split()
+                inputs.append((int(mode), float(vin)))
+        _, log = run_model(folder, params, inputs, "ramp")
+        done = subprocess.run([sys.executable, str(ROOT / "scripts/inl.py"), str(log)], capture_output=True, text=True)
+        if done.returncode:
+            raise Failed(f"scripts/inl.py failed: {done.stderr.strip()}")
+        print(done.stdout.strip())
+    else:
+        raise Failed(f"unknown bench {which}")
+
+
+if __name__ == "__main__":
+    try:
+        if len(sys.argv) != 2:
+            raise Failed("usage: model_bench.py five|vs_tr|ramp")
+        main(sys.argv[1])
+    except (Failed, subprocess.CalledProcessError, OSError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -284,6 +284,60 @@ at tt gave 993 with D10 = 4: the 10-bit trip is about 2.7 counts late, not 2.2 (
 out what else delays the trip, such as the switches' charge and the OTA's settling at the slow
 slope). D10 = 5 again.
 
+## Real-number model (model/invslope_model.sv, scripts/model_bench.py)
+
+The model is the integrator and the comparator in real-number SystemVerilog, driven by the
+unchanged control RTL. Each state takes the exact solution of its own equation over a 250 ns step,
+and the model also solves up to every switch or input change, so the switch edges are exact:
+
+- the branch current into SUM, (Vs - V(SUM)) / (R + Ron(Vs) + 1 kohm), through a first-order lag
+  of time constant TLAG (the resistor's distributed capacitance, R·Cd/6 for a uniform line);
+- C_int, C d(V(SUM) - V(VOUT))/dt = i, with the reset switch's RON_RST across it in RESET;
+- the OTA as one pole, dV(VOUT)/dt = wu [(VCM + Vos + vn - V(SUM)) - (V(VOUT) - VCM) / A(V(VOUT))],
+  with A interpolated in dB between six output levels and taken down to 0 dB at either rail
+  (an assumption below 0.1 V and above 1.3 V);
+- the comparator trips where V(VOUT) - V(SUM) crosses its offset, after a delay that follows a
+  power law in the crossing's slope through the two measured points;
+- the OTA's noise (white equivalent of its `.noise` estimate from 1 Hz to 10 kHz) and 4kTR of the
+  conducting resistor, as one seeded Gaussian sequence.
+
+Its parameters come from four block decks that the command bench runs at the sign-off's corner
+through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (so the OTA and the comparator are extracted):
+`model_ota` (gain at six output levels, unity-gain frequency with C_int and the comparator as load,
+the `.noise` estimate), `model_rsw` (R8, R10 and their lag at 1 kHz, C_int, each switch's chord
+resistance in place in an integrator), `offset_mc` without a seed (the OTA follower's and the
+comparator's systematic offsets) and `cmp_delay` (delay at 1.1 and 0.41 mV/us, less the offset's
+share offset/slope). The benches share no results; each of `model_five`, `model_vs_tr` and
+`model_ramp` makes its own block runs.
+
+- **Switch resistance read as small-signal.** The first `model_rsw` took each switch's resistance
+  from a 1 Hz AC analysis. With the TG's PMOS made a regular device (the planted fault
+  `tg_pmos_regular`), the small-signal value at 1.3-1.7 V came out negative at ss_cold, while the
+  DC drop showed 16.8 Mohm at 1.1 V. A conducting switch near threshold is far from linear, and the
+  integrator's current sees the chord. Fix: chord resistance, drop over current at the operating
+  point, at VIN = 0.925, 1.1, 1.3, 1.5 and 1.7 V (not at VCM, where no current flows), solved to
+  tight tolerances because the drops at 0.925 V are tens of microvolts. The model interpolates
+  between the five levels (three were planned; a regular PMOS's peak lies between them).
+- **Comparator changes lost at a long step.** With DT = 1 us the comparator's change fell in the
+  past and Icarus never fires a negative delay, so every conversion read OVR. Fix: DT = 250 ns, under
+  every comparator delay, and the model stops with a FAIL line if a change is already due when its
+  crossing is found.
+- **Icarus rejects an `inout` seed in a function.** Fix: the noise draws are in a task.
+- **A slow first cut.** Automatic functions and two noise streams (`$dist_normal` costs about 2 us
+  a call) made a 10-bit ramp take over 14 minutes. Fix: static tasks, the branch's Thevenin source
+  computed only when an input changes, open branches skipped, one noise stream: about four times
+  faster.
+- **Codes about half a count low against the transistors.** At tt the model gives 8, 128, 248 as
+  the transistors do; at ff_hot it gives 8, 127, 247 against 8, 128, 248 (model_vs_tr, 1 LSB, the
+  limit). The transistor trip is later than the model's by about half a count at 8 bits and 0.7 at
+  10 bits (10-bit 31/32 FS: 990-991 in the model at tt, 992 on transistors). The model has no term
+  for the switches' charge or the OTA's settling at the run-down slope, which the section Fixed
+  delays names as the rest. Not worked round: the model keeps only terms that a block
+  run measures.
+- Convergence: with the noise off, DT of 500, 250, 125 and 62.5 ns gave the same codes for 19
+  inputs in both modes, with trip times within 1 ns. The noise moves the trip by 6.5 ns rms at 8
+  bits and 30 ns at 10 bits (40 repeats at 1.3 V), 0.03 LSB at most.
+
 ## Crossings (run once, outside CI)
 
 Each block's shortest bench was run once at the crossings the specification's ranges allow, with a
