@@ -55,8 +55,9 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side so the long converter decks and the layout checks share the
-# cores; each log is printed when all have ended, and any failure fails the target.
-SIGNOFF_JOBS_MODELS ?= 6
+# cores; each log is printed when all have ended, and any failure fails the target. The drawn
+# blocks' configurations end within minutes, so the models configuration takes seven jobs.
+SIGNOFF_JOBS_MODELS ?= 7
 SIGNOFF_JOBS_DRAWN ?= 1
 signoff: cosim layout
 	@mkdir -p $(BUILD)/logs; pids=(); \

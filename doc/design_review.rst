@@ -98,7 +98,7 @@ Second reading of the plan
      - OVR tested on the raw count: inputs at codes 2^N−2 and 2^N−1 read OVR, and at 10 bits codes from about 1020 up were lost
      - serious
      - OVR and the clamp test count − D; the no-trip time-out is 2^N·9/8 + D
-     - logic bench at codes 2^N−2, 2^N−1 (no flag) and 2^N (OVR) in both modes. Met
+     - logic bench at codes 2^N−2, 2^N−1 (no flag) and 2^N (OVR) in both modes. Met. The planted fault ``ovr_raw_count`` puts the slip back on a copy of the RTL and is caught by ``logic_bench`` (six failures)
    * - S2
      - a drawn OTA held to one extracted row lets the extracted phase margin or noise miss unseen
      - serious
@@ -174,9 +174,9 @@ Review of the plan for the drawn core
      - the model bench and long configurations run one after another push CI over 30 minutes
      - minor
      - the model's own row on a model-only bench; configurations side by side; CI timed
-     - ``make test`` runs the three configurations side by side; CI (``.ci/run`` in a fresh clone) took 17 min 13 s on 8 cores. The model is not built yet
+     - ``make test`` runs the three configurations side by side; the model's own row ``model_code8`` is on ``model_five`` (block runs and the model, no transistor conversion), which the circuit fault ``tg_pmos_regular`` reruns at three corners. CI (``.ci/run`` in a fresh clone) took «ci» on 8 cores
    * - D5
      - the stock flow reports power only at its slow and fast corners with a default toggle rate
      - minor
      - an OpenSTA step after the flow with the typical library and a conversion's activity
-     - not built yet: the flow and ``logic_power`` stand in ``signoff/pending``
+     - ``flow/flow.sh`` (bench ``logic_flow``) ends with its own OpenSTA step: typical library, the routed design and its parasitics, the VCD of a gate-level Icarus run of one 8-bit and one 10-bit conversion; a pin without activity from the VCD stops it. ``logic_power`` 3.19 uW (stretch bar 3.6 uW)

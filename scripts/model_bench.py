@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""The model's command benches: block runs at the sign-off's corner, then the real-number model.
-
-model_bench.py five     model codes for adc8_five's five inputs        err_max_lsb
-model_bench.py vs_tr    model and transistor codes for adc8_three's    code_diff_max_lsb
-model_bench.py ramp     10-bit ramp through the model                  inl10_lsb
-"""
 import math
 import os
 import re
@@ -13,7 +7,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LSB8 = 0.8 / 256
 VCM = 0.9
 
 # adc8_five's and adc8_three's inputs
@@ -144,12 +137,16 @@ def block_parameters(folder, header, netlist):
 
 def run_model(folder, params, inputs, name):
     """Compile the control and the model with these parameters, convert the inputs."""
-    lines = [f"{mode} {vin:.6f}" for mode, vin in inputs]
+    lines = [f"{mode} {vin:.9f}" for mode, vin in inputs]
     (folder / f"{name}_inputs.txt").write_text("\n".join(lines) + "\n")
     binary = folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary)]
-    command += [f"-Pinvslope_model_run.{key}={value!r}" for key, value in params.items()]
+    # the block runs' figures reach the model as defparams of a second root module
+    defparams = folder / f"{name}_params.sv"
+    defparams.write_text("module invslope_model_params;\n" + "".join(
+        f"  defparam invslope_model_run.analog.{key} = {value!r};\n" for key, value in params.items()) + "endmodule\n")
+    command = ["iverilog", "-g2012", "-o", str(binary), "-s", "invslope_model_run", "-s", "invslope_model_params"]
     command += [str(ROOT / f) for f in ("rtl/invslope_ctrl.sv", "model/invslope_model.sv", "tb/invslope_model_run.sv")]
+    command.append(str(defparams))
     done = subprocess.run(command, capture_output=True, text=True)
     compile_log = "\n".join(line for line in (done.stdout + done.stderr).split("\n") if "sorry: Case unique" not in line)
     (folder / f"{name}_iverilog.log").write_text(compile_log)

@@ -23,6 +23,7 @@ def main(argv):
     dnl, integral = inl.histogram(vin, code)
     n = 1024 if mode else 256
     first = code.min() + 1
+    step_lsb = (vin[1] - vin[0]) / (0.8 / n)
 
     fig, ax = plt.subplots(2, 1, figsize=(6.4, 5.0), dpi=100)
     ax[0].plot((vin - 0.9) * 1e3, code, "k", lw=0.8, drawstyle="steps-post", label="model")
@@ -33,7 +34,7 @@ def main(argv):
     ax[0].set_title(f"{'10' if mode else '8'}-bit transfer and INL, real-number model, tt "
                     f"(make ramp)", fontsize=9)
     ax[1].plot(np.arange(first - 1, first + len(integral) - 1) + 0.5, integral, "k", lw=0.8,
-               label=f"INL, max |INL| {np.max(np.abs(integral)):.2f} LSB")
+               label=f"INL, max |INL| {np.max(np.abs(integral)):.2f} LSB (ramp step {step_lsb:.2g} LSB)")
     ax[1].plot(np.arange(first, first + len(dnl)), dnl, "C0", lw=0.5, alpha=0.6,
                label=f"DNL, max |DNL| {np.max(np.abs(dnl)):.2f} LSB")
     ax[1].axhline(1, color="C3", lw=0.8, ls=":")

@@ -22,7 +22,9 @@ def main():
     # method expects.
     lsb = FULL_SCALE / (1024 if args.mode else 256)
     step = args.step_lsb * lsb
-    start = VCM - args.over_lsb * lsb
+    # A third of a step keeps the samples off the ideal transitions, (k + 1/2) LSB, where the
+    # model's smallest offset would decide the code.
+    start = VCM - args.over_lsb * lsb + step / 3.0
     count = int(round((FULL_SCALE + 2 * args.over_lsb * lsb) / step)) + 1
 
     with open(args.out, "w") as f:

@@ -1,46 +1,6 @@
 // Converts a list of inputs through the control and the real-number model.
 `timescale 1ns / 1ps
 module invslope_model_run #(
-    // forwarded to invslope_model, same names and defaults
-    parameter real    VDD          = 1.8,
-    parameter real    TEMP_C       = 27,
-    parameter real    A_DB_1V3     = 87.15,
-    parameter real    A_DB_0V9     = 87.3,
-    parameter real    A_DB_0V5     = 86.35,
-    parameter real    A_DB_0V3     = 84.87,
-    parameter real    A_DB_0V2     = 82.61,
-    parameter real    A_DB_0V1     = 72.68,
-    parameter real    UGF_HZ       = 7.123e+04,
-    parameter real    VOS_OTA      = 4.681e-05,
-    parameter real    R8           = 1.015e+07,
-    parameter real    R10          = 4.062e+07,
-    parameter real    TLAG8        = 1.03e-07,
-    parameter real    TLAG10       = 1.673e-06,
-    parameter real    RON_IN8_0V925  = 9711,
-    parameter real    RON_IN8_1V1    = 7365,
-    parameter real    RON_IN8_1V3    = 4587,
-    parameter real    RON_IN8_1V5    = 3344,
-    parameter real    RON_IN8_1V7    = 2693,
-    parameter real    RON_REF8       = 1354,
-    parameter real    RON_IN10_0V925 = 9709,
-    parameter real    RON_IN10_1V1   = 7362,
-    parameter real    RON_IN10_1V3   = 4585,
-    parameter real    RON_IN10_1V5   = 3343,
-    parameter real    RON_IN10_1V7   = 2692,
-    parameter real    RON_REF10      = 1354,
-    parameter real    RON_RST      = 1721,
-    parameter real    RSRC         = 1e3,
-    parameter real    C_INT        = 4.811e-11,
-    parameter real    VOS_CMP      = 1.401e-05,
-    parameter real    TD8          = 5.358e-07,
-    parameter real    SLOPE8       = 1100,
-    parameter real    TD10         = 5.588e-07,
-    parameter real    SLOPE10      = 410,
-    parameter real    EN_OTA       = 5.395e-08,
-    parameter integer SEED         = 1,
-    parameter integer NOISE        = 1,
-    parameter real    DT           = 250e-9,
-
     // sources
     parameter real VCM_V   = 0.9,
     parameter real VREFN_V = 0.1
@@ -57,19 +17,8 @@ module invslope_model_run #(
 
   invslope_ctrl ctrl (.*);
 
-  invslope_model #(
-      .VDD(VDD), .TEMP_C(TEMP_C),
-      .A_DB_1V3(A_DB_1V3), .A_DB_0V9(A_DB_0V9), .A_DB_0V5(A_DB_0V5), .A_DB_0V3(A_DB_0V3),
-      .A_DB_0V2(A_DB_0V2), .A_DB_0V1(A_DB_0V1), .UGF_HZ(UGF_HZ), .VOS_OTA(VOS_OTA),
-      .R8(R8), .R10(R10), .TLAG8(TLAG8), .TLAG10(TLAG10),
-      .RON_IN8_0V925(RON_IN8_0V925), .RON_IN8_1V1(RON_IN8_1V1), .RON_IN8_1V3(RON_IN8_1V3),
-      .RON_IN8_1V5(RON_IN8_1V5), .RON_IN8_1V7(RON_IN8_1V7), .RON_REF8(RON_REF8),
-      .RON_IN10_0V925(RON_IN10_0V925), .RON_IN10_1V1(RON_IN10_1V1), .RON_IN10_1V3(RON_IN10_1V3),
-      .RON_IN10_1V5(RON_IN10_1V5), .RON_IN10_1V7(RON_IN10_1V7),
-      .RON_REF10(RON_REF10), .RON_RST(RON_RST), .RSRC(RSRC), .C_INT(C_INT),
-      .VOS_CMP(VOS_CMP), .TD8(TD8), .SLOPE8(SLOPE8), .TD10(TD10), .SLOPE10(SLOPE10),
-      .EN_OTA(EN_OTA), .SEED(SEED), .NOISE(NOISE), .DT(DT)
-  ) analog (.*);
+  // the model at its own defaults, or at the values a defparam file of the driver sets
+  invslope_model analog (.*);
 
   task automatic fail(input string why);
     $display("FAIL %s", why);

@@ -13,8 +13,10 @@ and the `ota_noise` bench shows that corner from `.noise`. The pair is lvt PMOS,
 (1000 um² each), in weak inversion at 0.625 uA; its corner is 156 Hz on the extracted OTA (see the table).
 
 Hand-written SPICE on the kit's devices (`spice/`), SystemVerilog control (`rtl/`), plain ngspice
-decks (`benches/`), Magic Tcl layouts of the OTA and the comparator (`layout/`). Design notes and
-failures: `doc/design-notes.md`; the design review table: `doc/design_review.rst`.
+decks (`benches/`), Magic Tcl layouts of the OTA and the comparator (`layout/`), a real-number
+model of the analog part (`model/`) and the control through the stock OpenROAD flow (`flow/`).
+The product's figures are in the datasheet, [`doc/datasheet.md`](doc/datasheet.md). Design notes
+and failures: `doc/design-notes.md`; the design review table: `doc/design_review.rst`.
 
 ## Block diagram
 
@@ -37,14 +39,19 @@ failures: `doc/design-notes.md`; the design review table: `doc/design_review.rst
 Files: `spice/bias.spice`, `ota.spice`, `cmp.spice`, `tg.spice`, `rint.spice`, `cint.spice` (leaf
 cells, one subcircuit each); `spice/integrator.spice` and `spice/adc.spice` (parents, included by
 the decks); `layout/invslope_ota.tcl` and `layout/invslope_cmp.tcl` (the drawn blocks);
-`rtl/invslope_ctrl.sv` (control), `tb/` (its bench and the co-simulation wrapper).
+`rtl/invslope_ctrl.sv` (control), `model/invslope_model.sv` (the real-number model of the
+integrator and the comparator), `tb/` (the logic bench around the model, the model's harness, the
+gate-level bench and the co-simulation wrapper), `flow/` (the stock flow's configuration, SDC, the
+script and its OpenSTA step).
 
 ## Results
 
 Every figure below is from `signoff run` on the configurations in `signoff/`, as `make test` runs
 them. The OTA and the comparator are **extracted** from their layouts (Magic, capacitance only).
 The bias, the switches, R8/R10 and C_int are **schematic** (hand-written SPICE with junction areas
-and estimated wire loads). The control is co-simulated from its RTL in Icarus. Corners: tt (1.8 V,
+and estimated wire loads). The control is co-simulated from its RTL in Icarus. "Model" means the real-number model,
+`model/invslope_model.sv`, with its parameters from block runs that the same bench makes at that
+corner on the same netlists (section "The real-number model" below). Corners: tt (1.8 V,
 27 C), ss_cold (ss, 1.7 V, −40 C, passives high), ff_hot (ff, 1.9 V, 85 C, passives low), listed in
 that order. In the tables, "extracted" means the block's own netlist is its extracted layout (a
 bench's loads may include the bias and C_int as schematic), and "mixed" means a whole converter
@@ -69,10 +76,13 @@ extracted netlists, and the figures differ from `--schematic` runs (table below)
 | analog_current ≤ 10 uA (mean VDDA current while converting, transient) | adc8_five | tt | mixed | 7.16 uA | met |
 | bias_startup_time ≤ 50 us (ramps of 1 us and 1 ms, and EN low → high) | bias_startup | all three | schematic bias | 0.75, 0.75, 0.64 us | met |
 | bias_startup_current ≥ 20 nA | bias_startup | all three | schematic bias | 243, 179, 320 nA | met |
-| logic_bench, logic_reset: failures 0, unknown outputs 0 (control alone) | logic_tb | none (RTL) | RTL | 0, 0 | met |
-| model_agreement ≤ 1 LSB | model_vs_tr | — | — | — | pending: model not built |
-| flow_route, flow_setup, flow_hold; logic_power (reported) | logic_flow | — | — | — | pending: flow not built |
-| goal total_current_ua ≤ 12 uA | — | — | — | analog 7.16 uA; logic power not measured yet | pending: flow not built |
+| logic_bench, logic_reset: failures 0, unknown outputs 0 (control around the model) | logic_tb | none (RTL) | RTL and model | 0, 0 | met |
+| model_agreement: model against transistors, 8-bit, three inputs, ≤ 1 LSB | model_vs_tr | all three | model and mixed | 0, 0, 1 LSB | met |
+| model_ramp_inl (stretch): 10-bit INL ≤ 1 LSB | model_ramp | tt | model | 0 LSB (under ½ LSB, the ramp's resolution) | met |
+| flow_route: violations after detailed routing, 0 | logic_flow | none (flow) | routed | 0 | met |
+| flow_setup, flow_hold: worst slack ≥ 0 at slow and fast, 5% derate | logic_flow | none (flow) | routed, extracted RC | 9.41 ns, 0.204 ns | met |
+| logic_power (stretch, 3.6 uW): typical library, VCD of an 8-bit and a 10-bit conversion | logic_flow | none (flow) | routed, extracted RC | 3.19 uW | met |
+| goal total_current_ua ≤ 12 uA: analog_current + logic_power / 1.8 V | adc8_five, logic_flow | tt | mixed, routed | 8.93 uA | met |
 
 The project's own rows (review findings, `doc/design_review.rst`):
 
@@ -87,6 +97,7 @@ The project's own rows (review findings, `doc/design_review.rst`):
 | offset_sigma_corners: offset sigma ≤ 3 mV at the extremes (R9) | offset_mc | ss_cold, ff_hot | extracted | 1.75, 1.75 mV | met |
 | en_sequence: EN/START sequences, codes ≤ 2 LSB; exactly 2 DONEs (R5, R7) | adc_en | tt | mixed | 0 LSB (128, 128); 2 | met |
 | over_range_flag, over_range_code: 1.06 FS gives OVR and 255 (R4) | adc8_ovr | tt | mixed | 1; 255 | met |
+| model_code8: the model's 8-bit code error at adc8_five's five inputs ≤ 2 LSB | model_five | all three | model | 0, 0, 1 LSB | met |
 
 The drawn blocks have configurations of their own, `signoff/invslope_ota.toml` and
 `signoff/invslope_cmp.toml` (kind analog). Each requires zero DRC errors in the kit's KLayout deck
@@ -114,11 +125,53 @@ rises by up to 0.05 deg where it should fall, because Magic's extraction counts 
 (design notes, Layout). The two offset columns draw their samples over different instance lists,
 so they differ by about the spread of a 30-sample sigma (±13%).
 
-The verdict of `signoff/invslope.toml` is **SIGNOFF OPEN**: every failing item stands in
-`signoff/pending` (the model, the flow, and the goal that needs the flow's logic power). The two
-drawn configurations give SIGNOFF PASS. CI (`.ci/run` in a fresh clone with an empty HOME, the
-three configurations side by side) took 17 min 13 s on 8 cores on 2026-12-25 and gave the figures
-above.
+All three configurations give **SIGNOFF PASS**: every locked row and the project's own rows are
+met at their corners, the goal `total_current_ua` is met and the four planted faults are caught, and
+`signoff/pending` holds no row. CI (`.ci/run` in a fresh clone with an empty HOME, the three
+configurations side by side) took «ci» on 8 cores on 2026-12-25 and gave the figures above.
+
+### The real-number model
+
+`model/invslope_model.sv` is the integrator and the comparator in real-number SystemVerilog,
+converting with the unchanged control RTL: finite gain over the output swing and one pole at the
+OTA's unity-gain frequency, its offset, R8/R10 with their distributed lag, each switch's
+on-resistance, the comparator's offset and its delay as a power law of the run-down slope, and the
+OTA's `.noise` estimate plus 4kTR of R as a seeded sequence. `scripts/model_bench.py` is the
+command bench: at the sign-off's corner it runs four block decks through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST` (`benches/model_ota.sp`, `benches/model_rsw.sp`, `benches/offset_mc.sp` without
+a seed, `benches/cmp_delay.sp`), turns their figures into the model's parameters, and converts. Each
+of its three benches makes its own block runs; nothing is cached.
+
+| bench | what it converts | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| model_vs_tr | adc8_three's inputs: model codes, transistor codes (mixed), worst difference | 8, 128, 248; 8, 128, 248; 0 LSB | 8, 128, 248; 8, 128, 248; 0 LSB | 8, 127, 247; 8, 128, 248; 1 LSB |
+| model_five | adc8_five's five inputs: model codes, worst error | 8, 64, 128, 192, 248; 0 LSB | 8, 64, 128, 192, 248; 0 LSB | 8, 63, 127, 191, 247; 1 LSB |
+| model_ramp | a 10-bit ramp in ½-LSB steps: INL, DNL (histogram, terminal) | INL 0, DNL 0 LSB: every inner code took exactly two samples | — | — |
+
+`make ramp` runs `model_ramp` at tt and records its output, with the parameters it used, in
+`runs/model_ramp.txt`, failures too. The INL's resolution is one ramp step, ½ LSB, so the figure
+says the model's INL is under ½ LSB. The ramp's samples sit a third of a step off the ideal
+transitions; on them, the first run gave 0.50 LSB from code 1 alone (one sample short). The model's
+codes sit about half a count below the transistors' at ff_hot (design notes, Real-number model).
+
+### The control through the stock flow
+
+`flow/flow.sh` (bench `logic_flow`) runs the kit's stock OpenROAD flow (sky130hd) on the control
+with its slow and fast Liberty, then times the routed design with its extracted parasitics at the
+slow and the fast corner with a 5% derate, and takes the power at the typical library from the VCD
+of a gate-level Icarus run of the routed netlist (one 8-bit and one 10-bit conversion). Figures:
+no route violation, setup slack 9.41 ns (slow), hold slack 0.204 ns (fast), logic power
+3.19 uW at 1 MHz (registers 1.77 uW, clock tree 1.13 uW, the rest of the logic 0.29 uW, leakage 1.3 nW). With the analog current, the total at tt is
+7.16 + 3.19 / 1.8 = 8.93 uA against the 12 uA goal.
+
+### Planted faults
+
+| fault | patch | caught by |
+|---|---|---|
+| `bias_startup_on_nb` (circuit) | the bias's start-up pull-down on NB instead of PB | bias_startup_current |
+| `ota_layout_z_via` (layout) | the OTA's Cc-to-Rz via stack at Rz's other end | ota_phase_margin |
+| `tg_pmos_regular` (circuit, moving the model) | the transmission gate's PMOS regular instead of lvt | model_code8 (model_five) |
+| `ovr_raw_count` (logic) | over-range tested on the raw count | logic_bench (logic_tb) |
 
 ### The converter under mismatch
 
@@ -192,13 +245,13 @@ output is committed.
 
 ![a conversion](doc/conversion.png)
 
-The conversion above is from `make demo` on the schematic netlists, before the layouts
+The conversion above is from `make demo` at tt with the OTA and the comparator extracted
 (`scripts/plot_conversion.py`).
 
 ## Set-up
 
-The project needs, on the machine: ngspice 45 with d_cosim (Icarus), Icarus Verilog, Yosys, Magic,
-Netgen and KLayout, the SKY130 kit in `$PDK_ROOT`, Python 3 with numpy and pytest, and
+The project needs, on the machine: ngspice 45 with d_cosim (Icarus), Icarus Verilog, Yosys,
+OpenROAD with its flow scripts (`$FLOW_HOME`), Magic, Netgen and KLayout, the SKY130 kit in `$PDK_ROOT`, Python 3 with numpy and pytest, and
 **`signoff`**, the project's sign-off tool. Only a `signoff run` whose last line reads
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure stands on the pending list
 (`signoff/pending`), which `make test` prints.
@@ -207,6 +260,8 @@ Netgen and KLayout, the SKY130 kit in `$PDK_ROOT`, Python 3 with numpy and pytes
     make test       # unit tests, then 'signoff run' on every configuration in signoff/, side by side, then the pending list
     make demo       # one 8-bit conversion on transistors at typical (tt); prints its code
     make mismatch   # the converter under mismatch (adc8_three, 8 fixed seeds, tt); recorded in runs/
+    make ramp       # the model's 10-bit ramp and its INL at tt; recorded in runs/
+    make plots      # renews the datasheet's PNGs in doc/ (matplotlib; runs make ramp and make demo)
     make layout-png # renders the layouts to doc/layout_*.png ($PYTHON_EXE, which has KLayout's module)
 
 `.ci/run` installs what the tests use and calls `make test`. The plot scripts also import
@@ -221,6 +276,6 @@ RESET 128 cycles, INTEGRATE 2^N, DEINTEGRATE to the comparator's trip (at most 2
 DONE 1; WAKE (128 cycles) follows EN rising. Code = raw count − D, with one fixed delay D per mode,
 a design constant never trimmed per part: D8 = 3, D10 = 5 counts (2 for the synchroniser and the
 counting convention, plus the comparator delay at the mode's run-down slope and the resistor lag
-R·Cd/6, rounded). They were set from the transistor runs at typical (`rtl/invslope_ctrl.sv` names
-the runs). OVR: count − D ≥ 2^N or no trip; UNR: a trip seen at a raw count below D. Every offset is
+R·Cd/6, rounded). They were set from the transistor runs at typical (design notes, Fixed
+delays). OVR: count − D ≥ 2^N or no trip; UNR: a trip seen at a raw count below D. Every offset is
 untrimmed.

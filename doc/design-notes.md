@@ -322,6 +322,15 @@ share offset/slope). The benches share no results; each of `model_five`, `model_
   past and Icarus never fires a negative delay, so every conversion read OVR. Fix: DT = 250 ns, under
   every comparator delay, and the model stops with a FAIL line if a change is already due when its
   crossing is found.
+- **The ramp's inputs written with six decimals.** In the first sign-off run `model_ramp` gave no
+  figure: the bench wrote the ramp's inputs rounded to 1 uV, so its ½-LSB steps (390.6 uV) varied by
+  more than the 0.1% that `scripts/inl.py` accepts, and the INL script rightly refused the ramp.
+  Fix: nine decimals, as the harness prints them.
+- **A ramp whose samples sat on the ideal transitions.** With the ramp on multiples of ½ LSB, every
+  other sample fell on a transition (k + ½ LSB), where the model's smallest offset decides the code:
+  code 1 took one sample instead of two, and the INL read 0.50 LSB, all of it from that code
+  (`make ramp`, tt). Fix: the ramp starts a third of a step off the grid; every inner code then
+  takes two samples and the INL reads 0, under the ramp's ½-LSB resolution.
 - **Icarus rejects an `inout` seed in a function.** Fix: the noise draws are in a task.
 - **A slow first cut.** Automatic functions and two noise streams (`$dist_normal` costs about 2 us
   a call) made a 10-bit ramp take over 14 minutes. Fix: static tasks, the branch's Thevenin source
@@ -337,6 +346,37 @@ share offset/slope). The benches share no results; each of `model_five`, `model_
 - Convergence: with the noise off, DT of 500, 250, 125 and 62.5 ns gave the same codes for 19
   inputs in both modes, with trip times within 1 ns. The noise moves the trip by 6.5 ns rms at 8
   bits and 30 ns at 10 bits (40 repeats at 1.3 V), 0.03 LSB at most.
+
+## Control through the stock flow (flow/)
+
+`flow/flow.sh` runs the kit's stock OpenROAD flow on `rtl/invslope_ctrl.sv` (sky130hd, slow and
+fast corners, `flow/config.mk`), then its own steps: the route count from the detailed router and
+the antenna check after it; a gate-level Icarus run of the routed netlist on the kit's cell models
+(`tb/invslope_gate_tb.sv`, one 8-bit and one 10-bit mid-scale conversion, a VCD); and three
+OpenROAD sessions of `flow/power.tcl`. The slow (ss, 100 C, 1.60 V, maximum RC) and fast (ff,
+-40 C, 1.95 V, minimum RC) sessions report the worst setup and hold slack with the 5% derate
+(`set_timing_derate` in the SDC); the typical one (tt, 25 C, 1.80 V) reads the VCD and reports
+the power. Each session extracts the routed design's parasitics with the kit's rule file for its
+corner. The power step stops if any pin lacks activity from the VCD, so no default toggle rate
+enters the figure.
+
+Constraints: EN, START and MODE come from a microcontroller on the same clock, with 300 ns of the
+period kept for each side; the switch phases must reach their pins within 20 ns of their clock
+edge (a delay common to every edge is part of D); CMP and RST_N enter two-flop synchronisers, so
+only their wire to the first flop is bounded (10 ns) and their hold and removal checks are dropped.
+
+- **Clock tree of clkbuf_16.** The stock buffer list built a five-buffer tree that took 1.87 of the
+  logic's 3.93 uW at typical, over the 3.6 uW stretch bar. Fix: CTS_BUF_LIST = clkbuf_4; the tree
+  takes 1.13 uW and the register clock pins still see at most 0.13 ns slew.
+- **Hold margin of 0.1 ns.** The routed reset net kept only 0.09 ns of removal slack at the fast
+  corner. Fix: HOLD_SLACK_MARGIN = 0.2 (ten hold buffers); 0.204 ns.
+- **`set_max_delay` on an output with an output delay.** The output delay is subtracted from the
+  bound, so 300 ns plus a 20 ns bound gave -284 ns of slack, and without an output delay
+  `check_setup` reports the port as unconstrained. Fix: a 0 ns output delay and the 20 ns bound.
+- **The antenna count is written twice in the route metrics**, and adding the two entries as they
+  came gave a broken sum with exit status 0. Fix: the last entry, each number checked before it is
+  added, and the router's own report must agree with its count.
+- `check_setup` returns 1 when the constraints are clean; `power.tcl` tests for that.
 
 ## Crossings (run once, outside CI)
 
@@ -451,6 +491,16 @@ Comparator.
   to 46.7 deg at tt and 78.3 to 44.8 deg at ff_hot on a patched copy. A first version of this fault
   (the via stack left out, Z floating) made the operating point singular, which is a crash rather
   than a figure, so the via stack is moved instead.
+
+- `tg_pmos_regular` (circuit, moving the model): the transmission gate's PMOS drawn as the regular
+  pfet_01v8 instead of the lvt device. The switches stay schematic, and the model takes each
+  switch's chord resistance from `model_rsw` at the corner, so the fault reaches the model's own
+  row `model_code8` on the short bench `model_five` (block runs and the model, no transistor
+  conversion). On a patched copy, before it was committed (`signoff sim signoff/invslope.toml
+  model_five --corner C`): the input path reads 16.8 Mohm at 1.1 V at ss_cold, and the model's
+  worst code error is 3 LSB at tt, 38 LSB at ss_cold and 1 LSB at ff_hot, against 2 LSB.
+- `ovr_raw_count` (logic): over-range tested on the raw count (review case S1). Caught by
+  `logic_tb`: six failures on a patched copy (codes 2^N-2 and 2^N-1 read OVR in both modes).
 
 ## Benches
 
