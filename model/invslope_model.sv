@@ -163,10 +163,11 @@ module invslope_model #(
     en_q  = EN;
     rst_q = S_RST;
     vcm_q = VCM;
-    thevenin(S_IN8, S_REF8, ron_input(VIN, RON_IN8_0V925, RON_IN8_1V1, RON_IN8_1V3, RON_IN8_1V5, RON_IN8_1V7), RON_REF8, R8,
-             on_8, v_th_8, r_path_8);
-    thevenin(S_IN10, S_REF10, ron_input(VIN, RON_IN10_0V925, RON_IN10_1V1, RON_IN10_1V3, RON_IN10_1V5,
-                       RON_IN10_1V7),
+    thevenin(S_IN8, S_REF8,
+             ron_input(VIN, RON_IN8_0V925, RON_IN8_1V1, RON_IN8_1V3, RON_IN8_1V5, RON_IN8_1V7),
+             RON_REF8, R8, on_8, v_th_8, r_path_8);
+    thevenin(S_IN10, S_REF10,
+             ron_input(VIN, RON_IN10_0V925, RON_IN10_1V1, RON_IN10_1V3, RON_IN10_1V5, RON_IN10_1V7),
              RON_REF10, R10, on_10, v_th_10, r_path_10);
   endtask
 
