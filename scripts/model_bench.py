@@ -14,7 +14,8 @@ FIVE = [0.925, 1.1, 1.3, 1.5, 1.675]
 THREE = [0.925, 1.3, 1.675]
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
-                   r"no such command|Unable to open|^Undefined parameter|Too (few|many) parameters")
+                   r"no such command|Unable to open|^Undefined parameter|Too (few|many) parameters|"
+                   r"^\s*\.?meas\w*\s+\w+\s+\S+.*failed!")
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -72,15 +73,24 @@ def run_deck(name, deck, folder, header, netlist):
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT).returncode
     output = log.read_text(errors="replace")
+    if status:
+        raise Failed(f"block run {name} failed (exit {status}); see {log}")
+    return read_figures(output, name), output
+
+
+def read_figures(output, name):
+    """The 'name = number' lines of a block run's log; an error line or a name printed twice fails."""
     errors = [line for line in output.split("\n") if ERROR.search(line)]
-    if status or errors:
-        raise Failed(f"block run {name} failed (exit {status}): {errors[:2]}; see {log}")
+    if errors:
+        raise Failed(f"block run {name} failed: {errors[:2]}")
     values = {}
     for line in output.split("\n"):
         match = VALUE.match(line)
         if match:
+            if match[1] in values:
+                raise Failed(f"block run {name} printed {match[1]} twice")
             values[match[1]] = float(match[2])
-    return values, output
+    return values
 
 
 def need(values, name, run):
@@ -98,16 +108,23 @@ def deck_param(deck, name):
 
 def block_parameters(folder, header, netlist):
     """The model's parameters from the block runs at this corner."""
-    p = {"VDD": float(env("SIGNOFF_VDD")), "TEMP_C": float(env("SIGNOFF_TEMP"))}
-
     ota, _ = run_deck("model_ota", "benches/model_ota.sp", folder, header, netlist)
+    rsw, _ = run_deck("model_rsw", "benches/model_rsw.sp", folder, header, netlist)
+    off, _ = run_deck("offset", "benches/offset_mc.sp", folder, header, netlist)
+    cmp, _ = run_deck("cmp_delay", "benches/cmp_delay.sp", folder, header, netlist)
+    slopes = (deck_param("benches/cmp_delay.sp", "s8"), deck_param("benches/cmp_delay.sp", "s10"))
+    return parameters(float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP")), ota, rsw, off, cmp, slopes)
+
+
+def parameters(vdd, temp, ota, rsw, off, cmp, slopes):
+    """The model's parameters from the four block runs' figures and cmp_delay's two slopes (V/s)."""
+    p = {"VDD": vdd, "TEMP_C": temp}
     for level, key in (("1.3", "1V3"), ("0.9", "0V9"), ("0.5", "0V5"), ("0.3", "0V3"), ("0.2", "0V2"), ("0.1", "0V1")):
         p[f"A_DB_{key}"] = need(ota, f"gain_db_at_{level}", "model_ota")
     p["UGF_HZ"] = need(ota, "ugf_hz", "model_ota")
     # white-equivalent density of the .noise estimate over 1 Hz to 10 kHz
     p["EN_OTA"] = need(ota, "vn_1_10k_v", "model_ota") / math.sqrt(10e3 - 1)
 
-    rsw, _ = run_deck("model_rsw", "benches/model_rsw.sp", folder, header, netlist)
     p["R8"] = need(rsw, "r8_ohm", "model_rsw")
     p["R10"] = need(rsw, "r10_ohm", "model_rsw")
     p["TLAG8"] = need(rsw, "tlag8_s", "model_rsw")
@@ -119,20 +136,23 @@ def block_parameters(folder, header, netlist):
         p[f"RON_REF{mode}"] = need(rsw, f"ron_ref{mode}", "model_rsw")
     p["RON_RST"] = need(rsw, "ron_rst", "model_rsw")
 
-    off, _ = run_deck("offset", "benches/offset_mc.sp", folder, header, netlist)
     p["VOS_OTA"] = need(off, "vos_ota_mv", "offset") * 1e-3
     p["VOS_CMP"] = need(off, "vc_cmp_mv", "offset") * 1e-3
 
     # cmp_delay's delay runs from the ramp crossing VCM, so it holds the offset's share VOS/slope;
     # the model trips at the offset and adds the rest
-    cmp, _ = run_deck("cmp_delay", "benches/cmp_delay.sp", folder, header, netlist)
-    p["SLOPE8"] = deck_param("benches/cmp_delay.sp", "s8")
-    p["SLOPE10"] = deck_param("benches/cmp_delay.sp", "s10")
+    p["SLOPE8"], p["SLOPE10"] = slopes
     p["TD8"] = need(cmp, "delay8_us", "cmp_delay") * 1e-6 - p["VOS_CMP"] / p["SLOPE8"]
     p["TD10"] = need(cmp, "delay10_us", "cmp_delay") * 1e-6 - p["VOS_CMP"] / p["SLOPE10"]
     if p["TD8"] <= 0 or p["TD10"] <= 0:
         raise Failed(f"comparator delay less its offset's share is not positive: {p['TD8']}, {p['TD10']}")
     return p
+
+
+def worst_difference(codes, reference):
+    if len(codes) != len(reference) or not codes:
+        raise Failed(f"{len(codes)} codes against {len(reference)}")
+    return max(abs(a - b) for a, b in zip(codes, reference))
 
 
 def run_model(folder, params, inputs, name):
@@ -186,13 +206,13 @@ def main(which):
         codes, _ = run_model(folder, params, [(0, v) for v in FIVE], "five")
         ideal = [round(256 * (v - VCM) / 0.8) for v in FIVE]
         print("codes " + " ".join(map(str, codes)) + " (ideal " + " ".join(map(str, ideal)) + ")")
-        print(f"err_max_lsb = {max(abs(c - i) for c, i in zip(codes, ideal))}")
+        print(f"err_max_lsb = {worst_difference(codes, ideal)}")
     elif which == "vs_tr":
         model, _ = run_model(folder, params, [(0, v) for v in THREE], "three")
         transistors = transistor_codes(folder, header, netlist)
         print("model codes " + " ".join(map(str, model)))
         print("transistor codes " + " ".join(map(str, transistors)))
-        print(f"code_diff_max_lsb = {max(abs(m - t) for m, t in zip(model, transistors))}")
+        print(f"code_diff_max_lsb = {worst_difference(model, transistors)}")
     elif which == "ramp":
         ramp = folder / "ramp_inputs.txt"
         subprocess.run([sys.executable, str(ROOT / "scripts/ramp_inputs.py"), str(ramp)], check=True)

@@ -1,0 +1,94 @@
+"""Tests of the figures and parameters that scripts/model_bench.py takes from block runs.
+
+tests/cases/model_ota_tt.log and model_rsw_tt.log are the logs of model_ota and model_rsw from
+`signoff sim signoff/invslope.toml model_five --corner tt`; model_ota_failed.log is the first with
+its ugf_hz line replaced by a failed measure, and model_ota_twice.log with one figure printed twice.
+"""
+import math
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import model_bench  # noqa: E402
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+def blocks():
+    ota = model_bench.read_figures(case("model_ota_tt.log"), "model_ota")
+    rsw = model_bench.read_figures(case("model_rsw_tt.log"), "model_rsw")
+    off = {"vos_ota_mv": 2.0, "vc_cmp_mv": 0.11}
+    cmp = {"delay8_us": 0.55, "delay10_us": 0.60}
+    return ota, rsw, off, cmp
+
+
+def test_log_figures():
+    ota = model_bench.read_figures(case("model_ota_tt.log"), "model_ota")
+    assert ota["gain_db_at_0.9"] == 87.3
+    assert ota["ugf_hz"] == 71229.5
+    assert ota["vn_1_10k_v"] == pytest.approx(5.39442e-6)
+    rsw = model_bench.read_figures(case("model_rsw_tt.log"), "model_rsw")
+    assert rsw["r8_ohm"] == pytest.approx(10.1546e6, rel=1e-4)
+    assert rsw["ron_in8_at_0.925"] > rsw["ron_in8_at_1.7"] > 0
+
+
+@pytest.mark.parametrize("name", ["model_ota_failed.log", "model_ota_twice.log"])
+def test_bad_log_fails(name):
+    with pytest.raises(model_bench.Failed):
+        model_bench.read_figures(case(name), "model_ota")
+
+
+def test_parameters_known_answers():
+    ota, rsw, off, cmp = blocks()
+    p = model_bench.parameters(1.8, 27.0, ota, rsw, off, cmp, (1.1e3, 0.41e3))
+    # 5.39 uV over 1 Hz-10 kHz is 53.9 nV/sqrt(Hz) as a white density
+    assert p["EN_OTA"] == pytest.approx(5.39442e-6 / math.sqrt(9999))
+    assert p["VOS_OTA"] == pytest.approx(2.0e-3)
+    assert p["VOS_CMP"] == pytest.approx(0.11e-3)
+    # the offset's share VOS/slope comes off the delay: 0.11 mV at 1.1 mV/us is 0.1 us
+    assert p["TD8"] == pytest.approx(0.45e-6)
+    assert p["TD10"] == pytest.approx(0.60e-6 - 0.11e-3 / 0.41e3)
+    assert p["A_DB_0V1"] == ota["gain_db_at_0.1"]
+    assert p["RON_IN10_1V5"] == rsw["ron_in10_at_1.5"]
+
+
+def test_offset_sign_moves_the_delay_the_other_way():
+    ota, rsw, off, cmp = blocks()
+    off["vc_cmp_mv"] = -0.11
+    p = model_bench.parameters(1.8, 27.0, ota, rsw, off, cmp, (1.1e3, 0.41e3))
+    assert p["TD8"] == pytest.approx(0.65e-6)
+
+
+def test_missing_or_nonfinite_figure_fails():
+    ota, rsw, off, cmp = blocks()
+    del rsw["ron_rst"]
+    with pytest.raises(model_bench.Failed):
+        model_bench.parameters(1.8, 27.0, ota, rsw, off, cmp, (1.1e3, 0.41e3))
+    ota, rsw, off, cmp = blocks()
+    ota["ugf_hz"] = float("nan")
+    with pytest.raises(model_bench.Failed):
+        model_bench.parameters(1.8, 27.0, ota, rsw, off, cmp, (1.1e3, 0.41e3))
+
+
+def test_delay_under_the_offset_share_fails():
+    ota, rsw, off, cmp = blocks()
+    off["vc_cmp_mv"] = 1.0   # 1 mV at 1.1 mV/us is 0.9 us, more than the 0.55 us delay
+    with pytest.raises(model_bench.Failed):
+        model_bench.parameters(1.8, 27.0, ota, rsw, off, cmp, (1.1e3, 0.41e3))
+
+
+def test_worst_difference_both_orders():
+    assert model_bench.worst_difference([8, 127, 250], [8, 128, 248]) == 2
+    assert model_bench.worst_difference([8, 128, 248], [8, 127, 250]) == 2
+    assert model_bench.worst_difference([8, 128, 248], [8, 128, 248]) == 0
+    with pytest.raises(model_bench.Failed):
+        model_bench.worst_difference([8, 128], [8, 128, 248])
+    with pytest.raises(model_bench.Failed):
+        model_bench.worst_difference([], [])
