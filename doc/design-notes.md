@@ -326,6 +326,10 @@ share offset/slope). The benches share no results; each of `model_five`, `model_
   figure: the bench wrote the ramp's inputs rounded to 1 uV, so its ½-LSB steps (390.6 uV) varied by
   more than the 0.1% that `scripts/inl.py` accepts, and the INL script rightly refused the ramp.
   Fix: nine decimals, as the harness prints them.
+- **The model bench's own figures had no tests.** Fix: the parameters (offset's share of the
+  delay, noise density, unit scaling) and the worst code difference are functions with known-answer
+  tests in `tests/test_model_bench.py`, on two block-run logs of a tt run and two spoiled copies;
+  a block run's log that prints a figure twice or a failed measure now fails the bench.
 - **A ramp whose samples sat on the ideal transitions.** With the ramp on multiples of ½ LSB, every
   other sample fell on a transition (k + ½ LSB), where the model's smallest offset decides the code:
   code 1 took one sample instead of two, and the INL read 0.50 LSB, all of it from that code
@@ -499,6 +503,9 @@ Comparator.
   conversion). On a patched copy, before it was committed (`signoff sim signoff/invslope.toml
   model_five --corner C`): the input path reads 16.8 Mohm at 1.1 V at ss_cold, and the model's
   worst code error is 3 LSB at tt, 38 LSB at ss_cold and 1 LSB at ff_hot, against 2 LSB.
+  A first choice, C_int halved (two units), was dropped without a run: the doubled swing would take
+  VOUT to about 0.07 V at 31/32 FS, and the OTA still has 72.7 dB of gain at 0.1 V (`model_ota`,
+  tt, extracted), so it was judged unlikely to move a code at adc8_five's inputs.
 - `ovr_raw_count` (logic): over-range tested on the raw count (review case S1). Caught by
   `logic_tb`: six failures on a patched copy (codes 2^N-2 and 2^N-1 read OVR in both modes).
 
