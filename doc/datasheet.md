@@ -12,23 +12,23 @@ that the 1/f corner of its input noise, 156 Hz, lies below the 10-bit conversion
 although a conversion integrates for hundreds of microseconds.
 
 The IP is the SPICE top `invslope_adc` (`spice/adc.spice`) with the control `invslope_ctrl`
-(`rtl/invslope_ctrl.sv`). The OTA and the comparator are drawn; the bias, the switches, R8/R10 and
+(`rtl/invslope_ctrl.sv`). The OTA and the comparator are drawn, and the bias, the switches, R8/R10 and
 C_int are schematic (see "What is not simulated").
 
 ## Pins
 
 | pin | direction | domain | function |
 |---|---|---|---|
-| VDDA, VSSA | supply | analog | 1.7–1.9 V; bias, OTA, comparator and the switch drivers |
-| VDDD, VSSD | supply | digital | 1.7–1.9 V; the control logic |
-| VIN | input | analog | VCM + 0 to 0.8 V; draws up to 80 nA while S_in is closed (INTEGRATE) |
-| VCM | input | analog | 0.9 V common mode, the OTA's (+) input only; no DC load |
-| VREFN | input | analog | VCM − 0.8 V = 0.1 V, the reference below VCM; sinks up to 80 nA in DEINTEGRATE |
+| VDDA, VSSA | supply | analog | 1.7–1.9 V for the bias, OTA, comparator and switch drivers |
+| VDDD, VSSD | supply | digital | 1.7–1.9 V for the control logic |
+| VIN | input | analog | VCM + 0 to 0.8 V, drawing up to 80 nA while S_in is closed (INTEGRATE) |
+| VCM | input | analog | 0.9 V common mode to the OTA's (+) input only, with no DC load |
+| VREFN | input | analog | VCM − 0.8 V = 0.1 V, the reference below VCM, sinking up to 80 nA in DEINTEGRATE |
 | CLK | input | digital | 1 MHz |
 | RST_N | input | digital | asynchronous assert, release synchronised to CLK |
-| EN | input | digital | powers the bias, the OTA and the comparator; low: every switch open but S_rst, no static current |
+| EN | input | digital | powers the bias, the OTA and the comparator (low opens every switch but S_rst, with no static current) |
 | START | input | digital | starts a conversion (rules below) |
-| MODE | input | digital | 0: 8 bits, 1: 10 bits; latched with START |
+| MODE | input | digital | 0 for 8 bits, 1 for 10 bits, latched with START |
 | CODE[9:0] | output | digital | result, right-aligned (CODE[7:0] at 8 bits) |
 | DONE | output | digital | one-cycle pulse when CODE, OVR and UNR are new |
 | BUSY | output | digital | high from the edge that takes a START to the end of its DONE cycle |
@@ -58,11 +58,12 @@ the count rounds rather than truncates.
 
 - START is taken only while EN is high. In IDLE it starts RESET at the next edge. One START that
   arrives during WAKE or DONE, or at the edge where EN is seen rising, is held with its MODE and run
-  next; a START during RESET, INTEGRATE or DEINTEGRATE is ignored.
+  next. A START during RESET, INTEGRATE or DEINTEGRATE is ignored.
 - EN low returns the control to IDLE at the next edge, drops a held START and BUSY, and opens S_in
   and S_ref at once. WAKE runs again after EN rises.
-- OVR: count − D ≥ 2^N, or no trip by 2^N·9/8 + D; CODE is then 2^N − 1. UNR: the comparator is
-  past its threshold at a count below D (VIN below VCM); CODE is then 0.
+- OVR is set when count − D ≥ 2^N, or when no trip comes by 2^N·9/8 + D, and CODE is then 2^N − 1.
+  UNR is set when the comparator is past its threshold at a count below D (VIN below VCM), and
+  CODE is then 0.
 - S_in and S_ref of a mode are never closed together, from any register contents.
 
 EN, START and MODE are sampled on the rising edge of CLK. The flow constrains them to arrive up to
@@ -73,9 +74,9 @@ synchronisers.
 ## Electrical characteristics
 
 Min and max are over the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, −40 C, resistors
-and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low); typical is tt.
+and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Typical is tt.
 Each figure names its run: the bench and its netlist. "Extracted" means the OTA and the comparator
-from their layouts (Magic, capacitance only) with the other blocks schematic; "model" means the
+from their layouts (Magic, capacitance only) with the other blocks schematic, and "model" means the
 real-number model with its parameters from block runs at that corner on the same netlists. Every
 offset is untrimmed. Figures are from the sign-off run of `make test` unless the run says otherwise.
 
@@ -89,7 +90,7 @@ offset is untrimmed. Figures are from the sign-off run of `make test` unless the
 | code error, 10 bits, 31/32 FS | | 0 | | LSB | adc10_fs, tt, extracted |
 | code error, 8 bits, five inputs | 0 | 0 | 1 | LSB | model_five, model |
 | model against transistors, 8 bits, three inputs | 0 | 0 | 1 | LSB | model_vs_tr, model and extracted |
-| INL, 10 bits (terminal, histogram of a ½-LSB ramp; resolution ½ LSB) | | 0 | | LSB | model_ramp, tt, model |
+| INL, 10 bits (terminal, histogram of a ½-LSB ramp, resolution ½ LSB) | | 0 | | LSB | model_ramp, tt, model |
 | DNL, 10 bits (same ramp) | | 0 | | LSB | model_ramp, tt, model |
 | OTA offset, systematic | 0.047 | 0.047 | 0.099 | mV | offset_mc block run in model_vs_tr, extracted |
 | comparator offset, systematic | 0.010 | 0.014 | 0.034 | mV | the same run |
@@ -120,20 +121,20 @@ offset is untrimmed. Figures are from the sign-off run of `make test` unless the
 | supply current with EN low | | 0.47 | | nA | adc_en, tt, extracted |
 
 The block currents are each block's own bench at a balanced operating point. The converter's
-7.16 uA at tt is the mean VDDA current over five conversions, less than their 7.38 uA sum because
-the comparator's current moves with its inputs.
+7.16 uA at tt is the mean VDDA current over five conversions, which these do not add up to exactly
+(7.38 uA). The difference was not traced.
 
 The control after the stock OpenROAD flow (sky130hd, `logic_flow`): no route violation, worst setup
 slack 9.41 ns at the slow corner and worst hold slack 0.204 ns at the fast corner, with a 5%
-derate; 3,038 um² of cells in an 80 × 80 um core (48%). The drawn OTA is 267 × 208 um and the
+derate. It uses 3,038 um² of cells in an 80 × 80 um core (48%). The drawn OTA is 267 × 208 um and the
 comparator 89 × 149 um.
 
 ## Curves
 
 ![10-bit transfer and INL from the model](model_ramp.png)
 
-The 10-bit transfer and INL of the model at tt (`make ramp`, a ½-LSB ramp; every inner code took
-exactly two samples, so the INL is under the ramp's ½-LSB resolution). Generated by `scripts/plot_ramp.py`.
+The 10-bit transfer and INL of the model at tt (`make ramp`, a ½-LSB ramp). Every inner code took
+exactly two samples, so the INL is under the ramp's ½-LSB resolution. Generated by `scripts/plot_ramp.py`.
 
 ![OTA input noise](ota_noise.png)
 
@@ -147,7 +148,7 @@ An 8-bit conversion of VIN − VCM = 0.4 V on transistors at tt, OTA and compara
 ![OTA layout](layout_ota.png) ![comparator layout](layout_cmp.png)
 
 The two drawn blocks (`make layout-png`, `scripts/plot_layout.py`). `make plots` renews every
-picture; it needs matplotlib (`python3 -m pip install matplotlib`).
+picture and needs matplotlib (`python3 -m pip install matplotlib`).
 
 ## What is not simulated
 
@@ -157,9 +158,9 @@ picture; it needs matplotlib (`python3 -m pip install matplotlib`).
 - res_xhigh_po's body noise: ngspice gives it none, so R8 and R10 appear in no `.noise` figure.
   Their 4kTR is added by formula, as in the table.
 - Noise in a conversion: ngspice has no periodic noise analysis and its devices are silent in
-  transient. Every noise figure is an estimate from `.noise` at one operating point; the model adds
+  transient. Every noise figure is an estimate from `.noise` at one operating point, and the model adds
   that estimate as a seeded sequence.
-- The bias, the switches, R8/R10 and C_int are not drawn; they are simulated from their schematics
+- The bias, the switches, R8/R10 and C_int are not drawn. They are simulated from their schematics
   with estimated wire loads.
 - The whole converter under mismatch was run at tt only, with 8 seeds (`make mismatch`); the
   offset's sigma was run at every corner with 30 seeds.
