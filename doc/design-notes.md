@@ -337,9 +337,10 @@ share offset/slope). The benches share no results; each of `model_five`, `model_
   takes two samples and the INL reads 0, under the ramp's ½-LSB resolution.
 - **Icarus rejects an `inout` seed in a function.** Fix: the noise draws are in a task.
 - **A slow first cut.** Automatic functions and two noise streams (`$dist_normal` costs about 2 us
-  a call) made a 10-bit ramp take over 14 minutes. Fix: static tasks, the branch's Thevenin source
-  computed only when an input changes, open branches skipped, one noise stream: about four times
-  faster.
+  a call) made the first cut about four times slower per conversion than the present one. Fix:
+  static tasks, the branch's Thevenin source computed only when an input changes, open branches
+  skipped, one noise stream. The ½-LSB 10-bit ramp (2053 conversions) now takes about 3.5 minutes
+  on one core.
 - **Codes about half a count low against the transistors.** At tt the model gives 8, 128, 248 as
   the transistors do; at ff_hot it gives 8, 127, 247 against 8, 128, 248 (model_vs_tr, 1 LSB, the
   limit). The transistor trip is later than the model's by about half a count at 8 bits and 0.7 at
