@@ -174,7 +174,7 @@ Review of the plan for the drawn core
      - the model bench and long configurations run one after another push CI over 30 minutes
      - minor
      - the model's own row on a model-only bench; configurations side by side; CI timed
-     - ``make test`` runs the three configurations side by side; the model's own row ``model_code8`` is on ``model_five`` (block runs and the model, no transistor conversion), which the circuit fault ``tg_pmos_regular`` reruns at three corners. CI (``.ci/run`` in a fresh clone) took 23 min 42 s on 8 cores
+     - ``make test`` runs the three configurations side by side; the model's own row ``model_code8`` is on ``model_five`` (block runs and the model, no transistor conversion), which the circuit fault ``tg_pmos_regular`` reruns at three corners. CI (``.ci/run`` in a fresh clone) took 22 min 33 s on 8 cores
    * - D5
      - the stock flow reports power only at its slow and fast corners with a default toggle rate
      - minor

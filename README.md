@@ -128,7 +128,7 @@ so they differ by about the spread of a 30-sample sigma (±13%).
 All three configurations give **SIGNOFF PASS**: every locked row and the project's own rows are
 met at their corners, the goal `total_current_ua` is met and the four planted faults are caught, and
 `signoff/pending` holds no row. CI (`.ci/run` in a fresh clone with an empty HOME, the three
-configurations side by side) took 23 min 42 s on 8 cores on 2026-12-25 and gave the figures above.
+configurations side by side) took 22 min 33 s on 8 cores on 2026-12-25 and gave the figures above.
 
 ### The real-number model
 
