@@ -44,9 +44,18 @@ iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s invslope_gate_tb -o sta/gate.vvp
 vvp -n sta/gate.vvp +vcd="$work/sta/gate.vcd" >> gate.log 2>&1 || fail "the gate-level bench failed, see $work/gate.log"
 grep -q '^gate bench passed' gate.log || fail "the gate-level bench did not finish, see $work/gate.log"
 
+# Standby: EN low and the clock running, after a conversion.
+vvp -n sta/gate.vvp +vcd="$work/sta/standby.vcd" +standby > standby.log 2>&1 ||
+  fail "the gate-level standby run failed, see $work/standby.log"
+grep -q '^gate bench passed' standby.log ||
+  fail "the gate-level standby run did not finish, see $work/standby.log"
+
 # TIMING AND POWER
-for corner in slow fast typical; do
-  (cd sta && STA_CORNER=$corner FLOW_RESULTS=$results STA_VCD=$work/sta/gate.vcd \
+# The standby step is the typical one on the standby run's VCD.
+for corner in slow fast typical standby; do
+  vcd=$work/sta/gate.vcd
+  [ "$corner" = standby ] && vcd=$work/sta/standby.vcd
+  (cd sta && STA_CORNER=$corner FLOW_RESULTS=$results STA_VCD=$vcd \
     openroad -exit -no_init -threads 1 "$project/flow/power.tcl") > "sta_$corner.log" 2>&1 ||
     fail "the $corner step stopped, see $work/sta_$corner.log"
 done
@@ -61,9 +70,12 @@ figure() {
 setup=$(figure setup_slack_ns 2)
 hold=$(figure hold_slack_ns 2)
 power=$(figure power_uw 1)
-[ -n "$setup" ] && [ -n "$hold" ] && [ -n "$power" ] || fail "a figure is missing from $work/sta"
+standby=$(figure standby_power_uw 1)
+[ -n "$setup" ] && [ -n "$hold" ] && [ -n "$power" ] && [ -n "$standby" ] ||
+  fail "a figure is missing from $work/sta"
 
 echo "route_violations = $((drc + antenna))"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "power_uw = $power"
+echo "standby_power_uw = $standby"

@@ -4,11 +4,12 @@ set project [file normalize [file join [file dirname [info script]] ..]]
 set kit $::env(PDK_ROOT)/sky130A
 
 # CORNER
-# Slow with maximum RC, fast with minimum RC, typical for power.
+# Slow with maximum RC, fast with minimum RC, typical for power (a conversion, and standby).
 set views {
   slow    {ss_100C_1v60 max}
   fast    {ff_n40C_1v95 min}
   typical {tt_025C_1v80 nom}
+  standby {tt_025C_1v80 nom}
 }
 lassign [dict get $views $corner] liberty rc
 
@@ -31,7 +32,7 @@ file delete -force invslope_ctrl.totCap
 
 set figures [open $corner.figures w]
 
-if {$corner eq "typical"} {
+if {$corner in {typical standby}} {
   # POWER
   # Every pin takes its activity from the gate-level run; a pin left out would fall back on the
   # default activity, so it stops the run.
@@ -43,8 +44,13 @@ if {$corner eq "typical"} {
     error "the VCD does not annotate every pin"
   }
   report_power -digits 4
+  set gates [get_cells -quiet -filter "ref_name =~ sky130_fd_sc_hd__dlclkp_*" *]
+  if {[llength $gates] > 0} {
+    report_power -instances $gates -digits 4
+  }
   lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total
-  puts $figures "power_uw [format %.3f [expr {$total * 1e6}]]"
+  set name [dict get {typical power_uw standby standby_power_uw} $corner]
+  puts $figures "$name [format %.3f [expr {$total * 1e6}]]"
 } else {
   # SLACK
   report_checks -path_delay max -group_path_count 3 -fields {slew cap} -digits 3

@@ -1,9 +1,5 @@
 // Phase sequencer and counter of the invslope dual-slope converter.
-module invslope_ctrl #(
-    // fixed delays in counts, removed from the raw count (never trimmed per part)
-    parameter int unsigned D8  = 3,
-    parameter int unsigned D10 = 5
-) (
+module invslope_ctrl (
     input  logic       CLK,
     input  logic       RST_N,     // asynchronous assert, synchronous release (synchroniser below)
     input  logic       EN,
@@ -21,6 +17,13 @@ module invslope_ctrl #(
     output logic       OVR,
     output logic       UNR
 );
+  // Fixed delays in counts, removed from the raw count: design constants from block figures at tt,
+  // never trimmed per part. D = 2 (synchroniser and counting convention) + the comparator's delay
+  // at the mode's run-down slope + R's distributed lag, rounded:
+  // D8 = 2 + 0.54 + 0.31 = 2.85, D10 = 2 + 0.59 + 5.03 = 7.62.
+  localparam int unsigned D8  = 3;
+  localparam int unsigned D10 = 8;
+
   // One-hot states.
   localparam int IDLE = 0, WAKE = 1, RESET = 2, INTEG = 3, DEINT = 4, DONE_S = 5;
   localparam int unsigned WAKE_CYCLES  = 128;
@@ -53,9 +56,17 @@ module invslope_ctrl #(
     for (int i = 0; i < 6; i++) if (st == (6'b1 << i)) legal = 1'b1;
   end
 
-  // Reset: asserted at once, released through two flops.
+  // Clock gate (the kit's latch gate). The clock runs while EN is high, through the edge that
+  // clears the state after EN falls (an illegal state counts as not IDLE) and through reset and its
+  // release, so the reset synchroniser needs no free clock either. RST_N reaches the enable
+  // asynchronously through rst_n_i, and a runt pulse this may cause only meets registers in reset.
   logic rst_s1, rst_n_i;
-  always_ff @(posedge CLK or negedge RST_N) begin
+  logic clock_on, gclk;
+  assign clock_on = EN | BUSY | awake | pend | (st != (6'b1 << IDLE)) | ~rst_n_i;
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(CLK), .GATE(clock_on), .GCLK(gclk));
+
+  // Reset: asserted at once, released through two flops.
+  always_ff @(posedge gclk or negedge RST_N) begin
     if (!RST_N) begin
       rst_s1  <= 1'b0;
       rst_n_i <= 1'b0;
@@ -66,7 +77,7 @@ module invslope_ctrl #(
   end
 
   // Synchroniser for the comparator.
-  always_ff @(posedge CLK or negedge rst_n_i) begin
+  always_ff @(posedge gclk or negedge rst_n_i) begin
     if (!rst_n_i) begin
       cmp_s1 <= 1'b0;
       cmp_s2 <= 1'b0;
@@ -76,7 +87,7 @@ module invslope_ctrl #(
     end
   end
 
-  always_ff @(posedge CLK or negedge rst_n_i) begin
+  always_ff @(posedge gclk or negedge rst_n_i) begin
     if (!rst_n_i) begin
       st        <= 6'b1 << IDLE;
       cnt       <= '0;
@@ -201,7 +212,7 @@ module invslope_ctrl #(
   end
 
   // S_REF closes on the falling edge inside DEINTEGRATE.
-  always_ff @(negedge CLK or negedge rst_n_i) begin
+  always_ff @(negedge gclk or negedge rst_n_i) begin
     if (!rst_n_i) ref_neg <= 1'b0;
     else        ref_neg <= st[DEINT] & ~st[INTEG];
   end

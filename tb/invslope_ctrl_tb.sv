@@ -28,6 +28,10 @@ module invslope_ctrl_tb;
   int x_max = 0;
   int n_checks = 0;
 
+  // edges of the registers' clock behind the clock gate
+  int gate_edges = 0;
+  always @(dut.gclk) gate_edges++;
+
   wire ref_any = S_REF8 | S_REF10;
   wire in_any  = S_IN8 | S_IN10;
 
@@ -198,6 +202,13 @@ module invslope_ctrl_tb;
     cycles(3);
     count_x("after release");
 
+    // ---- clock gate: the reset released with EN low, then the clock stopped ----
+    check(dut.rst_n_i === 1'b1, "clock gate: reset released with EN low");
+    gate_edges = 0;
+    cycles(100);
+    check(gate_edges == 0,
+          $sformatf("clock gate: %0d register clock edges after release, EN low", gate_edges));
+
     // ---- R5: START with EN low is ignored ----
     pulse_start(1'b0);
     cycles(300);
@@ -305,6 +316,30 @@ module invslope_ctrl_tb;
     check(came && CODE >= 10'd29 && CODE <= 10'd31, "START during a conversion: first result");
     wait_done(1500, came);
     check(!came, "START during a conversion: ignored");
+
+    // ---- clock gate: EN low stops the registers' clock once the state is cleared, a START with EN
+    // low leaves it stopped, and EN rising runs WAKE and a conversion ----
+    @(negedge CLK);
+    EN = 1'b0;
+    cycles(2);
+    check(dut.st === 6'b1 && dut.awake === 1'b0 && dut.pend === 1'b0 && BUSY === 1'b0,
+          "clock gate: state cleared after EN fell");
+    gate_edges = 0;
+    cycles(1000);
+    pulse_start(1'b1);
+    cycles(100);
+    check(gate_edges == 0,
+          $sformatf("clock gate: %0d register clock edges with EN low", gate_edges));
+    check(BUSY === 1'b0 && dut.pend === 1'b0, "clock gate: START with EN low held nothing");
+    @(negedge CLK);
+    EN = 1'b1;
+    cycles(2);
+    check(dut.st === 6'b10, "clock gate: WAKE follows EN rising");
+    cycles(130);
+    check(gate_edges >= 2 * 130,
+          $sformatf("clock gate: %0d register clock edges through WAKE", gate_edges));
+    check(dut.awake === 1'b1 && dut.st === 6'b1, "clock gate: WAKE ran out");
+    convert_v(1'b0, vin_of(256, 128), B8, 0, 0, "clock gate: conversion after EN rose");
 
     // ---- edges of the count, timed comparator ----
     use_model = 1'b0;

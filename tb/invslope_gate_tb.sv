@@ -1,9 +1,9 @@
-// Gate-level bench of the routed control, dumping an 8-bit and a 10-bit mid-scale conversion for power.
+// Gate-level bench of the routed control, dumping two mid-scale conversions, or standby, for power.
 `timescale 1ns / 1ps
 module invslope_gate_tb;
   localparam real T = 1000.0;  // 1 MHz
   localparam int D8 = 3;
-  localparam int D10 = 5;
+  localparam int D10 = 8;
 
   logic CLK = 1'b0, RST_N = 1'b0, EN = 1'b0, START = 1'b0, MODE = 1'b0;
   logic CMP = 1'b0;
@@ -33,12 +33,13 @@ module invslope_gate_tb;
   // CONVERSION
   string vcd_file;
   bit dumping = 1'b0;
+  bit standby = 1'b0;
 
   task automatic convert(input logic mode, input int code, input int delay);
     bit came = 1'b0;
     trip_periods = code + delay - 2 + 0.25;
     @(negedge CLK);
-    if (!dumping) begin
+    if (!dumping && !standby) begin
       $dumpfile(vcd_file);
       $dumpvars(0, dut);
       dumping = 1'b1;
@@ -60,6 +61,7 @@ module invslope_gate_tb;
 
   initial begin
     if (!$value$plusargs("vcd=%s", vcd_file)) vcd_file = "invslope_gate.vcd";
+    standby = $test$plusargs("standby");
 
     // RESET AND WAKE
     #(T * 2.3);
@@ -70,9 +72,25 @@ module invslope_gate_tb;
     EN = 1'b1;
     repeat (140) @(posedge CLK);
 
-    // DUMP FROM START TO THE SECOND DONE
-    convert(1'b0, 128, D8);
-    convert(1'b1, 512, D10);
+    if (standby) begin
+      // STANDBY
+      // EN falls after a conversion, and the dump starts once that has cleared the state: 1000
+      // cycles of the running clock with EN low.
+      convert(1'b0, 128, D8);
+      @(negedge CLK);
+      EN = 1'b0;
+      repeat (3) @(negedge CLK);
+      $dumpfile(vcd_file);
+      $dumpvars(0, dut);
+      repeat (1000) @(negedge CLK);
+      if (S_RST !== 1'b1 || BUSY !== 1'b0 || DONE !== 1'b0
+          || (S_IN8 | S_IN10 | S_REF8 | S_REF10) !== 1'b0)
+        $fatal(1, "standby: the outputs are not those of EN low");
+    end else begin
+      // DUMP FROM START TO THE SECOND DONE
+      convert(1'b0, 128, D8);
+      convert(1'b1, 512, D10);
+    end
     $dumpflush;
     $display("gate bench passed");
     $finish;
