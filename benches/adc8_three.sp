@@ -12,7 +12,7 @@ Vstart start_s 0 PWL(0 0 149.8u 0 149.805u {vdd})
 Vvin   vin_s   0 PWL(0 0.925 560u 0.925 560.005u 1.3 1075u 1.3 1075.005u 1.675)
 
 .tran 0.2u 1720u
-.save v(done) v(code) v(xdut.vout)
+.save v(done) v(code) v(xdut.vout) v(xdut.sum) v(xdut.in8) v(xdut.ref8) v(xdut.cmp_buf)
 .control
 set num_threads=1
 run
@@ -31,5 +31,28 @@ let tprobe = tdone1 + 50e-6
 meas tran vreset find v(xdut.vout) at=$&tprobe
 let vos_reset_mv = (vreset - 0.9) * 1000
 echo "vos_reset_mv = $&vos_reset_mv"
+* trip trace, as the model's harness prints it: VOUT - SUM at the end of INTEGRATE and at S_ref's
+* closing edge, and the times from that edge to VOUT crossing SUM and to the buffered comparator
+* output, in counts (1 us)
+let dvs = v(xdut.vout) - v(xdut.sum)
+foreach k 1 2 3
+  meas tran tint{$k} when v(xdut.in8)=0.9 fall=$k
+  meas tran tref{$k} when v(xdut.ref8)=0.9 rise=$k
+  let tint = tint{$k}
+  let tref = tref{$k}
+  meas tran dvint{$k} find dvs at=$&tint
+  meas tran dvref{$k} find dvs at=$&tref
+  meas tran voint{$k} find v(xdut.vout) at=$&tint
+  meas tran voref{$k} find v(xdut.vout) at=$&tref
+  meas tran tcross{$k} when dvs=0 rise=1 td=$&tref
+  meas tran ttrip{$k} when v(xdut.cmp_buf)=0.9 rise=1 td=$&tref
+  let ccross = (tcross{$k} - tref)*1e6
+  let ctrip = (ttrip{$k} - tref)*1e6
+  let dvint = dvint{$k}
+  let dvref = dvref{$k}
+  let voint = voint{$k}
+  let voref = voref{$k}
+  echo "trace $k cross $&ccross trip $&ctrip counts after S_ref, VOUT-SUM $&dvint $&dvref V, VOUT $&voint $&voref V"
+end
 .endc
 .end

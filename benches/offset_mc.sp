@@ -4,8 +4,9 @@ invslope offset: OTA follower offset and comparator trip point, referred to the 
 * The code sees vin - Vos + k*Vc in input terms.
 *   Vos = OTA follower output - VCM (SUM sits at VCM + Vos, and INTEGRATE sees vin - Vos);
 *   Vc  = INP - INN at the comparator's trip (it trips when VOUT = SUM + Vc, which lengthens the
-*         run-down by Vc*R*C/Vref, i.e. k*Vc in input terms with k = R*C/T1 = 1.9 at 8 bits).
-* Figure: offset_in_mv = -Vos + 1.9*Vc, in mV; its sigma over the mismatch samples is the row.
+*         run-down by Vc*R*C/Vref, i.e. k*Vc in input terms with k = R8*C_int/T1 at 8 bits).
+* Figure: offset_in_mv = -Vos + k*Vc, in mV; its sigma over the mismatch samples is the row.
+* k is this corner's and this sample's (figure k_rc_t1, about 1.9 at tt).
 
 .param vcm = 0.9
 Vdd   vdd 0 {vdd}
@@ -33,6 +34,20 @@ Coi   oinp 0 20f
 Coo   oout 0 20f
 Cob   oib 0 20f
 
+* ---- R8 and C_int, for k = R8*C_int/T1: R8 driven at N8 with SUM held at VCM (R10's end open),
+* C_int between a 1 kHz source and VCM
+Vra   ra 0 0.9
+Vrs   rs 0 0.9
+XR    rs ra ro 0 invslope_rint
+* ngspice drops res_xhigh_po's temperature coefficients, so RTC carries the kit model card's as a
+* factor on R8: tc1 = -1.47e-3 - 5e-7 rs (rs the corner's sheet resistance), tc2 = 2.7e-6, tnom 25 C.
+* The strips' heads (about 0.02% of R8) are taken at the body's coefficient.
+Brtc  rtc 0 V = 1 + ({-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs})*(temper - 25) + 2.7e-6*(temper - 25)*(temper - 25)
+Rrtc  rtc 0 1k
+Vct   ct 0 dc 0.9 ac 1
+Vcb   cb 0 0.9
+XC    ct cb invslope_cint
+
 * ---- comparator: INN at VCM through 1 kohm, INP swept through 1 kohm, IB fed by the bias
 Vcp   cps 0 {vcm}
 Rcp   cps cinp 1k
@@ -46,10 +61,26 @@ Ccb   cib 0 20f
 Ccy   cy 0 2f
 
 .option num_threads=1
-.save v(oout) v(cout) v(vdd) i(vmo) i(vmc)
+.save v(oout) v(cout) v(vdd) i(vmo) i(vmc) i(vrs) i(vcb) v(rtc)
 
 .control
 set num_threads=1
+* R8 as a chord over +-0.8 V and C_int at 1 kHz
+dc vra 0.1 1.7 0.8
+let r8 = 1.6 / abs(i(vrs)[2] - i(vrs)[0])
+set r8 = $&r8
+op
+let rtc = v(rtc)
+set rtc = $&rtc
+ac lin 1 1e3 1e3
+let cint = abs(imag(i(vcb)))/(2*pi*1e3)
+set cint = $&cint
+let k = $r8 * $rtc * $cint / 256e-6
+if k < 1 | k > 4
+  echo "ERROR: k = R8*C_int/T1 = $&k is outside 1-4: R8 or C_int not measured"
+  quit 1
+end
+set k = $&k
 * coarse sweep, 101 points 400 uV apart over VCM +- 20 mV, then a fine one, 101 points 4 uV apart
 * over the coarse step that holds the trip; both runs see the same sample (same mismatch)
 dc vcp 0.88 0.92 400u
@@ -99,11 +130,14 @@ let k2 = np2 - mean(a2)*np2
 let x1 = $lo + 4e-6*(k2-1)
 let vt = x1 + 4e-6*(vh - v(cout)[k2-1])/(v(cout)[k2] - v(cout)[k2-1])
 let vc = vt - 0.9
-let off = (1.9*vc - ($vos))*1e3
+let off = ($k*vc - ($vos))*1e3
 let vos_ota_mv = $vos*1e3
 let vc_cmp_mv = vc*1e3
 echo "offset_in_mv = $&off"
 echo "vos_ota_mv = $&vos_ota_mv"
 echo "vc_cmp_mv = $&vc_cmp_mv"
+echo "k_rc_t1 = $k"
+echo "r8_ohm = $r8"
+echo "cint_f = $cint"
 .endc
 .end

@@ -18,8 +18,8 @@ module invslope_model #(
     // integrating resistors and their distributed lag
     parameter real R8     = 1.015e+07,
     parameter real R10    = 4.062e+07,
-    parameter real TLAG8  = 1.03e-07,
-    parameter real TLAG10 = 1.673e-06,
+    parameter real TLAG8  = 3.098e-07,
+    parameter real TLAG10 = 5.030e-06,
 
     // switch on-resistance, chord values (input paths at VIN = 0.925, 1.1, 1.3, 1.5, 1.7 V)
     parameter real RON_IN8_0V925  = 9711,
@@ -38,6 +38,21 @@ module invslope_model #(
     parameter real RSRC           = 1e3,  // bench source, in series with VIN and with VREFN
 
     parameter real C_INT = 4.811e-11,
+
+    // charge onto C_int as V(VOUT) - V(SUM) at the start and the end of INTEGRATE beyond R's
+    // current and its lag (switch charge, feedthrough, N8/N10's node), at VIN = 0.925, 1.3, 1.675 V
+    parameter real Q_START8_0V925  = 0.0,
+    parameter real Q_START8_1V3    = 0.0,
+    parameter real Q_START8_1V675  = 0.0,
+    parameter real Q_END8_0V925    = 0.0,
+    parameter real Q_END8_1V3      = 0.0,
+    parameter real Q_END8_1V675    = 0.0,
+    parameter real Q_START10_0V925 = 0.0,
+    parameter real Q_START10_1V3   = 0.0,
+    parameter real Q_START10_1V675 = 0.0,
+    parameter real Q_END10_0V925   = 0.0,
+    parameter real Q_END10_1V3     = 0.0,
+    parameter real Q_END10_1V675   = 0.0,
 
     // comparator
     parameter real VOS_CMP = 1.401e-05,
@@ -93,10 +108,11 @@ module invslope_model #(
   real t_last;    // seconds, up to which the state is solved
   logic level;    // comparator decision after its delay
   logic above;    // VOUT - SUM - VOS_CMP > 0 at t_last
+  real t_cross_q; // seconds, the last threshold crossing (read by the harness's trip trace)
   int unsigned ticket;
 
   // INPUTS HELD SINCE t_last
-  logic en_q, rst_q;
+  logic en_q, rst_q, in8_q, in10_q;
   real  vcm_q;
   logic on_8, on_10;          // a switch of the branch is closed
   real  v_th_8, v_th_10;      // the closed switches as one source
@@ -142,6 +158,14 @@ module invslope_model #(
     return r_1v7;
   endfunction
 
+  // Linear in VIN between the three levels, flat outside.
+  function real phase_charge(input real v, input real q_0v925, input real q_1v3, input real q_1v675);
+    if (v <= 0.925) return q_0v925;
+    if (v < 1.3)    return lerp(v, 0.925, 1.3, q_0v925, q_1v3);
+    if (v < 1.675)  return lerp(v, 1.3, 1.675, q_1v3, q_1v675);
+    return q_1v675;
+  endfunction
+
   function real cmp_delay(input real slope);
     if (slope < SLOPE_MIN) slope = SLOPE_MIN;
     return TD8 * (slope / SLOPE8) ** (-K_DELAY);
@@ -159,9 +183,22 @@ module invslope_model #(
     r_path = on ? r + 1.0 / (g_in + g_ref) : r;
   endtask
 
+  // Each S_in edge adds its charge, taken as V(VOUT) - V(SUM) = -v_cap.
+  task step_phase_charge();
+    if (!en_q) return;
+    if (S_IN8 !== in8_q)
+      v_cap = v_cap - (S_IN8 ? phase_charge(VIN, Q_START8_0V925, Q_START8_1V3, Q_START8_1V675)
+                             : phase_charge(VIN, Q_END8_0V925, Q_END8_1V3, Q_END8_1V675)) / C_INT;
+    if (S_IN10 !== in10_q)
+      v_cap = v_cap - (S_IN10 ? phase_charge(VIN, Q_START10_0V925, Q_START10_1V3, Q_START10_1V675)
+                              : phase_charge(VIN, Q_END10_0V925, Q_END10_1V3, Q_END10_1V675)) / C_INT;
+  endtask
+
   task hold_inputs();
-    en_q  = EN;
-    rst_q = S_RST;
+    en_q   = EN;
+    rst_q  = S_RST;
+    in8_q  = S_IN8;
+    in10_q = S_IN10;
     vcm_q = VCM;
     thevenin(S_IN8, S_REF8,
              ron_input(VIN, RON_IN8_0V925, RON_IN8_1V1, RON_IN8_1V3, RON_IN8_1V5, RON_IN8_1V7),
@@ -250,6 +287,7 @@ module invslope_model #(
     if ((x_new > 0.0 && !above) || (x_new < 0.0 && above)) begin
       above   = x_new > 0.0;
       t_cross = t_now - h + h * x_old / (x_old - x_new);
+      t_cross_q = t_cross;
       slope   = (x_new > x_old ? x_new - x_old : x_old - x_new) / h;
       schedule_level(above, t_cross + cmp_delay(slope) - t_now);
     end
@@ -274,6 +312,7 @@ module invslope_model #(
     seed     = SEED;
     ticket   = 0;
     above    = -VOS_CMP > 0.0;
+    t_cross_q = 0.0;
     level    = above;
     hold_inputs();
     forever begin
@@ -286,6 +325,7 @@ module invslope_model #(
   // The state is solved up to each input change with the inputs held before it.
   always @(VIN or VCM or VREFN or EN or S_RST or S_IN8 or S_REF8 or S_IN10 or S_REF10) begin
     advance($realtime * NS);
+    step_phase_charge();
     hold_inputs();
   end
 endmodule

@@ -9,9 +9,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 VCM = 0.9
 
-# adc8_five's and adc8_three's inputs
+# adc8_five's and adc8_three's inputs; 10-bit inputs at 1/32, 1/2 and 31/32 of full scale
 FIVE = [0.925, 1.1, 1.3, 1.5, 1.675]
 THREE = [0.925, 1.3, 1.675]
+TEN = [0.925, 1.3, 1.675]
+TRACE = re.compile(r"(?m)^trace\s+(\d+)\s+cross\s+(\S+)\s+trip\s+(\S+)\s+counts after S_ref, "
+                   r"VOUT-SUM\s+(\S+)\s+(\S+)\s+V, VOUT\s+(\S+)\s+(\S+)\s+V\s*$")
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|^Undefined parameter|Too (few|many) parameters|"
@@ -112,12 +115,14 @@ def block_parameters(folder, header, netlist):
     rsw, _ = run_deck("model_rsw", "benches/model_rsw.sp", folder, header, netlist)
     off, _ = run_deck("offset", "benches/offset_mc.sp", folder, header, netlist)
     cmp, _ = run_deck("cmp_delay", "benches/cmp_delay.sp", folder, header, netlist)
+    qsw, _ = run_deck("model_qsw", "benches/model_qsw.sp", folder, header, netlist)
     slopes = (deck_param("benches/cmp_delay.sp", "s8"), deck_param("benches/cmp_delay.sp", "s10"))
-    return parameters(float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP")), ota, rsw, off, cmp, slopes)
+    return parameters(float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP")), ota, rsw, off, cmp, slopes,
+                      qsw)
 
 
-def parameters(vdd, temp, ota, rsw, off, cmp, slopes):
-    """The model's parameters from the four block runs' figures and cmp_delay's two slopes (V/s)."""
+def parameters(vdd, temp, ota, rsw, off, cmp, slopes, qsw):
+    """The model's parameters from the five block runs' figures and cmp_delay's two slopes (V/s)."""
     p = {"VDD": vdd, "TEMP_C": temp}
     for level, key in (("1.3", "1V3"), ("0.9", "0V9"), ("0.5", "0V5"), ("0.3", "0V3"), ("0.2", "0V2"), ("0.1", "0V1")):
         p[f"A_DB_{key}"] = need(ota, f"gain_db_at_{level}", "model_ota")
@@ -135,6 +140,10 @@ def parameters(vdd, temp, ota, rsw, off, cmp, slopes):
             p[f"RON_IN{mode}_{key}"] = need(rsw, f"ron_in{mode}_at_{level}", "model_rsw")
         p[f"RON_REF{mode}"] = need(rsw, f"ron_ref{mode}", "model_rsw")
     p["RON_RST"] = need(rsw, "ron_rst", "model_rsw")
+    for mode in ("8", "10"):
+        for edge in ("start", "end"):
+            for level, key in (("0.925", "0V925"), ("1.3", "1V3"), ("1.675", "1V675")):
+                p[f"Q_{edge.upper()}{mode}_{key}"] = need(qsw, f"q_{edge}{mode}_at_{level}", "model_qsw")
 
     p["VOS_OTA"] = need(off, "vos_ota_mv", "offset") * 1e-3
     p["VOS_CMP"] = need(off, "vc_cmp_mv", "offset") * 1e-3
@@ -147,6 +156,36 @@ def parameters(vdd, temp, ota, rsw, off, cmp, slopes):
     if p["TD8"] <= 0 or p["TD10"] <= 0:
         raise Failed(f"comparator delay less its offset's share is not positive: {p['TD8']}, {p['TD10']}")
     return p
+
+
+def ideal_code(mode, vin):
+    return round((1024 if mode else 256) * (vin - VCM) / 0.8)
+
+
+def traces(text, count, source):
+    """The trip trace lines of a run, one a conversion: {k: (cross, trip, dv_int, dv_ref, vout_int,
+    vout_ref)}. A missing, doubled or unparsed trace fails."""
+    found = {}
+    for line in text.split("\n"):
+        if not line.startswith("trace"):
+            continue
+        match = TRACE.match(line)
+        if not match:
+            raise Failed(f"{source}: unparsed trace line: {line}")
+        k = int(match[1])
+        if k in found:
+            raise Failed(f"{source}: conversion {k} traced twice")
+        found[k] = tuple(float(x) for x in match.groups()[1:])
+    if sorted(found) != list(range(1, count + 1)):
+        raise Failed(f"{source}: traces for conversions {sorted(found)}, expected 1 to {count}")
+    return found
+
+
+def trip_differences(model, transistors):
+    """The trip time of the model minus the transistors', in counts, for each conversion."""
+    if sorted(model) != sorted(transistors) or not model:
+        raise Failed(f"traces of conversions {sorted(model)} against {sorted(transistors)}")
+    return {k: model[k][1] - transistors[k][1] for k in sorted(model)}
 
 
 def worst_difference(codes, reference):
@@ -164,8 +203,11 @@ def run_model(folder, params, inputs, name):
     defparams = folder / f"{name}_params.sv"
     defparams.write_text("module invslope_model_params;\n" + "".join(
         f"  defparam invslope_model_run.analog.{key} = {value!r};\n" for key, value in params.items()) + "endmodule\n")
-    command = ["iverilog", "-g2012", "-o", str(binary), "-s", "invslope_model_run", "-s", "invslope_model_params"]
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", str(binary),
+               "-s", "invslope_model_run", "-s", "invslope_model_params"]
     command += [str(ROOT / f) for f in ("rtl/invslope_ctrl.sv", "model/invslope_model.sv", "tb/invslope_model_run.sv")]
+    cells = Path(env("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    command += [str(cells / "primitives.v"), str(cells / "sky130_fd_sc_hd.v")]
     command.append(str(defparams))
     done = subprocess.run(command, capture_output=True, text=True)
     compile_log = "\n".join(line for line in (done.stdout + done.stderr).split("\n") if "sorry: Case unique" not in line)
@@ -184,14 +226,14 @@ def run_model(folder, params, inputs, name):
 
 
 def transistor_codes(folder, header, netlist):
-    """adc8_three on transistors at this corner: its three codes."""
+    """adc8_three on transistors at this corner: its three codes and its log."""
     if not (ROOT / "build/cosim/invslope_cosim.vvp").exists():
         raise Failed("build/cosim/invslope_cosim.vvp is missing: run make cosim")
     values, output = run_deck("adc8_three", "benches/adc8_three.sp", folder, header, netlist)
     match = re.search(r"(?m)^codes\s+(\S+)\s+(\S+)\s+(\S+)", output)
     if not match:
         raise Failed("the transistor run printed no codes")
-    return [round(float(x)) for x in match.groups()]
+    return [round(float(x)) for x in match.groups()], output
 
 
 def main(which):
@@ -203,16 +245,29 @@ def main(which):
         print(f"param {key} {value:.6g}")
 
     if which == "five":
-        codes, _ = run_model(folder, params, [(0, v) for v in FIVE], "five")
-        ideal = [round(256 * (v - VCM) / 0.8) for v in FIVE]
-        print("codes " + " ".join(map(str, codes)) + " (ideal " + " ".join(map(str, ideal)) + ")")
-        print(f"err_max_lsb = {worst_difference(codes, ideal)}")
+        inputs = [(0, v) for v in FIVE] + [(1, v) for v in TEN]
+        codes, _ = run_model(folder, params, inputs, "five")
+        ideal = [ideal_code(mode, v) for mode, v in inputs]
+        n = len(FIVE)
+        print("codes " + " ".join(map(str, codes[:n])) + " (ideal " + " ".join(map(str, ideal[:n])) + ")")
+        print("codes10 " + " ".join(map(str, codes[n:])) + " (ideal " + " ".join(map(str, ideal[n:])) + ")")
+        print(f"err_max_lsb = {worst_difference(codes[:n], ideal[:n])}")
+        print(f"err10_max_lsb = {worst_difference(codes[n:], ideal[n:])}")
     elif which == "vs_tr":
-        model, _ = run_model(folder, params, [(0, v) for v in THREE], "three")
-        transistors = transistor_codes(folder, header, netlist)
+        model, log = run_model(folder, params, [(0, v) for v in THREE], "three")
+        transistors, output = transistor_codes(folder, header, netlist)
         print("model codes " + " ".join(map(str, model)))
         print("transistor codes " + " ".join(map(str, transistors)))
         print(f"code_diff_max_lsb = {worst_difference(model, transistors)}")
+        model_trace = traces(log.read_text(errors="replace"), len(THREE), "model")
+        transistor_trace = traces(output, len(THREE), "transistors")
+        for k in sorted(model_trace):
+            m, x = model_trace[k], transistor_trace[k]
+            print(f"trace {k} model: cross {m[0]:.4f} trip {m[1]:.4f} counts, VOUT-SUM {m[2]*1e3:.4f} "
+                  f"{m[3]*1e3:.4f} mV; transistors: cross {x[0]:.4f} trip {x[1]:.4f} counts, "
+                  f"VOUT-SUM {x[2]*1e3:.4f} {x[3]*1e3:.4f} mV")
+        for k, diff in trip_differences(model_trace, transistor_trace).items():
+            print(f"trip_diff_{k}_counts = {diff:.4f}")
     elif which == "ramp":
         ramp = folder / "ramp_inputs.txt"
         subprocess.run([sys.executable, str(ROOT / "scripts/ramp_inputs.py"), str(ramp)], check=True)

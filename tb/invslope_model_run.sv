@@ -20,6 +20,37 @@ module invslope_model_run #(
   // the model at its own defaults, or at the values a defparam file of the driver sets
   invslope_model analog (.*);
 
+  // TRIP TRACE
+  // VOUT - SUM at the end of INTEGRATE and at S_ref's closing edge, and the times from that edge to
+  // the threshold crossing and to the comparator's output, printed with each conversion. The
+  // model's state is read 1 ns after a switch edge, by which the model has solved up to the edge.
+  wire in_any  = S_IN8 | S_IN10;
+  wire ref_any = S_REF8 | S_REF10;
+  real t_ref, t_cross, t_trip, dv_int, dv_ref, vout_int, vout_ref;
+  bit  tripped;
+
+  always @(negedge in_any) begin
+    #1;
+    dv_int   = -analog.v_cap;
+    vout_int = analog.v_out;
+  end
+
+  always @(posedge ref_any) begin
+    t_ref = $realtime;
+    tripped = 1'b0;
+    #1;
+    dv_ref   = -analog.v_cap;
+    vout_ref = analog.v_out;
+  end
+
+  always @(posedge CMP) begin
+    if (ref_any && !tripped) begin
+      t_trip  = $realtime;
+      t_cross = analog.t_cross_q / 1e-9;
+      tripped = 1'b1;
+    end
+  end
+
   task automatic fail(input string why);
     $display("FAIL %s", why);
     $fatal(1, why);
@@ -53,6 +84,10 @@ module invslope_model_run #(
     if (!came) fail($sformatf("no DONE within %0d cycles: conversion %0d, MODE %0d, VIN %.9f",
                               budget, k, mode, vin));
     $display("conv %0d %0d %.9f %0d %0d %0d", k, mode, vin, CODE, OVR, UNR);
+    if (tripped)
+      $display("trace %0d cross %.4f trip %.4f counts after S_ref, VOUT-SUM %.6f %.6f V, VOUT %.6f %.6f V",
+               k, (t_cross - t_ref) / (2.0 * HALF_PERIOD),
+               (t_trip - t_ref) / (2.0 * HALF_PERIOD), dv_int, dv_ref, vout_int, vout_ref);
     repeat (2) @(posedge CLK);
   endtask
 
