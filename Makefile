@@ -13,6 +13,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 RTL := rtl/invslope_ctrl.sv
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS ?= invslope_ota invslope_cmp
 LAYOUTS := $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS))
@@ -27,7 +28,13 @@ $(BUILD)/cosim/invslope_cosim.vvp: $(RTL) tb/invslope_cosim.sv
 	@mkdir -p $(@D); rm -f $@
 	@# Icarus notes that it ignores 'unique' on a case; that line is dropped, any other is shown,
 	@# and a failed compile fails the target.
-	iverilog -g2012 -o $@ tb/invslope_cosim.sv $(RTL) 2> $(@D)/iverilog.log; st=$$?; \
+	@# The kit's cell models are read with their timescale set to the wrapper's 10 ns tick: a run's
+	@# precision is the finest of any module's, and at the kit's 1 ps the shim reports ngspice's
+	@# sub-nanosecond step backs as time reversals.
+	sed 's|^`timescale .*|`timescale 10ns / 10ns|' $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v \
+	  > $(@D)/kit_cells.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s invslope_cosim -o $@ tb/invslope_cosim.sv $(RTL) \
+	  $(@D)/kit_cells.v 2> $(@D)/iverilog.log; st=$$?; \
 	  grep -v 'sorry: Case unique' $(@D)/iverilog.log; exit $$st
 
 # LAYOUT
@@ -46,7 +53,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 # and x_outputs. It compiles each time, so a patched copy of the RTL is never run from an old binary.
 logic_tb:
 	@mkdir -p $(BUILD)/tb; rm -f $(BUILD)/tb/ctrl_tb.vvp
-	@iverilog -g2012 -o $(BUILD)/tb/ctrl_tb.vvp $(RTL) model/invslope_model.sv tb/invslope_ctrl_tb.sv \
+	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s invslope_ctrl_tb -o $(BUILD)/tb/ctrl_tb.vvp \
+	  $(RTL) model/invslope_model.sv tb/invslope_ctrl_tb.sv \
+	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v \
 	  2> $(BUILD)/tb/iverilog.log; st=$$?; grep -v 'sorry: Case unique' $(BUILD)/tb/iverilog.log >&2; \
 	  [ $$st -eq 0 ] || { echo "logic_tb: compile failed" >&2; exit 1; }
 	@vvp -n $(BUILD)/tb/ctrl_tb.vvp | grep -v '\$$finish called'
@@ -54,20 +64,20 @@ logic_tb:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side so the long converter decks and the layout checks share the
-# cores; each log is printed when all have ended, and any failure fails the target. The drawn
-# blocks' configurations end within minutes, so the models configuration takes seven jobs.
-SIGNOFF_JOBS_MODELS ?= 7
-SIGNOFF_JOBS_DRAWN ?= 1
+# The drawn blocks' configurations (kind analog) run first, one after another, then the models
+# configuration; each takes every core that nproc reports. signoff's time-outs are wall-clock for
+# each run, so no run may share a core: on two cores the configurations side by side timed out.
+# Each log is printed as its run ends, and any failure fails the target after all have run.
+SIGNOFF_JOBS ?= $(shell nproc)
+SIGNOFF_DRAWN := $(shell grep -l '^kind = "analog"' $(SIGNOFF_CONFIGS))
+SIGNOFF_MODELS := $(filter-out $(SIGNOFF_DRAWN),$(SIGNOFF_CONFIGS))
 signoff: cosim layout
-	@mkdir -p $(BUILD)/logs; pids=(); \
-	for c in $(SIGNOFF_CONFIGS); do \
-	  n=$$(basename $$c .toml); j=$(SIGNOFF_JOBS_DRAWN); \
-	  grep -q '^kind = "models"' $$c signoff/$$n.limits.toml 2>/dev/null && j=$(SIGNOFF_JOBS_MODELS); \
-	  signoff run -j $$j $$c > $(BUILD)/logs/$$n.log 2>&1 & pids+=($$!); \
-	done; st=0; for p in $${pids[@]}; do wait $$p || st=1; done; \
-	for c in $(SIGNOFF_CONFIGS); do n=$$(basename $$c .toml); \
-	  echo "== signoff run $$c"; cat $(BUILD)/logs/$$n.log; done; exit $$st
+	@mkdir -p $(BUILD)/logs; st=0; \
+	for c in $(SIGNOFF_DRAWN) $(SIGNOFF_MODELS); do \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c (-j $(SIGNOFF_JOBS))"; \
+	  signoff run -j $(SIGNOFF_JOBS) $$c > $(BUILD)/logs/$$n.log 2>&1 || st=1; \
+	  cat $(BUILD)/logs/$$n.log; \
+	done; exit $$st
 
 test: cosim layout unit signoff
 	@echo "== signoff/pending (open items, printed by make test)"

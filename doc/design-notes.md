@@ -40,8 +40,24 @@ switches are sized per use:
   1.27 MΩ each at tt), so R8 ≈ 10.15 MΩ and R10 = 4·R8. The 1:4 ratio is a count of equal units and
   holds across corners. Each unit is its own instance (its own mismatch draw), and the capacitance
   at every joint lets the simulation show the distributed lag R·Cd/6.
-- A unit's poly-to-substrate capacitance (about 4.9 fF, half at each end) is in the kit model. With
-  2.3 fF of jumper at each joint, R10's distributed capacitance is about 0.23 pF and R8's 56 fF.
+- A unit's area capacitance to the substrate (about 5 fF, half at each end) is in the kit's combined
+  model, and its sidewall is not. The kit's per-device model writes the sidewall as
+  2(l + 2·2.08 + w) · crpfsw_precision_1_1, half at each end, at 50.4 aF/um in its typical r+c
+  table. `spice/rint.spice` restores that term, 17.8 fF a unit at typical, in place of the 2.3 fF
+  joint estimates (the 2-3 um of joint wire lie inside it). Magic's rule for plain poly over field,
+  55.27 aF/um, would give 19.5 fF. R10's distributed capacitance is then about 0.74 pF and R8's
+  0.19 pF, and the lag R·Cd/6 is 5.03 us for R10 and 0.31 us for R8 at tt (`model_rsw` in
+  model_five, tt; 1.67 and 0.10 us before).
+- The sidewall is scaled by the kit's poly-over-field corner factor sw_fox_poly_cap (1.19 at cap
+  high, 0.81 at cap low), as the kit scales the area term, so it follows the cap corner, high at
+  ss_cold and low at ff_hot. That factor spreads it by ±19%, more than the kit's older r+c tables do
+  for the sidewall (−7% and +11%), so the corner lags are spread a little wider than those tables
+  imply. R10's lag: LAG_TT, LAG_SS and LAG_FF us at tt, ss_cold and ff_hot (`model_rsw` in
+  model_five at each corner).
+- **The sidewall's table entry is missing at two corners.** A first cut used crpfsw_precision_1_1
+  itself. The combined set defines it only in its typical and res-low/cap-low tables, so at ss_cold
+  every deck stopped on an undefined parameter (offset_mc, `signoff sim`). Fix: the typical value
+  times the corner factor.
 - C_int is four 77.4 um square cap_mim_m3_1 units, 12.03 pF each (2.0 fF/um² over (77.4 + 0.15)²
   um²), 48.1 pF in all, so R8·C_int = 488 us and the swing is 0.42 V at tt. The kit's first terminal
   is the top plate. The bottom plate (metal 3, with its substrate capacitance) is placed on the OTA
@@ -175,6 +191,24 @@ Failures and attempts:
   rightly voids a run with an error in it. Fix: the co-simulation wrapper runs at a 10 ns tick
   (tb/invslope_cosim.sv), far below the 1 us clock; phase edges move by at most 10 ns (0.01 count).
 - **Yosys's slang front end has no `$onehot`.** Fix: the legal-state test written out as a loop.
+- **Every register clocked in standby.** With EN low and CLK running the control drew 2.746 uW at
+  typical (registers 1.62 uW, clock tree 1.13 uW; the flow's standby step on the ungated control),
+  about 1.5 uA at 1.8 V against 0.55 nA from VDDA. Fix: the kit's latch clock gate
+  (sky130_fd_sc_hd__dlclkp_1) in the RTL drives every register. Its enable is EN or BUSY or awake
+  or a held START or not IDLE or the reset synchroniser not yet released, so the edge that clears
+  the state after EN falls is still taken, WAKE still follows EN rising, and the reset synchroniser
+  needs no free clock. A gate on EN alone would have lost that edge, leaving BUSY high and WAKE
+  skipped at the next EN rise. Standby is now 0.027 uW, almost all of it the gate's own clock pin
+  (`logic_flow`, typical library, routed). The logic bench checks that no clock edge reaches the
+  registers for 1100 cycles after EN falls and the state clears, even with a START, and that WAKE
+  and a conversion follow EN rising. Breaking the enable on a scratch copy was caught: without
+  awake 3 failures, tied high 2, without the reset term 1.
+- **Time reversals after the gate came in.** The co-simulation compiled the kit's cell model, whose
+  1 ps precision became the whole run's, and the Icarus shim again reported ngspice's
+  sub-nanosecond step backs (adc_en and adc10_fs voided, tt). Fix: `make cosim` reads the kit's
+  models with their timescale set to the wrapper's 10 ns tick (`build/cosim/kit_cells.v`).
+- **The kit's cells as roots.** Compiled with the kit's library, about 440 cells became top-level
+  modules, and the shim took the first. Fix: `-s` names the root of each compile.
 
 ## Comparator (spice/cmp.spice)
 
@@ -274,15 +308,38 @@ optimistic by as much.
 
 ## Fixed delays (D8, D10 in rtl/invslope_ctrl.sv)
 
-D = 2 (synchroniser and counting convention) + round(comparator delay at the run-down slope +
-resistor lag). First set from the first-cut comparator: with D8 = 2, D10 = 4, adc8_five at tt gave
-9, 65, 129, 193, 249 (ideal 8, 64, 128, 192, 248) and adc10_fs 993 (ideal 992), one count high
-each, so D8 = 3, D10 = 5 (adc8_five then exact, `signoff run`, tt). With the faster comparator
-(0.51 us at 1.1 mV/us, 0.56 us at 0.41 mV/us) the sums predicted 0.6 and 2.2 counts, so D8 = 3 and
-D10 = 4 were tried. adc8_three then gave 8, 128, 248 at ss_cold and at ff_hot (exact), but adc10_fs
-at tt gave 993 with D10 = 4: the 10-bit trip is about 2.7 counts late, not 2.2 (the prediction left
-out what else delays the trip, such as the switches' charge and the OTA's settling at the slow
-slope). D10 = 5 again.
+The code is the raw count less a fixed delay D, one a mode, written in the RTL as a design
+constant. D is derived from block figures at tt and never set from a conversion:
+
+    D = 2 + t_cmp + t_lag, rounded
+
+The 2 is the synchroniser and the counting convention: S_ref closes half a cycle into DEINTEGRATE,
+the comparator's edge is taken by two flops, and the count is latched one edge later, so an ideal
+trip at a whole count c gives the raw count c + 2. t_cmp is the comparator's delay at the mode's
+run-down slope at tt, Vref/(R·C_int): 1.64 mV/us at 8 bits and 0.41 mV/us at 10 bits. t_lag is
+R's distributed lag R·Cd/6, a delay of the whole current waveform, so it moves the trip by itself.
+
+| term | D8 | D10 | run |
+|---|---|---|---|
+| synchroniser and counting | 2 | 2 | the RTL |
+| comparator delay at the run-down slope | 0.541 us (1.64 mV/us) | 0.591 us (0.41 mV/us) | cmp_delay (delay8_tt_slope_us, delay10_us), tt, extracted |
+| R's lag | 0.310 us | 5.030 us | model_rsw (tlag8_s, tlag10_s) in model_five, tt, schematic with the sidewall |
+| sum | 2.85 | 7.62 | |
+| D, rounded | 3 | 8 | |
+
+The conversions then check the constants: adc8_five at tt gives codes 8, 64, 128, 192, 248 (exact),
+adc10_fs 992 and adc10_low 32 (both exact), on the mixed netlist (`signoff sim
+signoff/invslope.toml BENCH --corner tt`, OTA and comparator extracted). The model's trace puts the
+10-bit trip 5.45–5.52 counts after the ideal crossing at tt, so D10 sits near the middle of a count
+only on transistors: the model reads 511 and 991 at 1/2 and 31/32 FS (model_five, tt).
+
+- **D set from the conversion that checks it.** D8 = 3 and D10 = 5 were first set from the transistor
+  runs at tt (the sums then predicted 2.6 and 4.3 counts, and adc10_fs read 993 with D10 = 4). One
+  input cannot tell a delay from a gain error, and the resistor's lag in those runs left out the
+  strips' sidewall capacitance (below). Fix: the derivation above, with the sidewall; D10 = 8.
+- **Lag without the strips' sidewall.** With only the kit model's area capacitance and 2.3 fF of
+  joint wire, R10's lag was 1.67 us at tt (R8's 0.10 us); with the sidewall it is 5.03 us (0.31 us).
+  A D10 set from the first figure would have left 10-bit codes about 3 counts high in silicon.
 
 ## Real-number model (model/invslope_model.sv, scripts/model_bench.py)
 
@@ -296,18 +353,21 @@ and the model also solves up to every switch or input change, so the switch edge
 - the OTA as one pole, dV(VOUT)/dt = wu [(VCM + Vos + vn - V(SUM)) - (V(VOUT) - VCM) / A(V(VOUT))],
   with A interpolated in dB between six output levels and taken down to 0 dB at either rail
   (an assumption below 0.1 V and above 1.3 V);
+- the charge onto C_int at each S_in edge beyond R's current and its lag (switch charge, clock
+  feedthrough and the charge of the N8/N10 node), a step in V(VOUT) - V(SUM) at the edge,
+  interpolated between three input levels;
 - the comparator trips where V(VOUT) - V(SUM) crosses its offset, after a delay that follows a
   power law in the crossing's slope through the two measured points;
 - the OTA's noise (white equivalent of its `.noise` estimate from 1 Hz to 10 kHz) and 4kTR of the
   conducting resistor, as one seeded Gaussian sequence.
 
-Its parameters come from four block decks that the command bench runs at the sign-off's corner
+Its parameters come from five block decks that the command bench runs at the sign-off's corner
 through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (so the OTA and the comparator are extracted):
 `model_ota` (gain at six output levels, unity-gain frequency with C_int and the comparator as load,
 the `.noise` estimate), `model_rsw` (R8, R10 and their lag at 1 kHz, C_int, each switch's chord
 resistance in place in an integrator), `offset_mc` without a seed (the OTA follower's and the
-comparator's systematic offsets) and `cmp_delay` (delay at 1.1 and 0.41 mV/us, less the offset's
-share offset/slope). The benches share no results; each of `model_five`, `model_vs_tr` and
+comparator's systematic offsets), `cmp_delay` (delay at 1.1 and 0.41 mV/us, less the offset's
+share offset/slope) and `model_qsw` (the charge at the start and the end of INTEGRATE, below). The benches share no results; each of `model_five`, `model_vs_tr` and
 `model_ramp` makes its own block runs.
 
 - **Switch resistance read as small-signal.** The first `model_rsw` took each switch's resistance
@@ -341,13 +401,30 @@ share offset/slope). The benches share no results; each of `model_five`, `model_
   static tasks, the branch's Thevenin source computed only when an input changes, open branches
   skipped, one noise stream. The ½-LSB 10-bit ramp (2053 conversions) now takes about 3.5 minutes
   on one core.
-- **Codes about half a count low against the transistors.** At tt the model gives 8, 128, 248 as
-  the transistors do; at ff_hot it gives 8, 127, 247 against 8, 128, 248 (model_vs_tr, 1 LSB, the
-  limit). The transistor trip is later than the model's by about half a count at 8 bits and 0.7 at
-  10 bits (10-bit 31/32 FS: 990-991 in the model at tt, 992 on transistors). The model has no term
-  for the switches' charge or the OTA's settling at the run-down slope, which the section Fixed
-  delays names as the rest. Not worked round: the model keeps only terms that a block
-  run measures.
+- **Codes about half a count low against the transistors.** Before stage 4 the model gave 8, 127,
+  247 at ff_hot against the transistors' 8, 128, 248 (model_vs_tr, 1 LSB, the limit). `model_vs_tr`
+  now prints a trip trace for each conversion, from the model's harness and from `adc8_three`'s
+  measures: VOUT − SUM at the end of INTEGRATE and at S_ref's edge, and the times from that edge to
+  the crossing of VOUT and SUM and to the comparator's output. On the stage-4 netlists, without the
+  term below, the transistors tripped 0.41, 0.52 and 0.62 counts after the model at ff_hot, and 0.39,
+  0.59 and 0.71 at tt, at codes 8, 128 and 248 (`signoff sim signoff/invslope.toml model_vs_tr`,
+  mixed netlist). The trace split it:
+  - The comparator's share matched. Trip less crossing was 0.452–0.454 counts on transistors and
+    0.442 in the model at ff_hot (0.542–0.545 and 0.531 at tt).
+  - VOUT − SUM at the end of INTEGRATE agreed within 0.3 mV. In the half cycle before S_ref closed,
+    the transistors' VOUT − SUM grew by 0.57–1.13 mV at ff_hot, the model's by 0.01–0.40 mV (R's
+    lag alone). At S_ref's edge the transistors were 0.38–0.55 mV further from the trip.
+  - The rest accrued in the first microseconds of DEINTEGRATE.
+  All of it sits on C_int by the time DEINTEGRATE's ramp is steady, so a block run can measure it
+  as a charge. Fix: `benches/model_qsw.sp` runs two integrators (8 and 10 bits) through RESET,
+  INTEGRATE and DEINTEGRATE from phase commands through kit inverters, at VIN = 0.925, 1.3 and
+  1.675 V, and prints the charge on C_int at the start and at the end of INTEGRATE beyond R's
+  current and its lag. At tt the end charge is −29.9, −46.8 and −54.9 fC at 8 bits (0.62–1.14 mV on
+  C_int, growing with VIN as the S_in PMOS's channel charge does) and −7.5 to −14.9 fC at 10 bits.
+  The model steps V(VOUT) − V(SUM) by each charge at the S_in edge. After it, the model trips
+  0.07, 0.09 and 0.13 counts before the transistors at tt, and its 10-bit codes at tt are 32, 512,
+  992 (511 and 991 before) (model_five, tt). The model's VOUT − SUM printed at the end of
+  INTEGRATE holds the whole end charge, because the model adds it at S_in's edge.
 - Convergence: with the noise off, DT of 500, 250, 125 and 62.5 ns gave the same codes for 19
   inputs in both modes, with trip times within 1 ns. The noise moves the trip by 6.5 ns rms at 8
   bits and 30 ns at 10 bits (40 repeats at 1.3 V), 0.03 LSB at most.
