@@ -80,10 +80,10 @@ if k < 1 | k > 4
   echo "ERROR: k = R8*C_int/T1 = $&k is outside 1-4: R8 or C_int not measured"
   quit 1
 end
-set k = $&k
-* coarse sweep, 101 points 400 uV apart over VCM +- 20 mV, then a fine one, 101 points 4 uV apart
-* over the coarse step that holds the trip; both runs see the same sample (same mismatch)
-dc vcp 0.88 0.92 400u
+set krc = $&k
+* coarse sweep, 21 points 2 mV apart over VCM +- 20 mV, then a bisection of the step that holds
+* the trip, nine operating points of the same sample (same mismatch) down to 3.9 uV
+dc vcp 0.88 0.92 2m
 let np = length(v(cout))
 let vh = v(vdd)[0]/2
 if i(vmo)[0] < 50e-9 | i(vmc)[0] < 50e-9
@@ -107,36 +107,34 @@ if m < 0
   echo "ERROR: the comparator's output crosses more than once"
   quit 1
 end
-let k = np - mean(a)*np
-let lo = 0.88 + 400e-6*(k-1)
-let hi = lo + 400e-6
-* keep what the fine sweep needs as control variables (each dc makes a new plot)
+let n = np - mean(a)*np
+let lo = 0.88 + 2e-3*(n-1)
+let hi = lo + 2e-3
+* keep what the bisection needs as control variables (each analysis makes a new plot)
 set lo = $&lo
+set hi = $&hi
+set vh = $&vh
 set vos = $&vos
-dc vcp $&lo $&hi 4u
-let np2 = length(v(cout))
-let vh = v(vdd)[0]/2
-let a2 = v(cout) gt vh
-if a2[0] > 0 | a2[np2-1] < 1
-  echo "ERROR: the fine sweep lost the trip point"
-  quit 1
+repeat 9
+  let mid = ($lo + $hi)/2
+  set mid = $&mid
+  alter vcp dc = $mid
+  op
+  if v(cout) > $vh
+    set hi = $mid
+  else
+    set lo = $mid
+  end
 end
-let m2 = vecmin(a2[1,np2-1] - a2[0,np2-2])
-if m2 < 0
-  echo "ERROR: the comparator's output crosses more than once (fine sweep)"
-  quit 1
-end
-let k2 = np2 - mean(a2)*np2
-let x1 = $lo + 4e-6*(k2-1)
-let vt = x1 + 4e-6*(vh - v(cout)[k2-1])/(v(cout)[k2] - v(cout)[k2-1])
+let vt = ($lo + $hi)/2
 let vc = vt - 0.9
-let off = ($k*vc - ($vos))*1e3
+let off = ($krc*vc - ($vos))*1e3
 let vos_ota_mv = $vos*1e3
 let vc_cmp_mv = vc*1e3
 echo "offset_in_mv = $&off"
 echo "vos_ota_mv = $&vos_ota_mv"
 echo "vc_cmp_mv = $&vc_cmp_mv"
-echo "k_rc_t1 = $k"
+echo "k_rc_t1 = $krc"
 echo "r8_ohm = $r8"
 echo "cint_f = $cint"
 .endc
