@@ -2,9 +2,10 @@ Design review table
 ===================
 
 Each finding of the plan's design review (R1–R11), of the second reading of the plan (S1–S3), of
-the review of the first whole converter (L1–L4) and of the review of the plan for the drawn core
-(D1–D5) is listed with its failing case, its severity, the fix or the reason for none, and the test
-or run that covers it. The sign-off configurations are ``signoff/invslope.toml`` (kind models, every
+the review of the first whole converter (L1–L4), of the review of the plan for the drawn core
+(D1–D5), of the review of the signed-off converter (B1–B8) and of the review of the plan for the
+other leaves (P1–P5) is listed with its failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. The sign-off configurations are ``signoff/invslope.toml`` (kind models, every
 locked row), ``signoff/invslope_ota.toml`` and ``signoff/invslope_cmp.toml`` (kind analog, the drawn
 blocks), all run by ``make test``. Figures name their bench and corner (tt, ss_cold, ff_hot in that
 order) and say whether the netlist is the schematic or the extracted layout.
@@ -136,7 +137,7 @@ Review of the first whole converter
      - no ``.noise`` figure contains R8 or R10, whose 4kTR is three times the OTA's noise
      - minor
      - the converter's noise stated as the OTA's estimate plus 4kTR over 1/(2·T1)
-     - the README, section Noise: 18.9 uV rms in each mode, computed and labelled so
+     - the datasheet, section Noise: 18.9 uV rms in each mode, computed and labelled so
    * - L4
      - block files opened with long narratives and some comments sent the reader to the plan
      - minor
@@ -180,3 +181,94 @@ Review of the plan for the drawn core
      - minor
      - an OpenSTA step after the flow with the typical library and a conversion's activity
      - ``flow/flow.sh`` (bench ``logic_flow``) ends with its own OpenSTA step: typical library, the routed design and its parasitics, the VCD of a gate-level Icarus run of one 8-bit and one 10-bit conversion; a pin without activity from the VCD stops it. ``logic_power`` 3.19 uW (stretch bar 3.6 uW)
+
+Review of the signed-off converter
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - B1
+     - EN low with CLK running: every register of the control still clocked, 2.75 uW of logic (1.5 uA at 1.8 V) against a standby figure that read VDDA alone
+     - serious
+     - the kit's latch clock gate (sky130_fd_sc_hd__dlclkp_1) in the RTL, enabled by EN, BUSY, awake, a held START, not IDLE or the reset synchroniser not released; the flow's power step also on 1000 cycles with EN low
+     - project row ``standby_power`` (``logic_flow``, typical library, routed): 2.746 uW before the gate, 0.027 uW after (limit 0.2 uW); the datasheet's standby current is VDDA's plus that power / 1.8 V. The logic bench checks that the clock stops after EN falls and that WAKE follows EN rising
+   * - B2
+     - ``offset_mc`` referred the comparator with a fixed k = 1.9 (R·C/T1 at tt), so the corner sigmas were not input-referred
+     - moderate
+     - R8 and C_int measured in the same deck at its corner, R's temperature coefficient from the kit's model card applied (ngspice drops it), k printed as ``k_rc_t1`` and used
+     - ``offset_sigma`` and ``offset_sigma_corners`` (30 fixed seeds, extracted OTA and comparator): k = K_TT, K_SS, K_FF; sigma SIG_TT, SIG_SS, SIG_FF mV (limit 3)
+   * - B3
+     - 10 bits converted on transistors at one input and in the model only at tt; D10 set from the run that checks it
+     - serious
+     - the model converts 1/32, 1/2 and 31/32 FS at 10 bits at every corner; D8 and D10 derived from block figures (2 + comparator delay at the mode's run-down slope + R's lag, rounded); a second 10-bit transistor input at 1/32 FS
+     - project rows ``model_code10`` (``model_five``, every corner, limit 4 LSB): E10_TT, E10_SS, E10_FF LSB; ``code10_low`` (``adc10_low``, tt, mixed): CODE10LOW; locked ``code10_typ``: CODE10FS. D8 = 2 + 0.54 + 0.31 = 2.85 → 3, D10 = 2 + 0.59 + 5.03 = 7.62 → 8 (design notes, Fixed delays)
+   * - B4
+     - the comparator's bias feed counted twice in the block-current table (0.22 uA "not traced")
+     - minor
+     - ``cmp_delay``'s ``idd_cmp_ua`` is the comparator's own supply; the feed stays in the bias's figure
+     - datasheet, block currents: the sum SUM_TT uA against the converter's IDD_TT uA at tt (``adc8_five``, mixed)
+   * - B5
+     - stability judged only with C_int to a fixed source; in RESET and WAKE the OTA is a follower through S_rst, where the nulling resistor flattens the loop gain and the gain margin is at risk
+     - moderate
+     - ``loop_gain``: the integrator as built, broken at the OTA's output, Tian's two injections, RESET and INTEGRATE (VOUT at VCM and 0.25 V)
+     - project rows ``loop_pm_reset``, ``loop_gm_reset``, ``loop_pm_integrate``, ``loop_gm_integrate`` at every corner (60 deg, 10 dB): LOOP_FIGS. The loop gain levels off near −13 dB at 1 MHz, not at about 0.5; no circuit change
+   * - B6
+     - ``model_vs_tr`` at its 1 LSB limit at ff_hot: the model tripped about half a count before the transistors
+     - minor
+     - a trip trace in ``model_vs_tr``; the charge onto C_int at the S_in edges, measured by a block run (``model_qsw``), added to the model
+     - the trace put the comparator's share within 0.01 count and the rest on C_int around the end of INTEGRATE (design notes, Real-number model); after the term the trip differences are TRIP_FIGS counts; ``model_agreement`` AGREE LSB
+   * - B7
+     - C_int as four 77.4 um MIM squares cannot be drawn (the generator stops at 30 um)
+     - minor
+     - 28 units of 30 × 28.3 um
+     - not yet run: built with the drawing of the other leaves
+   * - B8
+     - one sample of the converter under mismatch voided by a res_xhigh_po overflow at the operating point
+     - minor
+     - a ``.nodeset`` on the integrator's nodes, tried once
+     - not yet run: built with the drawing of the other leaves; the sample stays a listed miss
+
+Review of the plan for the other leaves
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - P1
+     - res_xhigh_po's combined model carries only its area capacitance, so R10's lag was 1.7 us simulated against about 5 us in silicon, and a D10 set from it would leave 10-bit codes about 4 counts high
+     - serious
+     - each strip's sidewall, 2(l + 2·2.08 + w) at the kit's 50.4 aF/um, scaled by the kit's poly-over-field corner factor, half at each end, in ``spice/rint.spice``; D8 and D10 derived with it
+     - ``model_rsw`` (in ``model_five``): R10's lag LAG_TT, LAG_SS, LAG_FF us (high at ss_cold, low at ff_hot), R8's LAG8_TT us at tt; D10 = 8; ``adc10_fs`` 992 and ``adc10_low`` 32 at tt. The extracted leaf's netlist is built with the drawing of the other leaves
+   * - P2
+     - drawing a leaf makes its circuit fault patch a schematic no simulation reads; retiring ``spice/tg.spice`` leaves ``tg_pmos_regular`` a patch that cannot apply
+     - serious
+     - retire each leaf's fault with its layout key; the circuit faults move to the parents
+     - not yet run: built with the drawing of the other leaves
+   * - P3
+     - a clock gated by EN alone never gives the edge that clears the state: BUSY stays high and WAKE is skipped at the next EN rise
+     - serious
+     - the gate's enable is EN or BUSY or awake or a held START or not IDLE (and the reset synchroniser not released)
+     - ``logic_bench`` (``logic_tb``): the R5 and S3 cases pass unchanged, 0 failures of 823 checks; removing awake from the enable on a scratch copy gave 3 failures
+   * - P4
+     - seven configurations side by side on two cores: signoff's wall-clock time-outs ran out, SIGNOFF FAIL after 60 minutes
+     - serious
+     - job counts from ``nproc``; the drawn blocks' configurations one after another, then the models configuration on every core; ``make test`` timed on two cores
+     - ``make test`` (``Makefile``): CI8 on 8 cores, CI2 under ``taskset -c 0,1``
+   * - P5
+     - a loop-gain bench of INTEGRATE with C_int as the only feedback has no DC operating point
+     - moderate
+     - DC closed by a large inductor, VOUT at VCM and at 0.25 V
+     - ``loop_gain``: the inductor is 1e18 H, because with ``ota_ac``'s 1e12 H it resonated with C_int at 23 mHz and gave a false unity crossing (89.7 deg at 17 mHz)

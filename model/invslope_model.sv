@@ -41,18 +41,18 @@ module invslope_model #(
 
     // charge onto C_int as V(VOUT) - V(SUM) at the start and the end of INTEGRATE beyond R's
     // current and its lag (switch charge, feedthrough, N8/N10's node), at VIN = 0.925, 1.3, 1.675 V
-    parameter real Q_START8_0V925  = 0.0,
-    parameter real Q_START8_1V3    = 0.0,
-    parameter real Q_START8_1V675  = 0.0,
-    parameter real Q_END8_0V925    = 0.0,
-    parameter real Q_END8_1V3      = 0.0,
-    parameter real Q_END8_1V675    = 0.0,
-    parameter real Q_START10_0V925 = 0.0,
-    parameter real Q_START10_1V3   = 0.0,
-    parameter real Q_START10_1V675 = 0.0,
-    parameter real Q_END10_0V925   = 0.0,
-    parameter real Q_END10_1V3     = 0.0,
-    parameter real Q_END10_1V675   = 0.0,
+    parameter real Q_START8_0V925  = 4.475e-15,
+    parameter real Q_START8_1V3    = 7.86e-15,
+    parameter real Q_START8_1V675  = 1.107e-14,
+    parameter real Q_END8_0V925    = -2.99e-14,
+    parameter real Q_END8_1V3      = -4.676e-14,
+    parameter real Q_END8_1V675    = -5.49e-14,
+    parameter real Q_START10_0V925 = 4.23e-15,
+    parameter real Q_START10_1V3   = 5.052e-15,
+    parameter real Q_START10_1V675 = 5.817e-15,
+    parameter real Q_END10_0V925   = -7.499e-15,
+    parameter real Q_END10_1V3     = -1.239e-14,
+    parameter real Q_END10_1V675   = -1.485e-14,
 
     // comparator
     parameter real VOS_CMP = 1.401e-05,
@@ -183,15 +183,27 @@ module invslope_model #(
     r_path = on ? r + 1.0 / (g_in + g_ref) : r;
   endtask
 
-  // Each S_in edge adds its charge, taken as V(VOUT) - V(SUM) = -v_cap.
+  // Each S_in edge adds its charge, taken as V(VOUT) - V(SUM) = -v_cap. A step across the
+  // comparator's threshold is a crossing at the edge, with the delay at the step's rate over one
+  // solver step, since advance() finds only crossings inside a step.
   task step_phase_charge();
+    real dv, x;
     if (!en_q) return;
+    dv = 0.0;
     if (S_IN8 !== in8_q)
-      v_cap = v_cap - (S_IN8 ? phase_charge(VIN, Q_START8_0V925, Q_START8_1V3, Q_START8_1V675)
-                             : phase_charge(VIN, Q_END8_0V925, Q_END8_1V3, Q_END8_1V675)) / C_INT;
+      dv = S_IN8 ? phase_charge(VIN, Q_START8_0V925, Q_START8_1V3, Q_START8_1V675)
+                 : phase_charge(VIN, Q_END8_0V925, Q_END8_1V3, Q_END8_1V675);
     if (S_IN10 !== in10_q)
-      v_cap = v_cap - (S_IN10 ? phase_charge(VIN, Q_START10_0V925, Q_START10_1V3, Q_START10_1V675)
-                              : phase_charge(VIN, Q_END10_0V925, Q_END10_1V3, Q_END10_1V675)) / C_INT;
+      dv = dv + (S_IN10 ? phase_charge(VIN, Q_START10_0V925, Q_START10_1V3, Q_START10_1V675)
+                        : phase_charge(VIN, Q_END10_0V925, Q_END10_1V3, Q_END10_1V675));
+    if (dv == 0.0) return;
+    dv = dv / C_INT;
+    v_cap = v_cap - dv;
+    x = -v_cap - VOS_CMP;
+    if ((x > 0.0 && !above) || (x < 0.0 && above)) begin
+      above = x > 0.0;
+      schedule_level(above, cmp_delay((dv > 0.0 ? dv : -dv) / DT));
+    end
   endtask
 
   task hold_inputs();

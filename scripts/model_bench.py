@@ -194,8 +194,9 @@ def worst_difference(codes, reference):
     return max(abs(a - b) for a, b in zip(codes, reference))
 
 
-def run_model(folder, params, inputs, name):
-    """Compile the control and the model with these parameters, convert the inputs."""
+def run_model(folder, params, inputs, name, trace=True):
+    """Compile the control and the model with these parameters, convert the inputs (with the trip
+    trace unless trace is false)."""
     lines = [f"{mode} {vin:.9f}" for mode, vin in inputs]
     (folder / f"{name}_inputs.txt").write_text("\n".join(lines) + "\n")
     binary = folder / f"{name}.vvp"
@@ -216,7 +217,8 @@ def run_model(folder, params, inputs, name):
         raise Failed(f"the model did not compile: see {folder}/{name}_iverilog.log")
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        status = subprocess.run(["vvp", "-n", str(binary), f"+inputs={name}_inputs.txt"], cwd=folder,
+        arguments = ["vvp", "-n", str(binary), f"+inputs={name}_inputs.txt"] + (["+trace"] if trace else [])
+        status = subprocess.run(arguments, cwd=folder,
                                 stdout=out, stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
     codes = [int(m[1]) for m in re.finditer(r"(?m)^conv\s+\d+\s+\d+\s+\S+\s+(\d+)\s+\d\s+\d\s*$", text)]
@@ -276,7 +278,7 @@ def main(which):
             if line.strip() and not line.startswith("#"):
                 mode, vin = line.split()
                 inputs.append((int(mode), float(vin)))
-        _, log = run_model(folder, params, inputs, "ramp")
+        _, log = run_model(folder, params, inputs, "ramp", trace=False)
         done = subprocess.run([sys.executable, str(ROOT / "scripts/inl.py"), str(log)], capture_output=True, text=True)
         if done.returncode:
             raise Failed(f"scripts/inl.py failed: {done.stderr.strip()}")

@@ -20,7 +20,7 @@ module invslope_model_run #(
   // the model at its own defaults, or at the values a defparam file of the driver sets
   invslope_model analog (.*);
 
-  // TRIP TRACE
+  // TRIP TRACE (+trace)
   // VOUT - SUM at the end of INTEGRATE and at S_ref's closing edge, and the times from that edge to
   // the threshold crossing and to the comparator's output, printed with each conversion. The
   // model's state is read 1 ns after a switch edge, by which the model has solved up to the edge.
@@ -84,7 +84,7 @@ module invslope_model_run #(
     if (!came) fail($sformatf("no DONE within %0d cycles: conversion %0d, MODE %0d, VIN %.9f",
                               budget, k, mode, vin));
     $display("conv %0d %0d %.9f %0d %0d %0d", k, mode, vin, CODE, OVR, UNR);
-    if (tripped)
+    if (tripped && $test$plusargs("trace"))
       $display("trace %0d cross %.4f trip %.4f counts after S_ref, VOUT-SUM %.6f %.6f V, VOUT %.6f %.6f V",
                k, (t_cross - t_ref) / (2.0 * HALF_PERIOD),
                (t_trip - t_ref) / (2.0 * HALF_PERIOD), dv_int, dv_ref, vout_int, vout_ref);

@@ -51,10 +51,17 @@ number of cycles of the run-down, less a fixed delay D, is the code:
 | DONE | 1 | S_rst |
 
 A frame is at most 672 cycles at 8 bits (1488 S/s at 1 MHz) and 2304 at 10 bits (434 S/s). The
-fixed delays are D8 = 3 and D10 = 5 counts: two for the synchroniser and the counting convention,
-and the rest for the comparator's delay at the run-down slope and the resistor's distributed lag.
-They are design constants of the RTL, never trimmed per part. S_ref closes on a falling edge, so
-the count rounds rather than truncates.
+fixed delays are D8 = 3 and D10 = 8 counts. Each is 2 (the synchroniser and the counting
+convention) plus the comparator's delay at the mode's run-down slope plus the resistor's
+distributed lag, from block figures at tt, rounded:
+
+| mode | comparator delay | R's lag | sum | D |
+|---|---|---|---|---|
+| 8 bits | 0.54 us at 1.64 mV/us (cmp_delay, extracted) | 0.31 us (model_rsw, schematic) | 2.85 | 3 |
+| 10 bits | 0.59 us at 0.41 mV/us (cmp_delay, extracted) | 5.03 us (model_rsw, schematic) | 7.62 | 8 |
+
+They are design constants of the RTL, never trimmed per part, and the conversions check them. S_ref
+closes on a falling edge, so the count rounds rather than truncates.
 
 - START is taken only while EN is high. In IDLE it starts RESET at the next edge. One START that
   arrives during WAKE or DONE, or at the edge where EN is seen rising, is held with its MODE and run
@@ -70,6 +77,10 @@ EN, START and MODE are sampled on the rising edge of CLK. The flow constrains th
 300 ns before that edge, and CODE, DONE, BUSY, OVR and UNR to be valid 300 ns before the next
 rising edge (`flow/invslope_ctrl.sdc`). CMP from the comparator and RST_N enter two-flop
 synchronisers.
+
+The control's clock passes the kit's latch clock gate. It runs while EN is high, and after EN
+falls for the edge that clears the state; with EN low and the control idle no register is
+clocked. RST_N also opens the gate until its synchroniser has released.
 
 ## Electrical characteristics
 

@@ -66,7 +66,7 @@ switches are sized per use:
   tt) sample 3 printed "-1.3404e+159, 2 out of range for ^" in one R8 segment's behavioural body
   during the first Newton steps of the operating point. ngspice recovered by gmin stepping and the
   conversion gave 7, 127, 248, but signoff voids a run with an error in it, so the sample is a
-  listed miss in the README. The comparator's loads met the same overflow once and became
+  listed miss in the datasheet. The comparator's loads met the same overflow once and became
   res_high_po. R8 and R10 stay res_xhigh_po as specified; a starting point for the integrator's
   nodes (`.nodeset`) is the next thing to try, and has not been tried.
 - **C_int's plates were the other way round.** The file's comment said the bottom plate sat on the
@@ -425,6 +425,16 @@ share offset/slope) and `model_qsw` (the charge at the start and the end of INTE
   0.07, 0.09 and 0.13 counts before the transistors at tt, and its 10-bit codes at tt are 32, 512,
   992 (511 and 991 before) (model_five, tt). The model's VOUT − SUM printed at the end of
   INTEGRATE holds the whole end charge, because the model adds it at S_in's edge.
+- **A charge step across the comparator's threshold.** In the first CI run with the phase-change
+  term, `model_ramp` gave no figure: at the start of its first conversion (an input near VCM) the
+  start charge lifted VOUT − SUM across the comparator's offset inside no solver step, the next step
+  found a "crossing" whose interpolated time lay milliseconds in the past, and the model stopped on
+  its overdue check. Fix: a step across the threshold is a crossing at the S_in edge, scheduled
+  with the delay at the step's rate over one solver step. The control ignores the comparator in
+  INTEGRATE, so such a blip at its start reaches no code.
+- **Trace lines in the ramp's log.** `scripts/inl.py` rightly refused the ramp's log once it held
+  trace lines. Fix: the harness prints the trace only with `+trace`, which `model_five` and
+  `model_vs_tr` pass and `model_ramp` does not.
 - Convergence: with the noise off, DT of 500, 250, 125 and 62.5 ns gave the same codes for 19
   inputs in both modes, with trip times within 1 ns. The noise moves the trip by 6.5 ns rms at 8
   bits and 30 ns at 10 bits (40 repeats at 1.3 V), 0.03 LSB at most.
@@ -552,8 +562,21 @@ Failures:
   of failing the row. The probes guarded against res_xhigh_po's false operating point in Rlev,
   which is now res_high_po, so they were removed; the benches check only labelled nets.
 
-Extracted against schematic (`signoff sim ... --schematic`, same benches, wire loads removed from
-both schematics): the OTA's gain moved by under 0.01 dB and its noise from 5.386 to 5.394 uV. Its
+Extracted against schematic (`signoff sim ... --schematic`, same benches and corners, wire loads
+removed from the drawn blocks' schematics, against `signoff run`; tt, ss_cold, ff_hot):
+
+| figure | schematic | extracted |
+|---|---|---|
+| ota_ac dc_gain_db | 84.04, 83.94, 74.23 dB | 84.04, 83.93, 74.22 dB |
+| ota_ac pm_deg | 80.55, 82.36, 78.30 deg | 80.55, 82.38, 78.35 deg |
+| ota_noise vn_1_10k_uv, corner_hz (tt) | 5.386 uV, 156.4 Hz | 5.394 uV, 156.0 Hz |
+| cmp_delay delay8_us | 0.387, 0.431, 0.328 us | 0.549, 0.662, 0.484 us |
+| cmp_delay delay10_us | 0.419, 0.459, 0.382 us | 0.593, 0.662, 0.533 us |
+| offset_mc offset_in_mv, sigma of 30 samples, k = 1.9 at every corner | 1.58, 1.59, 1.51 mV | 1.71, 1.75, 1.75 mV |
+
+The two offset columns draw their samples over different instance lists, so they differ by about
+the spread of a 30-sample sigma (±13%). The OTA's gain moved by under 0.01 dB and its noise from
+5.386 to 5.394 uV. Its
 phase margin rose by up to 0.04 deg instead of falling. Magic's extraction adds the metal-4 to
 metal-3 overlap across each MIM's top plate on top of the MIM device itself (74.5 fF on one
 generator unit, about 4.4%), so the extracted Cc is about 25.1 pF against 24.0 pF, and a larger Cc
@@ -586,6 +609,31 @@ Comparator.
   tt, extracted), so it was judged unlikely to move a code at adc8_five's inputs.
 - `ovr_raw_count` (logic): over-range tested on the raw count (review case S1). Caught by
   `logic_tb`: six failures on a patched copy (codes 2^N-2 and 2^N-1 read OVR in both modes).
+
+## Sign-off runs and CI
+
+`make test` runs the unit tests, then `signoff run` on each configuration in `signoff/`: first the
+drawn blocks' configurations of kind analog (`invslope_cmp.toml`, `invslope_ota.toml`), one after
+another, then the models configuration `invslope.toml`, each with as many jobs as `nproc` reports.
+signoff's time-outs (`minutes`) are wall-clock for each run, so no run may share a core.
+
+- Signoff's table for `signoff/invslope.toml` says "met on the schematic" on every row, the drawn
+  blocks' rows too. Its notes list the cells that it simulated from SPICE with no layout extracted,
+  and the OTA and the comparator are not among them. The run folder's `netlists/` holds their
+  extracted netlists, and the figures differ from `--schematic` runs (Layout, above).
+- **Configurations side by side on two cores.** `.ci/run` on a fresh clone under `taskset -c 0,1`
+  gave SIGNOFF FAIL after 60 minutes: with the three configurations side by side, nine jobs shared
+  two cores, and eight converter rows (adc8_five, adc8_three, adc10_fs, adc_en and model_vs_tr at
+  tt) ran out of their minutes. Fix: the configurations run one after another, and the job count
+  follows `nproc`. No bench needs the configuration's `patience`.
+- **offset_mc as the larger part of CI.** Under signoff's start-up file every DC point of
+  offset_mc needed gmin stepping, and the 202 points of its two sweeps took about 40 s a sample
+  (4 s without that file); measuring R8 and C_int in the same deck for k added about 60% to each
+  sweep point. The 90 samples took 125 core-minutes of a 40-minute CI run on 8 cores. Fix: a
+  21-point sweep that checks the single crossing, then nine operating points that bisect the step
+  holding it, down to 3.9 uV (the fine sweep's 4 uV); a sample now takes about 10 s. The same
+  sample gave −0.3230 mV against −0.3220 mV for the comparator's trip.
+- CI_TIMES_NOTE
 
 ## Benches
 
