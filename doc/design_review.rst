@@ -31,7 +31,7 @@ First review of the plan
      - tt, 10-bit, 31/32 FS: R10's distributed lag and the slower comparator slope give 4–5 LSB against the 4 LSB row
      - serious
      - R10 of 32 segments; per-mode fixed delays D8, D10 removed in logic; S_ref closes on a falling edge
-     - ``adc10_fs`` at tt (row ``code10_typ``). Met: code 992 (exact) with D10 = 5, extracted OTA and comparator. R10's distributed capacitance is about 0.25 pF, over its 0.2 pF budget (design notes)
+     - ``adc10_fs`` at tt (row ``code10_typ``). Met: code 992 (exact) with D10 = 8, derived from block figures (B3, P1), extracted OTA and comparator. With the strips' sidewall R10's distributed capacitance is about 0.74 pF and its lag 5.03 us at tt (design notes)
    * - R3
      - ff, 85 C: low R·C and R's dropped temperature coefficient push VOUT to 0.16 V, where stage 2 leaves saturation; ss, −40 C: a slower run-down slope than the comparator budget assumed
      - serious
@@ -66,7 +66,7 @@ First review of the plan
      - ss, −40 C, 1.7 V: the comparator's NMOS pair at 0.9 V may push its tail out of saturation
      - minor
      - comparator headroom ≥ 50 mV; regular-Vt pair with Vdsat ≈ 0.1 V tails
-     - ``offset_mc`` with 30 fixed-seed samples at ss_cold and ff_hot (project row ``offset_sigma_corners``) beside the locked row at tt; ``adc8_three`` at ss_cold. Met: sigma 1.71, 1.75, 1.75 mV (tt, ss_cold, ff_hot), extracted; the tail node sits 0.15 V above Vdsat at ss_cold
+     - ``offset_mc`` with 30 fixed-seed samples at ss_cold and ff_hot (project row ``offset_sigma_corners``) beside the locked row at tt; ``adc8_three`` at ss_cold. Met: sigma 1.51, 2.23, 1.14 mV (tt, ss_cold, ff_hot) with k = R8·C_int/T1 at each corner (B2), extracted; the tail node sits 0.15 V above Vdsat at ss_cold
    * - R10
      - START in the DONE cycle or in WAKE is dropped and a host waiting for DONE hangs
      - minor
@@ -180,7 +180,7 @@ Review of the plan for the drawn core
      - the stock flow reports power only at its slow and fast corners with a default toggle rate
      - minor
      - an OpenSTA step after the flow with the typical library and a conversion's activity
-     - ``flow/flow.sh`` (bench ``logic_flow``) ends with its own OpenSTA step: typical library, the routed design and its parasitics, the VCD of a gate-level Icarus run of one 8-bit and one 10-bit conversion; a pin without activity from the VCD stops it. ``logic_power`` 3.19 uW (stretch bar 3.6 uW)
+     - ``flow/flow.sh`` (bench ``logic_flow``) ends with its own OpenSTA step: typical library, the routed design and its parasitics, the VCD of a gate-level Icarus run of one 8-bit and one 10-bit conversion; a pin without activity from the VCD stops it. ``logic_power`` 3.19 uW at the time, 3.18 uW with the clock gate (stretch bar 3.6 uW)
 
 Review of the signed-off converter
 ----------------------------------
@@ -203,27 +203,27 @@ Review of the signed-off converter
      - ``offset_mc`` referred the comparator with a fixed k = 1.9 (R·C/T1 at tt), so the corner sigmas were not input-referred
      - moderate
      - R8 and C_int measured in the same deck at its corner, R's temperature coefficient from the kit's model card applied (ngspice drops it), k printed as ``k_rc_t1`` and used
-     - ``offset_sigma`` and ``offset_sigma_corners`` (30 fixed seeds, extracted OTA and comparator): k = K_TT, K_SS, K_FF; sigma SIG_TT, SIG_SS, SIG_FF mV (limit 3)
+     - ``offset_sigma`` and ``offset_sigma_corners`` (30 fixed seeds, extracted OTA and comparator): k = 1.90, 2.90, 1.25; sigma 1.51, 2.23, 1.14 mV (limit 3)
    * - B3
      - 10 bits converted on transistors at one input and in the model only at tt; D10 set from the run that checks it
      - serious
      - the model converts 1/32, 1/2 and 31/32 FS at 10 bits at every corner; D8 and D10 derived from block figures (2 + comparator delay at the mode's run-down slope + R's lag, rounded); a second 10-bit transistor input at 1/32 FS
-     - project rows ``model_code10`` (``model_five``, every corner, limit 4 LSB): E10_TT, E10_SS, E10_FF LSB; ``code10_low`` (``adc10_low``, tt, mixed): CODE10LOW; locked ``code10_typ``: CODE10FS. D8 = 2 + 0.54 + 0.31 = 2.85 → 3, D10 = 2 + 0.59 + 5.03 = 7.62 → 8 (design notes, Fixed delays)
+     - project rows ``model_code10`` (``model_five``, every corner, limit 4 LSB): 0, 2, 2 LSB; ``code10_low`` (``adc10_low``, tt, mixed): code 32, 0 LSB; locked ``code10_typ``: code 992, 0 LSB. D8 = 2 + 0.54 + 0.31 = 2.85 → 3, D10 = 2 + 0.59 + 5.03 = 7.62 → 8 (design notes, Fixed delays)
    * - B4
      - the comparator's bias feed counted twice in the block-current table (0.22 uA "not traced")
      - minor
      - ``cmp_delay``'s ``idd_cmp_ua`` is the comparator's own supply; the feed stays in the bias's figure
-     - datasheet, block currents: the sum SUM_TT uA against the converter's IDD_TT uA at tt (``adc8_five``, mixed)
+     - datasheet, block currents: the sum 7.14 uA against the converter's 7.16 uA at tt (``adc8_five``, mixed)
    * - B5
      - stability judged only with C_int to a fixed source; in RESET and WAKE the OTA is a follower through S_rst, where the nulling resistor flattens the loop gain and the gain margin is at risk
      - moderate
      - ``loop_gain``: the integrator as built, broken at the OTA's output, Tian's two injections, RESET and INTEGRATE (VOUT at VCM and 0.25 V)
-     - project rows ``loop_pm_reset``, ``loop_gm_reset``, ``loop_pm_integrate``, ``loop_gm_integrate`` at every corner (60 deg, 10 dB): LOOP_FIGS. The loop gain levels off near −13 dB at 1 MHz, not at about 0.5; no circuit change
+     - project rows ``loop_pm_reset``, ``loop_gm_reset``, ``loop_pm_integrate``, ``loop_gm_integrate`` at every corner (60 deg, 10 dB): RESET 98.3, 98.4, 95.7 deg and 27.2, 27.8, 23.8 dB; INTEGRATE 98.9, 99.6, 96.2 deg and 27.1, 27.7, 23.9 dB (extracted OTA and comparator). The loop gain levels off near −13 dB at 1 MHz, not at about 0.5; no circuit change
    * - B6
      - ``model_vs_tr`` at its 1 LSB limit at ff_hot: the model tripped about half a count before the transistors
      - minor
      - a trip trace in ``model_vs_tr``; the charge onto C_int at the S_in edges, measured by a block run (``model_qsw``), added to the model
-     - the trace put the comparator's share within 0.01 count and the rest on C_int around the end of INTEGRATE (design notes, Real-number model); after the term the trip differences are TRIP_FIGS counts; ``model_agreement`` AGREE LSB
+     - the trace put the comparator's share within 0.01 count and the rest on C_int around the end of INTEGRATE (design notes, Real-number model); after the term the trip differences are −0.07 to −0.15 at tt, −0.01 to −0.20 at ss_cold and −0.03 to −0.10 at ff_hot (model minus transistors) counts; ``model_agreement`` 0, 1, 0 LSB
    * - B7
      - C_int as four 77.4 um MIM squares cannot be drawn (the generator stops at 30 um)
      - minor
@@ -251,7 +251,7 @@ Review of the plan for the other leaves
      - res_xhigh_po's combined model carries only its area capacitance, so R10's lag was 1.7 us simulated against about 5 us in silicon, and a D10 set from it would leave 10-bit codes about 4 counts high
      - serious
      - each strip's sidewall, 2(l + 2·2.08 + w) at the kit's 50.4 aF/um, scaled by the kit's poly-over-field corner factor, half at each end, in ``spice/rint.spice``; D8 and D10 derived with it
-     - ``model_rsw`` (in ``model_five``): R10's lag LAG_TT, LAG_SS, LAG_FF us (high at ss_cold, low at ff_hot), R8's LAG8_TT us at tt; D10 = 8; ``adc10_fs`` 992 and ``adc10_low`` 32 at tt. The extracted leaf's netlist is built with the drawing of the other leaves
+     - ``model_rsw`` (in ``model_five``): R10's lag 5.03, 6.88, 3.46 us (high at ss_cold, low at ff_hot), R8's 0.31 us at tt (1.67 and 0.10 us before); D10 = 8; ``adc10_fs`` 992 and ``adc10_low`` 32 at tt. The extracted leaf's netlist is built with the drawing of the other leaves
    * - P2
      - drawing a leaf makes its circuit fault patch a schematic no simulation reads; retiring ``spice/tg.spice`` leaves ``tg_pmos_regular`` a patch that cannot apply
      - serious
@@ -266,7 +266,7 @@ Review of the plan for the other leaves
      - seven configurations side by side on two cores: signoff's wall-clock time-outs ran out, SIGNOFF FAIL after 60 minutes
      - serious
      - job counts from ``nproc``; the drawn blocks' configurations one after another, then the models configuration on every core; ``make test`` timed on two cores
-     - ``make test`` (``Makefile``): CI8 on 8 cores, CI2 under ``taskset -c 0,1``
+     - ``make test`` (``Makefile``): 40 min 25 s on 8 cores before offset_mc's bisection, 31 min 54 s on 6 cores after it; the 2-core time in the design notes (Sign-off runs and CI)
    * - P5
      - a loop-gain bench of INTEGRATE with C_int as the only feedback has no DC operating point
      - moderate

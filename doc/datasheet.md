@@ -3,8 +3,8 @@
 invslope is a dual-slope integrating ADC for the slow housekeeping inputs of a battery-powered
 microcontroller on SKY130 (sky130A). From a 1 MHz clock it converts 8 bits at about 1.5 kS/s or
 10 bits at about 430 S/s, selected by a pin, and draws 8.9 uA from 1.8 V with its logic at the
-typical corner. The input spans 0 to 0.8 V above a 0.9 V common mode, against a reference 0.8 V
-below it.
+typical corner while converting, and 15.5 nA in standby (EN low, clock running). The input spans
+0 to 0.8 V above a 0.9 V common mode, against a reference 0.8 V below it.
 
 The integrator's OTA has a large-area lvt PMOS input pair (200/5 um each, in weak inversion) sized so
 that the 1/f corner of its input noise, 156 Hz, lies below the 10-bit conversion's noise bandwidth
@@ -89,7 +89,8 @@ and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low).
 Each figure names its run: the bench and its netlist. "Extracted" means the OTA and the comparator
 from their layouts (Magic, capacitance only) with the other blocks schematic, and "model" means the
 real-number model with its parameters from block runs at that corner on the same netlists. Every
-offset is untrimmed. Figures are from the sign-off run of `make test` unless the run says otherwise.
+offset is untrimmed. Figures are from the sign-off run of `make test` (`.ci/run` in a fresh clone with an empty HOME, on 6 cores, 2026-12-26) unless the run
+says otherwise.
 
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
@@ -97,55 +98,138 @@ offset is untrimmed. Figures are from the sign-off run of `make test` unless the
 | temperature | −40 | 27 | 85 | C | corners |
 | input span VIN − VCM | 0 | | 0.8 | V | |
 | code error, 8 bits, 1/32–31/32 FS (five inputs) | | 0 | | LSB | adc8_five, tt, extracted |
-| code error, 8 bits, 1/32, 1/2, 31/32 FS | 0 | 0 | 0 | LSB | adc8_three, extracted |
+| code error, 8 bits, 1/32, 1/2, 31/32 FS | 0 | 0 | 1 | LSB | adc8_three, extracted (8, 129, 249 at ss_cold) |
 | code error, 10 bits, 31/32 FS | | 0 | | LSB | adc10_fs, tt, extracted |
+| code error, 10 bits, 1/32 FS | | 0 | | LSB | adc10_low, tt, extracted |
 | code error, 8 bits, five inputs | 0 | 0 | 1 | LSB | model_five, model |
+| code error, 10 bits, 1/32, 1/2, 31/32 FS | 0 | 0 | 2 | LSB | model_five, model |
 | model against transistors, 8 bits, three inputs | 0 | 0 | 1 | LSB | model_vs_tr, model and extracted |
-| INL, 10 bits (terminal, histogram of a ½-LSB ramp, resolution ½ LSB) | | 0 | | LSB | model_ramp, tt, model |
-| DNL, 10 bits (same ramp) | | 0 | | LSB | model_ramp, tt, model |
+| INL, 10 bits (terminal, histogram of a ½-LSB ramp) | | 1.49 | | LSB | model_ramp, tt, model (stretch 1 LSB missed; the lowest codes) |
+| DNL, 10 bits (same ramp) | | 0.50 | | LSB | model_ramp, tt, model (the ramp's ½-LSB resolution) |
 | OTA offset, systematic | 0.047 | 0.047 | 0.099 | mV | offset_mc block run in model_vs_tr, extracted |
 | comparator offset, systematic | 0.010 | 0.014 | 0.034 | mV | the same run |
-| offset sigma, OTA + 1.9 × comparator, 30 fixed seeds | 1.71 | 1.71 | 1.75 | mV | offset_mc, extracted |
+| k = R8·C_int/T1 with R's temperature coefficient | 1.25 | 1.90 | 2.90 | | offset_mc (k_rc_t1), schematic R and C |
+| offset sigma, OTA + k × comparator, 30 fixed seeds | 1.14 | 1.51 | 2.23 | mV | offset_mc, extracted |
 | OTA DC gain, worst of VOUT = VCM and 0.25 V | 74.2 | 84.0 | 84.0 | dB | ota_ac, extracted |
 | OTA DC gain at VOUT = 0.1 V | 59.9 | 72.7 | 75.4 | dB | model_ota block run, extracted |
 | OTA unity-gain frequency, C_int and comparator as load | 51.8 | 71.2 | 88.8 | kHz | model_ota block run, extracted |
 | OTA phase margin, same load | 78.3 | 80.5 | 82.4 | deg | ota_ac, extracted |
+| integrator loop in RESET: phase margin / gain margin | 95.7 / 23.8 | 98.3 / 27.2 | 98.4 / 27.8 | deg / dB | loop_gain, extracted |
+| integrator loop in INTEGRATE (worst of VOUT = VCM and 0.25 V): phase margin / gain margin | 96.2 / 23.9 | 98.9 / 27.1 | 99.6 / 27.7 | deg / dB | loop_gain, extracted |
+| integrator loop unity-gain frequency, RESET | 53.9 | 75.1 | 93.3 | kHz | loop_gain, extracted |
 | OTA input noise, 1 Hz–10 kHz, **.noise estimate** | 5.39 | 5.39 | 6.48 | uV rms | ota_noise (tt), model_ota (corners), extracted |
 | OTA 1/f corner, **.noise estimate** | | 156 | | Hz | ota_noise, tt, extracted |
 | converter input noise, **OTA .noise estimate + 4kTR of R over 1/(2·T1)** | | 18.9 | | uV rms | computed, 300 K, nominal R (either mode) |
-| comparator delay at 1.1 mV/us | 0.484 | 0.549 | 0.662 | us | cmp_delay, extracted |
-| comparator delay at 0.41 mV/us | 0.533 | 0.593 | 0.662 | us | cmp_delay, extracted |
+| comparator delay at 1.64 mV/us (8-bit run-down slope at tt) | 0.461 | 0.541 | 0.681 | us | cmp_delay, extracted |
+| comparator delay at 1.1 mV/us | 0.475 | 0.551 | 0.661 | us | cmp_delay, extracted |
+| comparator delay at 0.41 mV/us | 0.530 | 0.591 | 0.661 | us | cmp_delay, extracted |
 | R8 | 8.63 | 10.15 | 11.68 | MΩ | model_rsw block run, schematic |
+| R8 lag R·Cd/6 | 0.213 | 0.310 | 0.424 | us | model_rsw block run, schematic with the strips' sidewall |
+| R10 lag R·Cd/6 | 3.46 | 5.03 | 6.88 | us | model_rsw block run, schematic with the strips' sidewall |
 | C_int | 42.7 | 48.1 | 53.8 | pF | model_rsw block run, schematic |
+| charge onto C_int at the end of INTEGRATE, 8 bits, VIN = 0.925–1.675 V | | −29.9 to −54.9 | | fC | model_qsw block run, tt, schematic switches |
 | switch on-resistance, worst over its node range | 6.2 | 10.1 | 47.3 | kΩ | tg_ron, schematic |
 | leakage into SUM, switches off | 0.0005 | 0.008 | 3.1 | pA | sum_leak, schematic |
-| bias start-up time after a supply ramp or EN | 0.64 | 0.75 | 0.75 | us | bias_startup, schematic |
+| bias start-up time after a supply ramp or EN | 0.63 | 0.75 | 0.75 | us | bias_startup, schematic |
 | analog current while converting | | 7.16 | | uA | adc8_five, tt, extracted |
 | OTA current | 3.16 | 4.44 | 5.96 | uA | ota_ac, extracted |
-| comparator current, with its bias feed | 1.62 | 2.21 | 2.92 | uA | cmp_delay, extracted |
-| bias current | 0.54 | 0.73 | 0.96 | uA | bias_startup, schematic |
-| sum of the block currents | 5.32 | 7.38 | 9.84 | uA | the three rows above |
-| logic power while converting, 1 MHz | | 3.19 | | uW | logic_flow, typical library, routed, VCD of an 8-bit and a 10-bit conversion |
+| comparator current, its own supply | 1.44 | 1.97 | 2.60 | uA | cmp_delay, extracted |
+| bias current, with the IB_CMP feed it sources | 0.54 | 0.73 | 0.96 | uA | bias_startup, schematic |
+| sum of the block currents | 5.13 | 7.14 | 9.53 | uA | the three rows above |
+| logic power while converting, 1 MHz | | 3.18 | | uW | logic_flow, typical library, routed, VCD of an 8-bit and a 10-bit conversion |
 | total current, analog + logic power / 1.8 V | | 8.93 | | uA | adc8_five and logic_flow, tt |
 | energy per conversion, 8 bits (672-cycle frame) | | 10.8 | | nJ | the total above × 1.8 V × 672 us |
 | energy per conversion, 10 bits (2304-cycle frame) | | 37.0 | | nJ | the total above × 1.8 V × 2304 us |
-| supply current with EN low | | 0.47 | | nA | adc_en, tt, extracted |
+| energy of one reading from standby, 8 bits (WAKE + one frame, 800 cycles) | | 12.9 | | nJ | the total above × 1.8 V × 800 us |
+| energy of one reading from standby, 10 bits (WAKE + one frame, 2432 cycles) | | 39.1 | | nJ | the total above × 1.8 V × 2432 us |
+| VDDA current with EN low | | 0.55 | | nA | adc_en, tt, extracted |
+| logic power with EN low, clock running | | 0.027 | | uW | logic_flow, typical library, routed, 1000 cycles |
+| standby current, VDDA + logic power / 1.8 V, clock running | | 15.5 | | nA | the two rows above |
 
-The block currents are each block's own bench at a balanced operating point. The converter's
-7.16 uA at tt is the mean VDDA current over five conversions, which these do not add up to exactly
-(7.38 uA). The difference was not traced.
+Each block current is its own bench at a balanced operating point. The bias's figure holds the
+current it sources into the comparator's IB, and the comparator's is its own supply, so the feed
+is counted once. Their sum at tt, 7.14 uA, is within 0.02 uA of the converter's 7.16 uA (the mean
+VDDA current over five conversions, which also holds the switch drivers and the charge of each
+switch edge).
+
+The two energies from standby take the converting current for WAKE too, which overstates WAKE a
+little (the switches are idle in it). Before the clock gate, the logic drew 2.746 uW with EN low
+and the clock running, so the standby current was about 1.53 uA (the same flow step on the
+ungated control); with the gate it is 0.027 uW, almost all of it the gate cell's own clock pin.
 
 The control after the stock OpenROAD flow (sky130hd, `logic_flow`): no route violation, worst setup
-slack 9.41 ns at the slow corner and worst hold slack 0.204 ns at the fast corner, with a 5%
-derate. It uses 3,038 um² of cells in an 80 × 80 um core (48%). The drawn OTA is 267 × 208 um and the
-comparator 89 × 149 um.
+slack 9.41 ns at the slow corner and worst hold slack 0.198 ns at the fast corner, with a 5%
+derate. It uses about 3,040 um² of cells in an 80 × 80 um core. The drawn OTA is 267 × 208 um and
+the comparator 89 × 149 um.
+
+## The real-number model
+
+`model/invslope_model.sv` is the integrator and the comparator in real-number SystemVerilog,
+converting with the unchanged control RTL. `scripts/model_bench.py` runs five block decks at the
+sign-off's corner (`model_ota`, `model_rsw`, `offset_mc` without a seed, `cmp_delay`, `model_qsw`),
+turns their figures into the model's parameters and converts (design notes, Real-number model).
+
+| bench | what it converts | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| model_vs_tr | adc8_three's inputs: model codes; transistor codes (mixed); worst difference | 8, 128, 248; 8, 128, 248; 0 LSB | 8, 128, 249; 8, 129, 249; 1 LSB | 8, 128, 248; 8, 128, 248; 0 LSB |
+| model_vs_tr | trip time, model minus transistors, at codes 8, 128, 248 | −0.07, −0.10, −0.15 counts | −0.01, −0.18, −0.20 counts | −0.03, −0.05, −0.10 counts |
+| model_five | adc8_five's five inputs, 8 bits: codes; worst error | 8, 64, 128, 192, 248; 0 LSB | 8, 64, 128, 193, 249; 1 LSB | 8, 64, 128, 192, 248; 0 LSB |
+| model_five | 1/32, 1/2, 31/32 FS, 10 bits: codes; worst error | 32, 512, 992; 0 LSB | 33, 514, 994; 2 LSB | 30, 510, 990; 2 LSB |
+| model_ramp | a 10-bit ramp in ½-LSB steps: INL, DNL (histogram, terminal) | 1.49, 0.50 LSB (stretch 1 LSB missed) | — | — |
+
+`make ramp` runs `model_ramp` at tt and records its output, with the parameters it used, in
+`runs/model_ramp.txt`, failures too.
+
+## Noise
+
+The noise figures are estimates from `.noise`. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the OTA's input noise is taken at one operating point, alone,
+as a unity follower, and integrated over 1 Hz–10 kHz by `scripts/noisefit.py` (tested in
+`tests/test_noisefit.py`). ngspice gives res_xhigh_po's body no thermal noise, so R8 and R10 are in
+no `.noise` figure. The converter's input noise is the OTA's estimate plus the resistor's 4kTR over
+the conversion's noise bandwidth 1/(2·T1), sqrt(4kTR/(2·T1)) at 300 K with the nominal R, added as
+an rms sum:
+
+| mode | R | T1 | 1/(2·T1) | 4kTR term | OTA (`ota_noise`, tt, extracted, 1 Hz–10 kHz) | total, rms sum | in LSB |
+|---|---|---|---|---|---|---|---|
+| 8-bit | R8 = 10.15 MΩ | 256 us | 1953 Hz | 18.1 uV | 5.39 uV | 18.9 uV | 0.006 |
+| 10-bit | R10 = 40.6 MΩ | 1024 us | 488 Hz | 18.1 uV | 5.39 uV | 18.9 uV | 0.024 |
+
+The OTA's term is its 1 Hz–10 kHz figure, wider than either conversion band, so the totals are upper
+bounds for that part. The resistor term does not depend on the mode, because R·1/(2·T1) is the same.
+
+## The converter under mismatch
+
+`make mismatch` runs `adc8_three` at tt with 8 fixed-seed mismatch samples and records the result
+in `runs/adc8_mismatch.txt`, failures too. It is too long for the sign-off run. The record there is
+from the netlists before the strips' sidewall and the clock gate, and has not been rerun.
+
+| sample | codes (ideal 8, 128, 248) | in order, within 3 LSB | VOUT − VCM in RESET (mV) |
+|---|---|---|---|
+| nominal | 8, 128, 248 | yes | 0.05 |
+| 1 | 8, 128, 248 | yes | −0.09 |
+| 2 | 8, 128, 248 | yes | 0.67 |
+| 3 | 7, 127, 248 in its log; voided | listed miss (see below) | −0.36 |
+| 4 | 8, 128, 248 | yes | −0.12 |
+| 5 | 7, 127, 247 | yes | 0.63 |
+| 6 | 9, 129, 249 | yes | −0.14 |
+| 7 | 8, 128, 248 | yes | −0.10 |
+| 8 | 8, 128, 248 | yes | 0.21 |
+
+Sample 3 is a listed miss: signoff voids the run, because ngspice printed an error ("out of range
+for ^" in the behavioural body of one R8 segment, res_xhigh_po) during the first Newton steps of the
+operating point. ngspice then reached the operating point by gmin stepping and the conversion ran,
+but a run with an error in it gives no figure.
 
 ## Curves
 
 ![10-bit transfer and INL from the model](model_ramp.png)
 
-The 10-bit transfer and INL of the model at tt (`make ramp`, a ½-LSB ramp). Every inner code took
-exactly two samples, so the INL is under the ramp's ½-LSB resolution. Generated by `scripts/plot_ramp.py`.
+The 10-bit transfer and INL of the model at tt (`make ramp`, a ½-LSB ramp, `runs/model_ramp.txt`).
+The INL (terminal line) is 1.49 LSB, and the stretch row's 1 LSB is missed: the lowest codes
+(0 to about 5) read up to 2 codes low, because R10's first-order lag in the model has not yet
+reached its full delay there (see What is not simulated), and the terminal line through that end
+tilts the rest. Above code 10 the codes lie within ½ LSB of ideal, the ramp's resolution. Generated by `scripts/plot_ramp.py`.
 
 ![OTA input noise](ota_noise.png)
 
@@ -164,8 +248,14 @@ picture and needs matplotlib (`python3 -m pip install matplotlib`).
 ## What is not simulated
 
 - res_xhigh_po's temperature coefficient: ngspice drops it, so R8 and R10 keep their room
-  temperature value at −40 C and 85 C (about −2.5e-3/K in silicon). The code does not depend on R,
-  but the integrator's swing does: 0.27–0.65 V over temperature instead of the simulated 0.42 V.
+  temperature value at −40 C and 85 C in every simulation (about −2.5e-3/K in silicon). The code
+  does not depend on R, but the integrator's swing and R's lag do: 0.27–0.65 V over temperature
+  instead of the simulated 0.42 V. Only `offset_mc`'s k applies the kit's coefficients, by formula.
+- R's distributed lag in the model is first order. It has the line's delay R·Cd/6 once settled,
+  but delivers charge sooner in the first few lags, so at the lowest 10-bit codes (below about 5)
+  the model reads up to 2 codes lower than the fixed delay implies; a uniform RC line would read
+  about half of that low. The strips' sidewall capacitance is added by the kit's own formula; no
+  drawn resistor has been extracted.
 - res_xhigh_po's body noise: ngspice gives it none, so R8 and R10 appear in no `.noise` figure.
   Their 4kTR is added by formula, as in the table.
 - Noise in a conversion: ngspice has no periodic noise analysis and its devices are silent in

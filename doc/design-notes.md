@@ -52,8 +52,8 @@ switches are sized per use:
   high, 0.81 at cap low), as the kit scales the area term, so it follows the cap corner, high at
   ss_cold and low at ff_hot. That factor spreads it by ±19%, more than the kit's older r+c tables do
   for the sidewall (−7% and +11%), so the corner lags are spread a little wider than those tables
-  imply. R10's lag: LAG_TT, LAG_SS and LAG_FF us at tt, ss_cold and ff_hot (`model_rsw` in
-  model_five at each corner).
+  imply. R10's lag: 5.03, 6.88 and 3.46 us at tt, ss_cold and ff_hot, R8's 0.31, 0.42 and
+  0.21 us (`model_rsw` in the model benches at each corner).
 - **The sidewall's table entry is missing at two corners.** A first cut used crpfsw_precision_1_1
   itself. The combined set defines it only in its typical and res-low/cap-low tables, so at ss_cold
   every deck stopped on an undefined parameter (offset_mc, `signoff sim`). Fix: the typical value
@@ -329,9 +329,11 @@ R's distributed lag R·Cd/6, a delay of the whole current waveform, so it moves 
 
 The conversions then check the constants: adc8_five at tt gives codes 8, 64, 128, 192, 248 (exact),
 adc10_fs 992 and adc10_low 32 (both exact), on the mixed netlist (`signoff sim
-signoff/invslope.toml BENCH --corner tt`, OTA and comparator extracted). The model's trace puts the
-10-bit trip 5.45–5.52 counts after the ideal crossing at tt, so D10 sits near the middle of a count
-only on transistors: the model reads 511 and 991 at 1/2 and 31/32 FS (model_five, tt).
+signoff/invslope.toml BENCH --corner tt`, OTA and comparator extracted). Without the phase-change
+charge the model put the 10-bit trip 5.45–5.52 counts after the ideal crossing at tt and read 511
+and 991 at 1/2 and 31/32 FS; with it, 32, 512 and 992 (model_five, tt). Over the corners the lag
+moves the 10-bit codes by about ±2 counts (R10's lag 3.46 to 6.88 us): the model reads 33, 514,
+994 at ss_cold and 30, 510, 990 at ff_hot, within the 4 LSB limit.
 
 - **D set from the conversion that checks it.** D8 = 3 and D10 = 5 were first set from the transistor
   runs at tt (the sums then predicted 2.6 and 4.3 counts, and adc10_fs read 993 with D10 = 4). One
@@ -422,8 +424,9 @@ share offset/slope) and `model_qsw` (the charge at the start and the end of INTE
   current and its lag. At tt the end charge is −29.9, −46.8 and −54.9 fC at 8 bits (0.62–1.14 mV on
   C_int, growing with VIN as the S_in PMOS's channel charge does) and −7.5 to −14.9 fC at 10 bits.
   The model steps V(VOUT) − V(SUM) by each charge at the S_in edge. After it, the model trips
-  0.07, 0.09 and 0.13 counts before the transistors at tt, and its 10-bit codes at tt are 32, 512,
-  992 (511 and 991 before) (model_five, tt). The model's VOUT − SUM printed at the end of
+  0.07, 0.10 and 0.15 counts before the transistors at tt, 0.01–0.20 at ss_cold and 0.03–0.10 at
+  ff_hot (`signoff run`, model_vs_tr), and its 10-bit codes at tt are 32, 512, 992 (511 and 991
+  before) (model_five, tt). The model's VOUT − SUM printed at the end of
   INTEGRATE holds the whole end charge, because the model adds it at S_in's edge.
 - **A charge step across the comparator's threshold.** In the first CI run with the phase-change
   term, `model_ramp` gave no figure: at the start of its first conversion (an input near VCM) the
@@ -435,6 +438,17 @@ share offset/slope) and `model_qsw` (the charge at the start and the end of INTE
 - **Trace lines in the ramp's log.** `scripts/inl.py` rightly refused the ramp's log once it held
   trace lines. Fix: the harness prints the trace only with `+trace`, which `model_five` and
   `model_vs_tr` pass and `model_ramp` does not.
+- **The 10-bit ramp's INL, stretch row (1 LSB), attempt 1.** With the strips' sidewall, R10's lag
+  is 5.03 us at tt, and the model's first-order lag delivers charge sooner than its settled delay
+  for the first few lags of DEINTEGRATE. Inputs below about 5 codes therefore trip up to 2 counts
+  early: 0.9009 V (ideal 1.2) reads 0 with UNR, 0.9021 V (ideal 2.7) reads 1, while 0.91 V reads
+  12 of an ideal 12.8 (model, tt, +trace). The terminal INL through that end is 1.49 LSB and DNL
+  0.50 LSB (the ramp's resolution) (`make ramp`, tt, `runs/model_ramp.txt`); it was 0 before the
+  sidewall, with a 1.67 us lag. A uniform RC line delivers less charge early than a first-order lag
+  (by hand for R10 at tt: a deficit of 3.4 us against 2.75 us, 4 us after S_ref closes), so the
+  transistors would read about half as low there. Not met; the next attempts are a line model the
+  block run can fit (`model_rsw` at several frequencies) and, in the circuit, a lag short against
+  the lowest codes' run-down.
 - Convergence: with the noise off, DT of 500, 250, 125 and 62.5 ns gave the same codes for 19
   inputs in both modes, with trip times within 1 ns. The noise moves the trip by 6.5 ns rms at 8
   bits and 30 ns at 10 bits (40 repeats at 1.3 V), 0.03 LSB at most.
@@ -444,8 +458,10 @@ share offset/slope) and `model_qsw` (the charge at the start and the end of INTE
 `flow/flow.sh` runs the kit's stock OpenROAD flow on `rtl/invslope_ctrl.sv` (sky130hd, slow and
 fast corners, `flow/config.mk`), then its own steps: the route count from the detailed router and
 the antenna check after it; a gate-level Icarus run of the routed netlist on the kit's cell models
-(`tb/invslope_gate_tb.sv`, one 8-bit and one 10-bit mid-scale conversion, a VCD); and three
-OpenROAD sessions of `flow/power.tcl`. The slow (ss, 100 C, 1.60 V, maximum RC) and fast (ff,
+(`tb/invslope_gate_tb.sv`, one 8-bit and one 10-bit mid-scale conversion, a VCD), a second
+gate-level run with `+standby` (one conversion, EN low, then 1000 cycles of the running clock
+dumped); and four OpenROAD sessions of `flow/power.tcl`, the fourth taking the standby VCD for
+`standby_power_uw`. The slow (ss, 100 C, 1.60 V, maximum RC) and fast (ff,
 -40 C, 1.95 V, minimum RC) sessions report the worst setup and hold slack with the 5% derate
 (`set_timing_derate` in the SDC); the typical one (tt, 25 C, 1.80 V) reads the VCD and reports
 the power. Each session extracts the routed design's parasitics with the kit's rule file for its
@@ -469,6 +485,11 @@ only their wire to the first flop is bounded (10 ns) and their hold and removal 
   came gave a broken sum with exit status 0. Fix: the last entry, each number checked before it is
   added, and the router's own report must agree with its count.
 - `check_setup` returns 1 when the constraints are clean; `power.tcl` tests for that.
+- With the clock gate in the clock path the worst paths kept their kinds: setup is CMP's 10 ns wire
+  to its synchroniser (9.41 ns of slack at slow), hold is reset removal (0.198 ns at fast), and the
+  phase outputs lost 0.3 ns to the gate's latency (16.0 ns of slack at slow). The gate's own
+  clock-gating checks pass. The conversion's logic power moved from 3.19 to 3.18 uW (the gate takes
+  0.056 uW of it). CTS puts two dummy loads on the gated tree, which cost power while converting.
 
 ## Crossings (run once, outside CI)
 
@@ -603,12 +624,65 @@ Comparator.
   row `model_code8` on the short bench `model_five` (block runs and the model, no transistor
   conversion). On a patched copy, before it was committed (`signoff sim signoff/invslope.toml
   model_five --corner C`): the input path reads 16.8 Mohm at 1.1 V at ss_cold, and the model's
-  worst code error is 3 LSB at tt, 38 LSB at ss_cold and 1 LSB at ff_hot, against 2 LSB.
+  worst code error is 3 LSB at tt, 38 LSB at ss_cold and 1 LSB at ff_hot, against 2 LSB. With the
+  strips' sidewall and the phase-change charge (which `model_qsw` now measures on the patched
+  switches too) the sign-off run catches it with 37 LSB at ss_cold.
   A first choice, C_int halved (two units), was dropped without a run: the doubled swing would take
   VOUT to about 0.07 V at 31/32 FS, and the OTA still has 72.7 dB of gain at 0.1 V (`model_ota`,
   tt, extracted), so it was judged unlikely to move a code at adc8_five's inputs.
 - `ovr_raw_count` (logic): over-range tested on the raw count (review case S1). Caught by
   `logic_tb`: six failures on a patched copy (codes 2^N-2 and 2^N-1 read OVR in both modes).
+
+## Integrator loop (benches/loop_gain.sp)
+
+`ota_ac` judges the OTA with C_int to a fixed source. In the converter C_int is the feedback
+element, and in RESET and WAKE the OTA is a follower through S_rst with a light load, where the
+nulling resistor flattens the loop gain. `loop_gain` builds the integrator from its leaf cells as
+`spice/integrator.spice` wires them, except that the OTA drives its own node, so a probe fits
+between its output and the VOUT net. Tian's method takes the loop gain from two `.ac` runs (a
+voltage and a current injected there), 1 mHz to 10 GHz, at three points: RESET (S_rst closed),
+INTEGRATE with S_in8 closed and VIN at full scale, VOUT at VCM, and the same with VOUT at 0.25 V.
+The comparator and its buffer load VOUT and SUM, a bias block feeds IB, and the switch controls
+come from kit inverters.
+
+| corner | RESET: PM, GM, unity, phase crossover | INTEGRATE (worst of the two points): PM, GM, unity |
+|---|---|---|
+| tt | 98.3 deg, 27.2 dB, 75.1 kHz, 7.10 MHz | 98.9 deg, 27.1 dB, 72.9 kHz |
+| ss_cold | 98.4 deg, 27.8 dB, 53.9 kHz, 3.92 GHz | 99.6 deg, 27.7 dB, 52.8 kHz |
+| ff_hot | 95.7 deg, 23.8 dB, 93.3 kHz, 6.03 MHz | 96.2 deg, 23.9 dB, 90.3 kHz |
+
+(`signoff run`, extracted OTA and comparator.) The loop gain levels off near −13 dB around 1 MHz
+on the extracted OTA (−11.6 dB on the schematic at tt), lower than gm1·(Rz − 1/gm6) ≈ 0.58
+(−4.7 dB) predicts; the mirror pole probably takes part of the signal current, which has not been
+checked. The phase then crosses −180 deg at 6–7 MHz. At ss_cold the mid-band phase stops at
+−175.9 deg and the crossing printed lies in a flat −27.7 dB region above 300 MHz that only the
+extracted OTA shows (probably coupling in the extraction), where the models mean little; the
+margin is about 28 dB either way. On the schematic at tt the gain margin is 21.7 dB. Doubling Rz
+on a scratch copy lowered it to 12.5 dB, so Rz has little room upward. No circuit change.
+
+- **The margin code was checked on a known loop.** On ideal elements (three poles at 1 MHz, DC gain
+  2) it gives 67.61 deg at 766.2 kHz and 12.04 dB at 1.732 MHz, against 67.60 deg, 766.4 kHz,
+  12.04 dB and 1.732 MHz by hand; doubling the gain moves the margin by 6.02 dB. A positive-feedback
+  loop is refused. Where the phase never reaches −180 deg in the sweep, the bench prints −20 log|T|
+  at 10 GHz as a lower bound, and fails if |T| is still rising there.
+- **A resonance with ota_ac's inductor.** With 1e12 H closing DC, the inductor and C_int resonate at
+  23 mHz; the phase jumped 180 deg between two points and a false unity crossing gave 89.7 deg at
+  17 mHz. Fix: 1e18 H, whose resonance (23 uHz) lies below the sweep.
+- **ngspice's control language.** `{vdd}` is not defined in the control section (v(vdda) is read
+  and saved instead), `vi$c#branch` is read as one variable (`vi{$c}#branch`), and a failed `let`
+  keeps the previous case's vector, so each loop gain's length is checked and any error quits.
+
+## Offset referred at the corner (benches/offset_mc.sp)
+
+The comparator's trip offset Vc enters the code as k·Vc, k = R·C_int/T1. `offset_mc` used
+k = 1.9, R8·C_int/T1 at tt, at every corner. It now measures R8 (chord over ±0.8 V) and C_int
+(1 kHz) in the same deck, applies the kit model card's temperature coefficients for
+res_xhigh_po's body (tc1 = −1.47e-3 − 5e-7·rs, tc2 = 2.7e-6, tnom 25 C), which ngspice drops, and
+prints k as `k_rc_t1`. k is 1.90, 2.90 and 1.25 at tt, ss_cold and ff_hot (nominal sample); the
+factor for R's coefficient is 1.18 at −40 C and 0.87 at 85 C. The offset sigma over 30 fixed seeds
+is 1.51, 2.23 and 1.14 mV (`signoff run`, extracted OTA and comparator). The tt figure moved
+from 1.71 to 1.51 mV with k unchanged, because the deck's two new instances change the order of
+the mismatch draws, so the 30 samples are a new draw.
 
 ## Sign-off runs and CI
 
@@ -633,9 +707,18 @@ signoff's time-outs (`minutes`) are wall-clock for each run, so no run may share
   21-point sweep that checks the single crossing, then nine operating points that bisect the step
   holding it, down to 3.9 uV (the fine sweep's 4 uV); a sample now takes about 10 s. The same
   sample gave −0.3230 mV against −0.3220 mV for the comparator's trip.
-- CI_TIMES_NOTE
+- CI times (`.ci/run` in a fresh clone with an empty HOME): 40 min 25 s on 8 cores before
+  offset_mc's bisection (SIGNOFF PASS); 31 min 54 s on 6 cores (`taskset -c 2-7`) for the final
+  design, run alongside the 2-core run (SIGNOFF PASS); the 2-core run (`taskset -c 0,1`) is not
+  yet recorded.
 
 ## Benches
+
+- **The comparator's bias feed counted twice.** `bias_startup`'s supply figure holds the current
+  the bias sources into the comparator's IB, and `cmp_delay` added the same feed to the
+  comparator's supply, so the block currents summed 0.22 uA over the converter's at tt. Fix:
+  `idd_cmp_ua` is the comparator's own supply (1.97 uA at tt against 2.21). The sum is 7.14 uA
+  against the converter's 7.16 uA (`adc8_five`, tt, mixed).
 
 - **The block benches fed IB from a fixed 0.25 uA source**, not from the bias block, so their
   figures at ss_cold and ff_hot were not the circuit's own there: the beta multiplier gives 0.18 uA
