@@ -38,16 +38,17 @@ comparator are drawn in Magic Tcl (`layout/`), a real-number model covers the an
 ## Results
 
 Every figure is from `signoff run` on the configurations in `signoff/`, as `make test` runs them
-(`.ci/run` in a fresh clone with an empty HOME, 2026-12-26). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, −40 C, passives high), ff_hot (ff,
-1.9 V, 85 C, passives low), in that order. Netlists: "extracted" is the block's own layout (Magic,
-capacitance only); "mixed" is a whole converter with the OTA and the comparator extracted and the
-bias, switches, R8/R10 and C_int schematic; "model" is the real-number model with its parameters
-from block runs at the same corner on the same netlists. signoff's own table labels every row of
-the models configuration "met on the schematic", the drawn blocks' rows too; its notes and the run
-folder show that the OTA and the comparator are simulated from their extracted netlists (design
-notes, Sign-off runs and CI). All three configurations give **SIGNOFF PASS**: every row is met
-but the stretch row model_ramp_inl, the goal total_current_ua is met, the four planted faults
-(design notes, Planted faults) are caught, and `signoff/pending` holds no row.
+(`.ci/run` in a fresh clone with an empty HOME, 2026-12-26). Corners: tt (1.8 V, 27 C), ss_cold (ss,
+1.7 V, −40 C, passives high), ff_hot (ff, 1.9 V, 85 C, passives low), in that order. Netlists:
+"extracted" is the block's own layout (Magic, capacitance only); "mixed" is a whole converter with
+the OTA and the comparator extracted and the bias, switches, R8/R10 and C_int schematic; "model" is
+the real-number model with its parameters from block runs at the same corner on the same netlists.
+signoff's own table labels every row of the models configuration "met on the schematic", the drawn
+blocks' rows too; its notes and the run folder show that the OTA and the comparator are simulated
+from their extracted netlists (design notes, Sign-off runs and CI). All three configurations give
+**SIGNOFF PASS**: every row is met but the stretch row model_ramp_inl, the goal total_current_ua is
+met, the four planted faults (design notes, Planted faults) are caught, and `signoff/pending` holds
+no row.
 
 | row (limit) | bench | corners | netlist | figure | status |
 |---|---|---|---|---|---|

@@ -89,8 +89,8 @@ and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low).
 Each figure names its run: the bench and its netlist. "Extracted" means the OTA and the comparator
 from their layouts (Magic, capacitance only) with the other blocks schematic, and "model" means the
 real-number model with its parameters from block runs at that corner on the same netlists. Every
-offset is untrimmed. Figures are from the sign-off run of `make test` (`.ci/run` in a fresh clone with an empty HOME, on 6 cores, 2026-12-26) unless the run
-says otherwise.
+offset is untrimmed. Figures are from the sign-off run of `make test` (`.ci/run` in a fresh clone
+with an empty HOME, on 6 cores, 2026-12-26) unless the run says otherwise.
 
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
