@@ -266,7 +266,7 @@ Review of the plan for the other leaves
      - seven configurations side by side on two cores: signoff's wall-clock time-outs ran out, SIGNOFF FAIL after 60 minutes
      - serious
      - job counts from ``nproc``; the drawn blocks' configurations one after another, then the models configuration on every core; ``make test`` timed on two cores
-     - ``make test`` (``Makefile``): 40 min 25 s on 8 cores before offset_mc's bisection, 31 min 54 s on 6 cores after it; the 2-core time in the design notes (Sign-off runs and CI)
+     - ``make test`` (``Makefile``): SIGNOFF PASS in 32 min 28 s on 8 cores and 73 min 46 s under ``taskset -c 0,1`` (2 cores), a fresh clone each; offset_mc now bisects its trip, about six times faster (design notes, Sign-off runs and CI)
    * - P5
      - a loop-gain bench of INTEGRATE with C_int as the only feedback has no DC operating point
      - moderate

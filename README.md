@@ -109,10 +109,9 @@ failure stands on the pending list (`signoff/pending`), which `make test` prints
 installs what the tests use and calls `make test`.
 
 `make test` runs the drawn blocks' configurations one after another and then the models
-configuration, each on as many cores as `nproc` reports. CI (`.ci/run` in a fresh clone with an empty HOME) gave SIGNOFF PASS in 31 min 54 s on 6 cores
-(`taskset -c 2-7`, alongside the 2-core run below) and 40 min 25 s on 8 cores for the commit before
-offset_mc's bisection; under `taskset -c 0,1` (2 cores) the 2-core run is recorded in the design
-notes, Sign-off runs and CI. CI's limit is 120 minutes.
+configuration, each on as many cores as `nproc` reports. CI (`.ci/run` in a fresh clone with an
+empty HOME) gave SIGNOFF PASS in 32 min 28 s on 8 cores and in 73 min 46 s on 2 cores (`taskset -c
+0,1`), against CI's limit of 120 minutes.
 
 Other targets:
 

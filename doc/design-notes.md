@@ -707,10 +707,17 @@ signoff's time-outs (`minutes`) are wall-clock for each run, so no run may share
   21-point sweep that checks the single crossing, then nine operating points that bisect the step
   holding it, down to 3.9 uV (the fine sweep's 4 uV); a sample now takes about 10 s. The same
   sample gave −0.3230 mV against −0.3220 mV for the comparator's trip.
-- CI times (`.ci/run` in a fresh clone with an empty HOME): 40 min 25 s on 8 cores before
-  offset_mc's bisection (SIGNOFF PASS); 31 min 54 s on 6 cores (`taskset -c 2-7`) for the final
-  design, run alongside the 2-core run (SIGNOFF PASS); the 2-core run (`taskset -c 0,1`) is not
-  yet recorded.
+- CI times, `.ci/run` in a fresh clone with an empty HOME, each SIGNOFF PASS:
+
+  | cores | design | wall time |
+  |---|---|---|
+  | 8 | before offset_mc's bisection | 40 min 25 s |
+  | 8 | as committed | 32 min 28 s |
+  | 6 (`taskset -c 2-7`, beside the 2-core run) | as committed | 31 min 54 s |
+  | 2 (`taskset -c 0,1`) | as committed | 73 min 46 s |
+
+  On 2 cores the models configuration's rows took 3791 s and its faults 555 s; the longest single
+  run, adc8_five, took 12.1 of its 20 minutes, and adc10_fs 8.8 of its 25.
 
 ## Benches
 
