@@ -20,7 +20,7 @@ Vvr8 vrs8 0 0.1
 Vhi hi 0 {on}
 Vlo lo 0 0
 
-* R8, R10 AND C_INT ALONE, for the lags and C in the figures' formula (as model_rsw has them)
+* R8, R10 AND C_INT ALONE, for the lags and C inp the figures' formula (as model_rsw has them)
 Va8 a8 0 dc 0.9 ac 1
 Vs8 s8 0 0.9
 XRA s8 a8 o10 0 invslope_rint
@@ -40,33 +40,33 @@ XCI ct cb invslope_cint
 Vph_rst rst_d 0 PWL(0 {on} 10u {on} 10.001u 0)
 Vph_in  in_d  0 PWL(0 0 10u 0 10.001u {on} 60u {on} 60.001u 0)
 Vph_ref ref_d 0 PWL(0 0 60.5u 0 60.501u {on})
-XDr1 rst_d 0 0 vdda vdda rstb5 sky130_fd_sc_hd__inv_1
-XDr2 rstb5 0 0 vdda vdda rst5 sky130_fd_sc_hd__inv_1
-XDi1 in_d 0 0 vdda vdda inb5 sky130_fd_sc_hd__inv_1
-XDi2 inb5 0 0 vdda vdda in5 sky130_fd_sc_hd__inv_1
-XDf1 ref_d 0 0 vdda vdda refb5 sky130_fd_sc_hd__inv_1
-XDf2 refb5 0 0 vdda vdda ref5 sky130_fd_sc_hd__inv_1
-Cdr1 rst5 0 20f
-Cdr2 rstb5 0 20f
-Cdi1 in5 0 20f
-Cdi2 inb5 0 20f
-Cdf1 ref5 0 20f
-Cdf2 refb5 0 20f
+XDr1 rst_d 0 0 vdda vdda rstbp sky130_fd_sc_hd__inv_1
+XDr2 rstbp 0 0 vdda vdda rstp sky130_fd_sc_hd__inv_1
+XDi1 in_d 0 0 vdda vdda inbp sky130_fd_sc_hd__inv_1
+XDi2 inbp 0 0 vdda vdda inp sky130_fd_sc_hd__inv_1
+XDf1 ref_d 0 0 vdda vdda refbp sky130_fd_sc_hd__inv_1
+XDf2 refbp 0 0 vdda vdda refp sky130_fd_sc_hd__inv_1
+Cdr1 rstp 0 20f
+Cdr2 rstbp 0 20f
+Cdi1 inp 0 20f
+Cdi2 inbp 0 20f
+Cdf1 refp 0 20f
+Cdf2 refbp 0 20f
 
-Vvi5 vis5 0 0.925
-Rvi5 vis5 vi5 1k
-Rvc5 vcms vc5 1k
-Rvr5 vrs8 vr5 1k
-XBI5 vdda 0 ben benb ib5 bc5 invslope_bias
-Rbc5 bc5 0 1meg
-XI8 vdda 0 vi5 vr5 vc5 ib5 benb vo5 sm5 in5 inb5 ref5 refb5 lo hi lo hi rst5 rstb5 invslope_integrator
+Vvi vis 0 0.925
+Rvi8 vis vi8 1k
+Rvc8 vcms vc8 1k
+Rvr8 vrs8 vr8 1k
+XBI8 vdda 0 ben benb ib8 bc8 invslope_bias
+Rbc8 bc8 0 1meg
+XI8 vdda 0 vi8 vr8 vc8 ib8 benb vo8 sm8 inp inbp refp refbp lo hi lo hi rstp rstbp invslope_integrator
 
-Rvi6 vis5 vi6 1k
-Rvc6 vcms vc6 1k
-Rvr6 vrs8 vr6 1k
-XBI6 vdda 0 ben benb ib6 bc6 invslope_bias
-Rbc6 bc6 0 1meg
-XI10 vdda 0 vi6 vr6 vc6 ib6 benb vo6 sm6 lo hi lo hi in5 inb5 ref5 refb5 rst5 rstb5 invslope_integrator
+Rvi10 vis vi10 1k
+Rvc10 vcms vc10 1k
+Rvr10 vrs8 vr10 1k
+XBI10 vdda 0 ben benb ib10 bc10 invslope_bias
+Rbc10 bc10 0 1meg
+XI10 vdda 0 vi10 vr10 vc10 ib10 benb vo10 sm10 lo hi lo hi inp inbp refp refbp rstp rstbp invslope_integrator
 
 .control
 set num_threads=1
@@ -96,14 +96,14 @@ foreach k 1 2 3
   if $k = 3
     set lvl = 1.675
   end
-  alter vvi5 dc = $lvl
+  alter vvi dc = $lvl
   tran 50n 100u 0 50n
   foreach m 8 10
     if $m = 8
-      let x = v(vo5) - v(sm5)
+      let x = v(vo8) - v(sm8)
       let tl = $w8
     else
-      let x = v(vo6) - v(sm6)
+      let x = v(vo10) - v(sm10)
       let tl = $w10
     end
     meas tran xa{$m}{$k} find x at=40u

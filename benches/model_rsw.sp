@@ -118,6 +118,5 @@ let ron_rst = (v(sm1) - v(vo1)) / i(vmi8)
 echo "ron_ref8 = $&ron_ref8"
 echo "ron_ref10 = $&ron_ref10"
 echo "ron_rst = $&ron_rst"
-
 .endc
 .end
