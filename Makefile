@@ -15,7 +15,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 RTL := rtl/invslope_ctrl.sv
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS ?= invslope_ota invslope_cmp
+LAYOUT_CELLS ?= invslope_ota invslope_cmp invslope_sw
 LAYOUTS := $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS))
 
 .PHONY: all cosim layout layout-png logic_tb unit test signoff mismatch ramp plots demo clean

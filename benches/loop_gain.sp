@@ -3,7 +3,7 @@ invslope loop_gain: loop gain of the integrator as built, broken at the OTA outp
 * SCHEMATIC BLOCKS
 * The sign-off run of the models configuration drops these copies, since it supplies its own cells.
 .include $ROOT/spice/bias.spice
-.include $ROOT/spice/tg.spice
+.include $ROOT/spice/sw.spice
 .include $ROOT/spice/rint.spice
 .include $ROOT/spice/cint.spice
 
@@ -12,21 +12,12 @@ invslope loop_gain: loop gain of the integrator as built, broken at the OTA outp
 * S_rst, its wire load and the comparator outside) hangs on VOUT, so a probe fits between the two.
 .subckt loop_integrator VDDA VSSA VIN VREFN VCM IB ENB OA VOUT SUM
 + IN8 IN8B REF8 REF8B IN10 IN10B REF10 REF10B RST RSTB
-XSin8a  VIN   M8  IN8   IN8B   VDDA VSSA invslope_tg nw=2 nl=0.25 pw=32 pl=4
-XSin8b  M8    N8  IN8   IN8B   VDDA VSSA invslope_tg nw=2 nl=0.25 pw=32 pl=4
-XSin8s  M8    VCM IN8B  IN8    VDDA VSSA invslope_tg nw=0.42 nl=0.25 pw=0.42 pl=4
-XSref8  VREFN N8  REF8  REF8B  VDDA VSSA invslope_tg nw=1 nl=0.25 pw=0.42 pl=0.5
-XSin10a VIN   M10 IN10  IN10B  VDDA VSSA invslope_tg nw=2 nl=0.25 pw=32 pl=4
-XSin10b M10   N10 IN10  IN10B  VDDA VSSA invslope_tg nw=2 nl=0.25 pw=32 pl=4
-XSin10s M10   VCM IN10B IN10   VDDA VSSA invslope_tg nw=0.42 nl=0.25 pw=0.42 pl=4
-XSref10 VREFN N10 REF10 REF10B VDDA VSSA invslope_tg nw=1 nl=0.25 pw=0.42 pl=0.5
+XSW VIN VREFN VCM N8 N10 VOUT SUM IN8 IN8B REF8 REF8B IN10 IN10B REF10 REF10B RST RSTB VDDA VSSA
++ invslope_sw
 XR SUM N8 N10 VSSA invslope_rint
 XC VOUT SUM invslope_cint
-XSrst VOUT SUM RST RSTB VDDA VSSA invslope_tg nw=8 nl=0.25 pw=2 pl=0.5
 XA VDDA VSSA VCM SUM OA IB ENB invslope_ota
 Cw_n8   N8   VSSA 20f
-Cw_m8   M8   VSSA 4f
-Cw_m10  M10  VSSA 4f
 Cw_n10  N10  VSSA 20f
 Cw_sum  SUM  VSSA 20f
 Cw_vout VOUT VSSA 20f

@@ -3,7 +3,7 @@ invslope model_rsw: integrating resistors, their lag, the switches' on-resistanc
 * SCHEMATIC BLOCKS
 * The sign-off's command benches supply their own cells and drop these copies.
 .include $ROOT/spice/bias.spice
-.include $ROOT/spice/tg.spice
+.include $ROOT/spice/sw.spice
 .include $ROOT/spice/rint.spice
 .include $ROOT/spice/cint.spice
 .include $ROOT/spice/integrator.spice

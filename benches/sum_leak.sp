@@ -9,6 +9,7 @@ invslope sum_leak: leakage into SUM from every off switch of the integrator
 
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/bias.spice
+.include $ROOT/spice/sw.spice
 .option gmin=1e-15
 Vdd   vdd 0 {vdd}
 * phase commands low: every series switch off, the T-switch shunts on
@@ -47,7 +48,7 @@ Cwo   vout 0 20f
 Cwi   ib 0 20f
 
 .option num_threads=1
-.save v(xint.n8) v(xint.n10) v(xint.m8) v(sum) v(vout) v(ctlo) v(ctlb) v(vdd) i(vsum) i(vmo)
+.save v(xint.n8) v(xint.n10) v(xint.xsw.m8) v(sum) v(vout) v(ctlo) v(ctlb) v(vdd) i(vsum) i(vmo)
 
 .control
 set num_threads=1
@@ -58,7 +59,7 @@ if v(ctlo) > 0.05 | v(ctlb) < 0.95*v(vdd)
   echo "ERROR: switch drives not at the rails"
   quit 1
 end
-if abs(v(xint.n8) - 0.9) > 0.1 | abs(v(xint.n10) - 0.9) > 0.1 | abs(v(xint.m8) - 0.9) > 0.05
+if abs(v(xint.n8) - 0.9) > 0.1 | abs(v(xint.n10) - 0.9) > 0.1 | abs(v(xint.xsw.m8) - 0.9) > 0.05
   echo "ERROR: N8, N10 or the T-switch middle far from VCM, the operating point is not credible"
   quit 1
 end

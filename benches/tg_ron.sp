@@ -14,29 +14,35 @@ XI2   enb 0 0 vdd vdd en  sky130_fd_sc_hd__inv_2
 
 Va    a 0 0.9
 
-* S_in: the T-switch of spice/integrator.spice, two TGs in series (its shunt to VCM is off while
-* S_in is on: EN = enb, ENB = en)
-Vtin  bin a 1m
-XSINa a min en enb vdd 0 invslope_tg nw=2 nl=0.25 pw=32 pl=4
-XSINb min bin en enb vdd 0 invslope_tg nw=2 nl=0.25 pw=32 pl=4
-XSINs min vcm enb en vdd 0 invslope_tg nw=0.42 nl=0.25 pw=0.42 pl=4
-Vvcm  vcms 0 0.9
-Rvcm  vcms vcm 1k
-* S_ref size
-Vtref bref a 1m
-XSREF a bref en enb vdd 0 invslope_tg nw=1 nl=0.25 pw=0.42 pl=0.5
-* S_rst size
+* THE SWITCH LEAF, ONE SWITCH ON PER INSTANCE
+* Every terminal of the leaf sits at VA but the closed switch's far side, which is 1 mV above
+* through the test source. Ports: VIN VREFN VCM N8 N10 VOUT SUM, then IN8 IN8B REF8 REF8B IN10
+* IN10B REF10 REF10B RST RSTB (on: en enb, off: enb en), then VDDA VSSA.
+.include $ROOT/spice/sw.spice
+* S_in8, the T-switch VIN to N8 (its shunt to VCM is off while S_in is on)
+Vtin8 bin8 a 1m
+XSIN8 bin8 a a a a a a en enb enb en enb en enb en enb en vdd 0 invslope_sw
+* S_in10
+Vtin10 bin10 a 1m
+XSIN10 bin10 a a a a a a enb en enb en en enb enb en enb en vdd 0 invslope_sw
+* S_ref8 (VREFN to N8)
+Vtref8 bref8 a 1m
+XSREF8 a bref8 a a a a a enb en en enb enb en enb en enb en vdd 0 invslope_sw
+* S_ref10 (VREFN to N10)
+Vtref10 bref10 a 1m
+XSREF10 a bref10 a a a a a enb en enb en enb en en enb enb en vdd 0 invslope_sw
+* S_rst (VOUT to SUM)
 Vtrst brst a 1m
-XSRST a brst en enb vdd 0 invslope_tg nw=8 nl=0.25 pw=2 pl=0.5
+XSRST a a a a a brst a enb en enb en enb en enb en en enb vdd 0 invslope_sw
 
 .option num_threads=1
-.save i(vtin) i(vtref) i(vtrst) v(en) v(enb) v(vdd)
+.save i(vtin8) i(vtin10) i(vtref8) i(vtref10) i(vtrst) v(en) v(enb) v(vdd)
 
 .control
 set num_threads=1
 * 161 points, 10 mV apart: index k is VA = 0.1 + 0.01 k
 dc va 0.1 1.7 0.01
-let np = length(i(vtin))
+let np = length(i(vtin8))
 if np <> 161
   echo "ERROR: the sweep did not cover 0.1-1.7 V in 161 points"
   quit 1
@@ -46,12 +52,20 @@ if v(en)[0] < 0.95*v(vdd)[0] | v(enb)[0] > 0.05
   echo "ERROR: EN/ENB not at the rails"
   quit 1
 end
-let rin  = 1e-3/abs(i(vtin))/1e3
-let rref = 1e-3/abs(i(vtref))/1e3
+let rin8   = 1e-3/abs(i(vtin8))/1e3
+let rin10  = 1e-3/abs(i(vtin10))/1e3
+let rref8  = 1e-3/abs(i(vtref8))/1e3
+let rref10 = 1e-3/abs(i(vtref10))/1e3
 let rrst = 1e-3/abs(i(vtrst))/1e3
 * S_in: 0.9-1.7 V is k = 80..160; S_ref: 0.1-0.15 V is k = 0..5; S_rst: 0.25-0.9 V is k = 15..80
-let ron_in   = vecmax(rin[80,160])
-let ron_ref  = vecmax(rref[0,5])
+let ron_in   = vecmax(rin8[80,160])
+if vecmax(rin10[80,160]) > ron_in
+  let ron_in = vecmax(rin10[80,160])
+end
+let ron_ref  = vecmax(rref8[0,5])
+if vecmax(rref10[0,5]) > ron_ref
+  let ron_ref = vecmax(rref10[0,5])
+end
 let ron_rst  = vecmax(rrst[15,80])
 let ron_max  = vecmax(ron_in)
 if ron_ref > ron_max

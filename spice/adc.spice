@@ -23,9 +23,12 @@ XPen    EN    VSSD VSSD VDDD VDDD EN_I    sky130_fd_sc_hd__buf_1
 XPstart START VSSD VSSD VDDD VDDD START_I sky130_fd_sc_hd__buf_1
 XPmode  MODE  VSSD VSSD VDDD VDDD MODE_I  sky130_fd_sc_hd__buf_1
 
-Abin [CLK_I RST_N_I EN_I START_I MODE_I CMP_BUF] [dclk drst den dstart dmode dcmp] invslope_bin
+Abin [CLK_I RST_N_I EN_I START_I MODE_I] [dclk drst den dstart dmode] invslope_bin
 * Both thresholds are equal because Icarus reads an unknown input after a level as a second edge.
-.model invslope_bin adc_bridge in_low=0.9 in_high=0.9
+.model invslope_bin adc_bridge in_low={vddd/2} in_high={vddd/2}
+* the comparator's buffer is on VDDA
+Abcmp [CMP_BUF] [dcmp] invslope_bcmp
+.model invslope_bcmp adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * ---- the control (one d_cosim instance) ----
 Actrl [dclk drst den dstart dmode dcmp]
@@ -34,7 +37,7 @@ Actrl [dclk drst den dstart dmode dcmp]
 
 * ---- phases out of the logic, into the switch drivers on VDDA ----
 Abph [dsrst dsin8 dsref8 dsin10 dsref10] [RST_D IN8_D REF8_D IN10_D REF10_D] invslope_bph
-.model invslope_bph dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model invslope_bph dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 XDrst1   RST_D   VSSA VSSA VDDA VDDA RSTB   sky130_fd_sc_hd__inv_1
 XDrst2   RSTB    VSSA VSSA VDDA VDDA RST    sky130_fd_sc_hd__inv_1
 XDin81   IN8_D   VSSA VSSA VDDA VDDA IN8B   sky130_fd_sc_hd__inv_1
@@ -49,7 +52,7 @@ XDref102 REF10B  VSSA VSSA VDDA VDDA REF10  sky130_fd_sc_hd__inv_1
 * ---- results out of the logic ----
 Abres [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone dbusy dovr dunr]
 + [CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE BUSY OVR UNR] invslope_bres
-.model invslope_bres dac_bridge out_low=0 out_high=1.8 t_rise=5n t_fall=5n
+.model invslope_bres dac_bridge out_low=0 out_high={vddd} t_rise=5n t_fall=5n
 
 * ---- estimated wire loads between blocks (20 fF each) ----
 Cw_ibo  IB_OTA  VSSA 20f
