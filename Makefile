@@ -3,6 +3,7 @@
 #   make test       unit tests, then signoff run on every configuration in signoff/, then the pending list
 #   make demo       one 8-bit conversion on transistors at typical; prints its code
 #   make mismatch   the converter under mismatch (adc8_three, 8 samples, tt), recorded in runs/
+#   make split      one conversion with VDDA and VDDD apart, both ways, recorded in runs/
 #   make ramp       the model's 10-bit ramp and its INL at typical, recorded in runs/
 #   make plots      renews the datasheet's PNGs in doc/ (needs matplotlib)
 #   make layout-png renders the drawn blocks to doc/layout_*.png
@@ -15,10 +16,11 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 RTL := rtl/invslope_ctrl.sv
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS ?= invslope_ota invslope_cmp invslope_sw
+LAYOUT_CELLS ?= invslope_ota invslope_cmp invslope_bias invslope_sw invslope_rint invslope_cint
 LAYOUTS := $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUT_CELLS))
+RINT_PEX := $(BUILD)/layout/invslope_rint_pex.spice
 
-.PHONY: all cosim layout layout-png logic_tb unit test signoff mismatch ramp plots demo clean
+.PHONY: all cosim layout layout-png logic_tb unit test signoff mismatch split ramp plots demo clean
 
 all: cosim layout
 
@@ -40,7 +42,7 @@ $(BUILD)/cosim/invslope_cosim.vvp: $(RTL) tb/invslope_cosim.sv
 # LAYOUT
 # Each script draws its cell from the kit's generators and writes CELL.gds in the current folder.
 # Magic's batch mode exits 0 after a Tcl error, so the target also fails on an error line in the log.
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(RINT_PEX)
 
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D); rm -f $@
@@ -48,6 +50,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	  st=$$?; if [ $$st -ne 0 ] || grep -n -i -E '^error|error while|invalid command|can.t read' $*.log; then \
 	  echo "layout $* failed: see $(@D)/$*.log" >&2; rm -f $*.gds; exit 1; fi
 	@test -s $@ || { echo "layout $* wrote no GDS: see $(@D)/$*.log" >&2; exit 1; }
+
+# Magic gives the resistor bodies no capacitance: the netlist simulated for the drawn resistors is
+# signoff's extraction with each strip's sidewall added, as the schematic had it.
+$(RINT_PEX): $(BUILD)/layout/invslope_rint.gds scripts/rint_netlist.tcl signoff/extract/invslope_rint.toml
+	signoff extract signoff/extract/invslope_rint.toml invslope_rint > $(BUILD)/layout/invslope_rint_extract.log 2>&1 || \
+	  { cat $(BUILD)/layout/invslope_rint_extract.log >&2; exit 1; }
+	tclsh scripts/rint_netlist.tcl $(BUILD)/extracted/invslope_rint.spice $@
 
 # The control's self-checking bench around the model (signoff bench logic_tb). Prints failures
 # and x_outputs. It compiles each time, so a patched copy of the RTL is never run from an old binary.
@@ -95,6 +104,15 @@ mismatch: cosim layout
 	    echo "$$(basename $$d): $$(grep -h -E '^codes|^Error|vos_reset_mv =' $$d/run.log | tr '\n' ' ')"; \
 	  done; } | tee runs/adc8_mismatch.txt
 
+# One conversion with VDDA and VDDD apart, both ways round, at typical; recorded whether it passes
+# or not.
+split: cosim layout
+	@mkdir -p runs
+	@{ echo "# make split: signoff sim signoff/invslope.toml adc8_split --corner tt --at vdd=1.7,1.9 (VDDD = 3.6 V - VDDA)"; \
+	  echo "# run on $$(date -u +%Y-%m-%d), layouts from layout/*.tcl"; \
+	  signoff sim signoff/invslope.toml adc8_split --corner tt --at vdd=1.7,1.9 -j 2 --out $(BUILD)/split 2>&1; \
+	  echo "# exit status $$?"; } | tee runs/adc_split.txt
+
 # The model's 10-bit ramp at typical (block runs, then the model), recorded in runs/ whether it
 # passes or not.
 ramp: cosim layout
@@ -114,8 +132,9 @@ plots: ramp layout-png
 	$(PYTHON) scripts/plot_ramp.py
 
 layout-png: layout
-	$${PYTHON_EXE:-python3} scripts/plot_layout.py $(BUILD)/layout/invslope_ota.gds doc/layout_ota.png
-	$${PYTHON_EXE:-python3} scripts/plot_layout.py $(BUILD)/layout/invslope_cmp.gds doc/layout_cmp.png
+	for cell in ota cmp bias sw rint cint; do \
+	  $${PYTHON_EXE:-python3} scripts/plot_layout.py $(BUILD)/layout/invslope_$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
 
 demo: cosim
 	@bash scripts/demo.sh

@@ -50,22 +50,4 @@ XMPXB X Y XN VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42
 XMPPU PB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * MNPD: NB to VSSA while ENB is high (MN1, MN2, MNO off)
 XMNPD NB ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ---- estimated wire loads (2 fF + 0.1 fF/um of route)
-* NB: MN1, MN2a-d, MP4, MNO, MNPD gates/drains across the core, ~60 um
-CWNB NB VSSA 8f
-* PB: MP3, MP4, MPO, MP5, MNS, MPPU, MN2 drains, ~60 um
-CWPB PB VSSA 8f
-* RS: MN2 sources to the first resistor segment, ~30 um
-CWRS RS VSSA 5f
-* R1-R3: joints between adjacent resistor segments, ~10 um each
-CWR1 R1 VSSA 3f
-CWR2 R2 VSSA 3f
-CWR3 R3 VSSA 3f
-* Y: MP5, CY, MNRY, NOR inputs, ~20 um
-CWY Y VSSA 4f
-* X: NOR output to MNS gate, ~20 um
-CWX X VSSA 4f
-* XN: inside the NOR's PMOS stack, ~2 um
-CWXN XN VSSA 2.2f
 .ends invslope_bias

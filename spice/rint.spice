@@ -1,9 +1,8 @@
 .subckt invslope_rint SUM N8 N10 SUB
-* The kit's combined res_xhigh_po model holds only its body's area capacitance. Its per-device model
-* adds the sidewall, 2(l + 2 x 2.08 + w) at 50.4 aF/um (crpfsw_precision_1_1 of its typical r+c
-* table), half at each end; it is restored here, scaled by the kit's poly-over-field corner factor
-* as the area term is: 17.8 fF a strip at typical. The joints' 2-3 um of wire are inside it.
-.param cend = {(172.2 + 2*2.08 + 0.35) * 50.4e-18 * sw_fox_poly_cap}
+* The kit's res_xhigh_po model holds only its body's area capacitance, and Magic gives the body
+* none. The sidewall, 2(l + 2 x 2.08 + w) x 50.4 aF/um (crpfsw_precision_1_1 of the kit's typical
+* r+c table) x sw_fox_poly_cap per strip, half at each end, is added to the extracted netlist by
+* scripts/rint_netlist.tcl, since LVS refuses ideal capacitors here.
 * R8: 8 units from N8 to SUM (unit l = 172.2 um: 1/8 of 10.15 MOhm)
 XR8_1 N8 R8_1 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
 XR8_2 R8_1 R8_2 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
@@ -13,16 +12,6 @@ XR8_5 R8_4 R8_5 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
 XR8_6 R8_5 R8_6 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
 XR8_7 R8_6 R8_7 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
 XR8_8 R8_7 SUM SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
-* sidewall at the strip ends: N8 and SUM take one end, each joint two
-CR8_0 N8 SUB {cend}
-CR8_1 R8_1 SUB {2*cend}
-CR8_2 R8_2 SUB {2*cend}
-CR8_3 R8_3 SUB {2*cend}
-CR8_4 R8_4 SUB {2*cend}
-CR8_5 R8_5 SUB {2*cend}
-CR8_6 R8_6 SUB {2*cend}
-CR8_7 R8_7 SUB {2*cend}
-CR8_8 SUM SUB {cend}
 * R10: 32 units from N10 to SUM (unit l = 172.2 um: 1/8 of 10.15 MOhm)
 XR10_1 N10 R10_1 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
 XR10_2 R10_1 R10_2 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
@@ -56,38 +45,4 @@ XR10_29 R10_28 R10_29 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
 XR10_30 R10_29 R10_30 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
 XR10_31 R10_30 R10_31 SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
 XR10_32 R10_31 SUM SUB sky130_fd_pr__res_xhigh_po_0p35 l=172.2
-* sidewall at the strip ends
-CR10_0 N10 SUB {cend}
-CR10_1 R10_1 SUB {2*cend}
-CR10_2 R10_2 SUB {2*cend}
-CR10_3 R10_3 SUB {2*cend}
-CR10_4 R10_4 SUB {2*cend}
-CR10_5 R10_5 SUB {2*cend}
-CR10_6 R10_6 SUB {2*cend}
-CR10_7 R10_7 SUB {2*cend}
-CR10_8 R10_8 SUB {2*cend}
-CR10_9 R10_9 SUB {2*cend}
-CR10_10 R10_10 SUB {2*cend}
-CR10_11 R10_11 SUB {2*cend}
-CR10_12 R10_12 SUB {2*cend}
-CR10_13 R10_13 SUB {2*cend}
-CR10_14 R10_14 SUB {2*cend}
-CR10_15 R10_15 SUB {2*cend}
-CR10_16 R10_16 SUB {2*cend}
-CR10_17 R10_17 SUB {2*cend}
-CR10_18 R10_18 SUB {2*cend}
-CR10_19 R10_19 SUB {2*cend}
-CR10_20 R10_20 SUB {2*cend}
-CR10_21 R10_21 SUB {2*cend}
-CR10_22 R10_22 SUB {2*cend}
-CR10_23 R10_23 SUB {2*cend}
-CR10_24 R10_24 SUB {2*cend}
-CR10_25 R10_25 SUB {2*cend}
-CR10_26 R10_26 SUB {2*cend}
-CR10_27 R10_27 SUB {2*cend}
-CR10_28 R10_28 SUB {2*cend}
-CR10_29 R10_29 SUB {2*cend}
-CR10_30 R10_30 SUB {2*cend}
-CR10_31 R10_31 SUB {2*cend}
-CR10_32 SUM SUB {cend}
 .ends invslope_rint
