@@ -40,7 +40,7 @@ Rn8   vcmsrc inn8 1k
 XB8   vbias 0 ben benb vbias bc8 invslope_bias
 Vmc8  bc8 ib8 0
 X8    vdd8 0 inp8 inn8 out8 ib8 benb invslope_cmp
-Xb8   out8 0 0 vbuf vbuf y8 sky130_fd_sc_hd__buf_1
+Xbuf8  out8 0 0 vbuf vbuf y8 sky130_fd_sc_hd__buf_1
 * inter-block wire loads (20 fF); the buffer's output sees a small local load
 Cp8   inp8 0 20f
 Cn8   inn8 0 20f
@@ -56,7 +56,7 @@ Rn10  vcmsrc inn10 1k
 XB10   vbias 0 ben benb vbias bc10 invslope_bias
 Vmc10  bc10 ib10 0
 X10   vdd10 0 inp10 inn10 out10 ib10 benb invslope_cmp
-Xb10  out10 0 0 vbuf vbuf y10 sky130_fd_sc_hd__buf_1
+Xbuf10 out10 0 0 vbuf vbuf y10 sky130_fd_sc_hd__buf_1
 Cp10  inp10 0 20f
 Cn10  inn10 0 20f
 Co10  out10 0 20f
@@ -71,7 +71,7 @@ Rn8t   vcmsrc inn8t 1k
 XB8t   vbias 0 ben benb vbias bc8t invslope_bias
 Vmc8t  bc8t ib8t 0
 X8t    vdd8t 0 inp8t inn8t out8t ib8t benb invslope_cmp
-Xb8t   out8t 0 0 vbuf vbuf y8t sky130_fd_sc_hd__buf_1
+Xbuf8t  out8t 0 0 vbuf vbuf y8t sky130_fd_sc_hd__buf_1
 Cp8t   inp8t 0 20f
 Cn8t   inn8t 0 20f
 Co8t   out8t 0 20f
@@ -85,7 +85,7 @@ Rnb   vcmsrc innb 1k
 XBb   vbias 0 ben benb vbias bcb invslope_bias
 Vmcb  bcb ibb 0
 Xbal  vddb 0 inpb innb outb ibb benb invslope_cmp
-Xbb   outb 0 0 vbuf vbuf yb sky130_fd_sc_hd__buf_1
+Xbufb  outb 0 0 vbuf vbuf yb sky130_fd_sc_hd__buf_1
 Cpb   inpb 0 20f
 Cnb   innb 0 20f
 Cob   outb 0 20f

@@ -133,7 +133,7 @@ Cwl7 kbl 0 20f
 set num_threads=1
 save vor oar sumr vov oav sumv vol oal suml vir#branch viv#branch vil#branch
 + vmor#branch vmcr#branch vmov#branch vmcv#branch vmol#branch vmcl#branch
-+ vdda con conb coff coffb xir.m8 xiv.n8 xil.n8
++ vdda con conb coff coffb xir.xsw.m8 xiv.n8 xil.n8
 
 * OPERATING POINT
 op
@@ -163,7 +163,7 @@ if abs(v(vor) - 0.9) > 0.02 or abs(v(vov) - 0.9) > 0.02 or abs(v(vol) - 0.25) > 
 end
 * the T-switch middle must be held at VCM in RESET, and N8 must sit at VIN in INTEGRATE
 * (res_xhigh_po can settle on a false operating point)
-if abs(v(xir.m8) - 0.9) > 0.05 or abs(v(xiv.n8) - 1.7) > 0.02 or abs(v(xil.n8) - 1.7) > 0.02
+if abs(v(xir.xsw.m8) - 0.9) > 0.05 or abs(v(xiv.n8) - 1.7) > 0.02 or abs(v(xil.n8) - 1.7) > 0.02
   echo "ERROR: the T-switch middle or N8 is not where the switches put it"
   let bad = 1
 end
