@@ -118,7 +118,7 @@ split: cosim layout
 ramp: cosim layout
 	@mkdir -p runs
 	@{ echo "# make ramp: signoff sim signoff/invslope.toml model_ramp --corner tt"; \
-	  echo "# run on $$(date -u +%Y-%m-%d); OTA and comparator extracted from layout/*.tcl, the rest schematic"; \
+	  echo "# run on $$(date -u +%Y-%m-%d); every analog leaf extracted from layout/*.tcl, the parents schematic"; \
 	  signoff sim signoff/invslope.toml model_ramp --corner tt --out $(BUILD)/ramp 2>&1; echo "# exit status $$?"; \
 	  echo "# the model's parameters from this run's block runs:"; \
 	  sed 's/^/#   /' $(BUILD)/ramp/spec/model_ramp/tt/model_params.txt 2>&1; } | tee runs/model_ramp.txt

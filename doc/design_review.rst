@@ -6,8 +6,9 @@ the review of the first whole converter (L1–L4), of the review of the plan for
 (D1–D5), of the review of the signed-off converter (B1–B8) and of the review of the plan for the
 other leaves (P1–P5) is listed with its failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. The sign-off configurations are ``signoff/invslope.toml`` (kind models, every
-locked row), ``signoff/invslope_ota.toml`` and ``signoff/invslope_cmp.toml`` (kind analog, the drawn
-blocks), all run by ``make test``. Figures name their bench and corner (tt, ss_cold, ff_hot in that
+locked row) and one configuration of kind analog for each drawn leaf (``invslope_ota``,
+``invslope_cmp``, ``invslope_bias``, ``invslope_sw``, ``invslope_rint``, ``invslope_cint``), all run by
+``make test``. Figures name their bench and corner (tt, ss_cold, ff_hot in that
 order) and say whether the netlist is the schematic or the extracted layout.
 
 First review of the plan
@@ -227,13 +228,13 @@ Review of the signed-off converter
    * - B7
      - C_int as four 77.4 um MIM squares cannot be drawn (the generator stops at 30 um)
      - minor
-     - 28 units of 30 × 28.3 um
-     - not yet run: built with the drawing of the other leaves
+     - 28 units of 30 × 28.3 um, separate instances, drawn in ``layout/invslope_cint.tcl`` with the columns strapped on metal 4
+     - ``cint_cap`` (schematic): 48.04, 53.91, 42.47 pF; the project row ``cint_swing`` (``invslope_cint.toml``, extracted) at least 42.38 pF, the value that keeps VOUT at or above 0.25 V at ff, 85 C with R low and its 85 C factor: met, 50.23, 56.10, 44.67 pF, of which about 2.18 pF is metal 4 over the top plates that Magic counts and silicon shields (42.48 pF at ff_hot without it; design notes, Layout). Rerun at ff_hot on the schematic before drawing (``signoff sim ... --schematic``, four squares against 28 units): ``ota_ac`` 74.23 dB and 78.30 against 78.40 deg; ``adc8_three`` codes 8, 128, 248 both, VOUT at the end of INTEGRATE at 31/32 FS 0.375 against 0.372 V
    * - B8
      - one sample of the converter under mismatch voided by a res_xhigh_po overflow at the operating point
      - minor
-     - a ``.nodeset`` on the integrator's nodes, tried once
-     - not yet run: built with the drawing of the other leaves; the sample stays a listed miss
+     - a ``.nodeset`` on SUM, N8 and N10 at VCM in ``benches/adc_common.inc``, tried once
+     - on that record's netlist (commit f8ffbf2, same seed; ``signoff sim signoff/sweeps/adc8_mismatch.toml adc8_three --corner tt --samples 3``) sample 3 printed the overflow without it and, with it, reached its operating point cleanly and converted 7, 127, 248 (in order, 1 LSB). ``make mismatch`` on the extracted leaves: all 8 samples ran, in order and within 1 LSB (``runs/adc8_mismatch.txt``; new draws, since the drawn leaves changed the instance list). No listed miss remains
 
 Review of the plan for the other leaves
 ---------------------------------------
@@ -251,12 +252,12 @@ Review of the plan for the other leaves
      - res_xhigh_po's combined model carries only its area capacitance, so R10's lag was 1.7 us simulated against about 5 us in silicon, and a D10 set from it would leave 10-bit codes about 4 counts high
      - serious
      - each strip's sidewall, 2(l + 2·2.08 + w) at the kit's 50.4 aF/um, scaled by the kit's poly-over-field corner factor, half at each end, in ``spice/rint.spice``; D8 and D10 derived with it
-     - ``model_rsw`` (in ``model_five``): R10's lag 5.03, 6.88, 3.46 us (high at ss_cold, low at ff_hot), R8's 0.31 us at tt (1.67 and 0.10 us before); D10 = 8; ``adc10_fs`` 992 and ``adc10_low`` 32 at tt. The extracted leaf's netlist is built with the drawing of the other leaves
+     - ``model_rsw`` (in ``model_five``): R10's lag 5.03, 6.88, 3.46 us (high at ss_cold, low at ff_hot), R8's 0.31 us at tt (1.67 and 0.10 us before); D10 = 8; ``adc10_fs`` 992 and ``adc10_low`` 32 at tt. Drawn: the simulated netlist is signoff extract's with the same sidewall added by ``scripts/rint_netlist.tcl`` (``tests/test_rint_netlist.py``); R10's lag 5.10, 6.96, 3.52 us and R8's 0.305 us at tt (``rint_lag``, ``invslope_rint.toml``, extracted), D8 and D10 unchanged (3, 8); rows ``rint_lag10`` (2.5–7.5 us, every corner) and ``rint_lag10_d10`` (4.91–5.90 us at tt, where D10 stays 8): met
    * - P2
      - drawing a leaf makes its circuit fault patch a schematic no simulation reads; retiring ``spice/tg.spice`` leaves ``tg_pmos_regular`` a patch that cannot apply
      - serious
      - retire each leaf's fault with its layout key; the circuit faults move to the parents
-     - not yet run: built with the drawing of the other leaves
+     - ``bias_startup_on_nb`` went in the commit that set the bias's ``layout`` key, ``tg_pmos_regular`` with ``spice/tg.spice``. The two circuit faults are in the parents: ``integrator_in8_crossed`` (S_in8's controls crossed where the integrator wires the switch leaf), caught by ``model_code8`` (247 LSB at tt on a patched copy before it was committed), and ``adc_cmp_inputs_crossed`` (the comparator's inputs crossed), caught by ``over_range_code`` (code 0 with UNR). In the sign-off run on every leaf extracted (``make test``, 8 cores) ``integrator_in8_crossed`` gives 244–246 LSB at the three corners and ``adc_cmp_inputs_crossed`` code 0 at tt; the layout fault ``ota_layout_z_via`` stays in the OTA's script (44.1–51.0 deg against 60)
    * - P3
      - a clock gated by EN alone never gives the edge that clears the state: BUSY stays high and WAKE is skipped at the next EN rise
      - serious

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # make demo: one 8-bit conversion of VIN = VCM + 0.4 V (1/2 of full scale) on transistors at the
-# typical corner (OTA and comparator extracted, the rest schematic; the control co-simulated in
+# typical corner (every analog leaf extracted, the parents schematic; the control co-simulated in
 # Icarus); prints its code.
 set -euo pipefail
 cd "$(dirname "$0")/.."

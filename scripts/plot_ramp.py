@@ -11,7 +11,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import inl  # noqa: E402
 
-# the model's ramp from 'make ramp' (model_ramp at tt, block runs on the extracted OTA and comparator)
+# the model's ramp from 'make ramp' (model_ramp at tt, block runs on the extracted leaves)
 DEFAULT_LOG = "build/ramp/spec/model_ramp/tt/ramp.log"
 DEFAULT_PNG = "doc/model_ramp.png"
 

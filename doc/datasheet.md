@@ -3,7 +3,7 @@
 invslope is a dual-slope integrating ADC for the slow housekeeping inputs of a battery-powered
 microcontroller on SKY130 (sky130A). From a 1 MHz clock it converts 8 bits at about 1.5 kS/s or
 10 bits at about 430 S/s, selected by a pin, and draws 8.9 uA from 1.8 V with its logic at the
-typical corner while converting, and 15.5 nA in standby (EN low, clock running). The input spans
+typical corner while converting, and 15.7 nA in standby (EN low, clock running). The input spans
 0 to 0.8 V above a 0.9 V common mode, against a reference 0.8 V below it.
 
 The integrator's OTA has a large-area lvt PMOS input pair (200/5 um each, in weak inversion) sized so
@@ -12,8 +12,9 @@ that the 1/f corner of its input noise, 156 Hz, lies below the 10-bit conversion
 although a conversion integrates for hundreds of microseconds.
 
 The IP is the SPICE top `invslope_adc` (`spice/adc.spice`) with the control `invslope_ctrl`
-(`rtl/invslope_ctrl.sv`). The OTA and the comparator are drawn, and the bias, the switches, R8/R10 and
-C_int are schematic (see "What is not simulated").
+(`rtl/invslope_ctrl.sv`). All six analog leaves are drawn and simulated from their extracted
+layouts; the two parents that wire them, the integrator and the top, stay schematic with
+estimated wire loads between blocks (see "What is not simulated").
 
 ## Pins
 
@@ -57,8 +58,8 @@ distributed lag, from block figures at tt, rounded:
 
 | mode | comparator delay | R's lag | sum | D |
 |---|---|---|---|---|
-| 8 bits | 0.54 us at 1.64 mV/us (cmp_delay, extracted) | 0.31 us (model_rsw, schematic) | 2.85 | 3 |
-| 10 bits | 0.59 us at 0.41 mV/us (cmp_delay, extracted) | 5.03 us (model_rsw, schematic) | 7.62 | 8 |
+| 8 bits | 0.54 us at 1.64 mV/us (cmp_delay, extracted) | 0.305 us (rint_lag, extracted with the strips' sidewall) | 2.85 | 3 |
+| 10 bits | 0.59 us at 0.41 mV/us (cmp_delay, extracted) | 5.10 us (rint_lag, extracted with the strips' sidewall) | 7.69 | 8 |
 
 They are design constants of the RTL, never trimmed per part, and the conversions check them. S_ref
 closes on a falling edge, so the count rounds rather than truncates.
@@ -86,11 +87,12 @@ clocked. RST_N also opens the gate until its synchroniser has released.
 
 Min and max are over the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, −40 C, resistors
 and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low). Typical is tt.
-Each figure names its run: the bench and its netlist. "Extracted" means the OTA and the comparator
-from their layouts (Magic, capacitance only) with the other blocks schematic, and "model" means the
-real-number model with its parameters from block runs at that corner on the same netlists. Every
-offset is untrimmed. Figures are from the sign-off run of `make test` (`.ci/run` in a fresh clone
-with an empty HOME, on 6 cores, 2026-12-26) unless the run says otherwise.
+Each figure names its run: the bench and its netlist. "Extracted" means every analog leaf from its
+layout (Magic, capacitance only; R8/R10 with their strips' sidewall added) under the two schematic
+parents, and "model" means the real-number model with its parameters from block runs at that
+corner on the same netlists. Every offset is untrimmed. Figures are from the sign-off run of
+`make test` (`.ci/run` in a fresh clone with an empty HOME, on 8 cores, commit 2048b03,
+2026-12-26) unless the run says otherwise.
 
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
@@ -99,42 +101,42 @@ with an empty HOME, on 6 cores, 2026-12-26) unless the run says otherwise.
 | input span VIN − VCM | 0 | | 0.8 | V | |
 | code error, 8 bits, 1/32–31/32 FS (five inputs) | | 0 | | LSB | adc8_five, tt, extracted |
 | code error, 8 bits, 1/32, 1/2, 31/32 FS | 0 | 0 | 1 | LSB | adc8_three, extracted (8, 129, 249 at ss_cold) |
-| code error, 10 bits, 31/32 FS | | 0 | | LSB | adc10_fs, tt, extracted |
+| code error, 10 bits, 31/32 FS | | 1 | | LSB | adc10_fs, tt, extracted (code 993) |
 | code error, 10 bits, 1/32 FS | | 0 | | LSB | adc10_low, tt, extracted |
 | code error, 8 bits, five inputs | 0 | 0 | 1 | LSB | model_five, model |
 | code error, 10 bits, 1/32, 1/2, 31/32 FS | 0 | 0 | 2 | LSB | model_five, model |
 | model against transistors, 8 bits, three inputs | 0 | 0 | 1 | LSB | model_vs_tr, model and extracted |
-| INL, 10 bits (terminal, histogram of a ½-LSB ramp) | | 1.49 | | LSB | model_ramp, tt, model (stretch 1 LSB missed; the lowest codes) |
+| INL, 10 bits (terminal, histogram of a ½-LSB ramp) | | 1.86 | | LSB | model_ramp, tt, model (stretch 1 LSB missed; the lowest codes) |
 | DNL, 10 bits (same ramp) | | 0.50 | | LSB | model_ramp, tt, model (the ramp's ½-LSB resolution) |
 | OTA offset, systematic | 0.047 | 0.047 | 0.099 | mV | offset_mc block run in model_vs_tr, extracted |
-| comparator offset, systematic | 0.010 | 0.014 | 0.034 | mV | the same run |
-| k = R8·C_int/T1 with R's temperature coefficient | 1.25 | 1.90 | 2.90 | | offset_mc (k_rc_t1), schematic R and C |
-| offset sigma, OTA + k × comparator, 30 fixed seeds | 1.14 | 1.51 | 2.23 | mV | offset_mc, extracted |
+| comparator offset, systematic | 0.013 | 0.013 | 0.033 | mV | the same run |
+| k = R8·C_int/T1 with R's temperature coefficient | 1.31 | 1.98 | 3.02 | | offset_mc (k_rc_t1), extracted R and C (C_int with Magic's 2.18 pF, What is not simulated) |
+| offset sigma, OTA + k × comparator, 30 fixed seeds | 1.07 | 1.54 | 2.36 | mV | offset_mc, extracted |
 | OTA DC gain, worst of VOUT = VCM and 0.25 V | 74.2 | 84.0 | 84.0 | dB | ota_ac, extracted |
 | OTA DC gain at VOUT = 0.1 V | 59.9 | 72.7 | 75.4 | dB | model_ota block run, extracted |
-| OTA unity-gain frequency, C_int and comparator as load | 51.8 | 71.2 | 88.8 | kHz | model_ota block run, extracted |
-| OTA phase margin, same load | 78.3 | 80.5 | 82.4 | deg | ota_ac, extracted |
-| integrator loop in RESET: phase margin / gain margin | 95.7 / 23.8 | 98.3 / 27.2 | 98.4 / 27.8 | deg / dB | loop_gain, extracted |
-| integrator loop in INTEGRATE (worst of VOUT = VCM and 0.25 V): phase margin / gain margin | 96.2 / 23.9 | 98.9 / 27.1 | 99.6 / 27.7 | deg / dB | loop_gain, extracted |
-| integrator loop unity-gain frequency, RESET | 53.9 | 75.1 | 93.3 | kHz | loop_gain, extracted |
+| OTA unity-gain frequency, C_int and comparator as load | 51.6 | 70.9 | 88.4 | kHz | model_ota block run, extracted |
+| OTA phase margin, same load | 77.5 | 79.7 | 81.6 | deg | ota_ac, extracted |
+| integrator loop in RESET: phase margin / gain margin | 95.6 / 23.9 | 98.2 / 27.1 | 98.3 / 30.2 | deg / dB | loop_gain, extracted |
+| integrator loop in INTEGRATE (worst of VOUT = VCM and 0.25 V): phase margin / gain margin | 96.0 / 24.0 | 98.7 / 27.1 | 99.4 / 30.1 | deg / dB | loop_gain, extracted |
+| integrator loop unity-gain frequency, RESET | 53.9 | 75.0 | 93.3 | kHz | loop_gain, extracted |
 | OTA input noise, 1 Hz–10 kHz, **.noise estimate** | 5.39 | 5.39 | 6.48 | uV rms | ota_noise (tt), model_ota (corners), extracted |
 | OTA 1/f corner, **.noise estimate** | | 156 | | Hz | ota_noise, tt, extracted |
 | converter input noise, **OTA .noise estimate + 4kTR of R over 1/(2·T1)** | | 18.9 | | uV rms | computed, 300 K, nominal R (either mode) |
 | comparator delay at 1.64 mV/us (8-bit run-down slope at tt) | 0.461 | 0.541 | 0.681 | us | cmp_delay, extracted |
-| comparator delay at 1.1 mV/us | 0.475 | 0.551 | 0.661 | us | cmp_delay, extracted |
+| comparator delay at 1.1 mV/us | 0.475 | 0.551 | 0.660 | us | cmp_delay, extracted |
 | comparator delay at 0.41 mV/us | 0.530 | 0.591 | 0.661 | us | cmp_delay, extracted |
-| R8 | 8.63 | 10.15 | 11.68 | MΩ | model_rsw block run, schematic |
-| R8 lag R·Cd/6 | 0.213 | 0.310 | 0.424 | us | model_rsw block run, schematic with the strips' sidewall |
-| R10 lag R·Cd/6 | 3.46 | 5.03 | 6.88 | us | model_rsw block run, schematic with the strips' sidewall |
-| C_int | 42.7 | 48.1 | 53.8 | pF | model_rsw block run, schematic |
-| charge onto C_int at the end of INTEGRATE, 8 bits, VIN = 0.925–1.675 V | | −29.9 to −54.9 | | fC | model_qsw block run, tt, schematic switches |
-| switch on-resistance, worst over its node range | 6.2 | 10.1 | 47.3 | kΩ | tg_ron, schematic |
-| leakage into SUM, switches off | 0.0005 | 0.008 | 3.1 | pA | sum_leak, schematic |
-| bias start-up time after a supply ramp or EN | 0.63 | 0.75 | 0.75 | us | bias_startup, schematic |
+| R8 | 8.63 | 10.15 | 11.68 | MΩ | rint_lag, extracted |
+| R8 lag R·Cd/6 | 0.209 | 0.305 | 0.418 | us | rint_lag, extracted with the strips' sidewall |
+| R10 lag R·Cd/6 | 3.52 | 5.10 | 6.96 | us | rint_lag, extracted with the strips' sidewall |
+| C_int | 44.7 | 50.2 | 56.1 | pF | cint_cap, extracted, with Magic's 2.18 pF over the top plates (42.5, 48.0, 53.9 pF without) |
+| charge onto C_int at the end of INTEGRATE, 8 bits, VIN = 0.925–1.675 V | | −30.3 to −55.8 | | fC | model_qsw block run, tt, extracted |
+| switch on-resistance, worst over its node range | 6.2 | 10.1 | 47.9 | kΩ | tg_ron, extracted |
+| leakage into SUM, switches off | 0.004 | 0.009 | 6.2 | pA | sum_leak, extracted |
+| bias start-up time after a supply ramp or EN | 0.72 | 0.83 | 0.88 | us | bias_startup, extracted |
 | analog current while converting | | 7.16 | | uA | adc8_five, tt, extracted |
 | OTA current | 3.16 | 4.44 | 5.96 | uA | ota_ac, extracted |
 | comparator current, its own supply | 1.44 | 1.97 | 2.60 | uA | cmp_delay, extracted |
-| bias current, with the IB_CMP feed it sources | 0.54 | 0.73 | 0.96 | uA | bias_startup, schematic |
+| bias current, with the IB_CMP feed it sources | 0.54 | 0.73 | 0.96 | uA | bias_startup, extracted |
 | sum of the block currents | 5.13 | 7.14 | 9.53 | uA | the three rows above |
 | logic power while converting, 1 MHz | | 3.18 | | uW | logic_flow, typical library, routed, VCD of an 8-bit and a 10-bit conversion |
 | total current, analog + logic power / 1.8 V | | 8.93 | | uA | adc8_five and logic_flow, tt |
@@ -142,9 +144,9 @@ with an empty HOME, on 6 cores, 2026-12-26) unless the run says otherwise.
 | energy per conversion, 10 bits (2304-cycle frame) | | 37.0 | | nJ | the total above × 1.8 V × 2304 us |
 | energy of one reading from standby, 8 bits (WAKE + one frame, 800 cycles) | | 12.9 | | nJ | the total above × 1.8 V × 800 us |
 | energy of one reading from standby, 10 bits (WAKE + one frame, 2432 cycles) | | 39.1 | | nJ | the total above × 1.8 V × 2432 us |
-| VDDA current with EN low | | 0.55 | | nA | adc_en, tt, extracted |
+| VDDA current with EN low | | 0.69 | | nA | adc_en, tt, extracted |
 | logic power with EN low, clock running | | 0.027 | | uW | logic_flow, typical library, routed, 1000 cycles |
-| standby current, VDDA + logic power / 1.8 V, clock running | | 15.5 | | nA | the two rows above |
+| standby current, VDDA + logic power / 1.8 V, clock running | | 15.7 | | nA | the two rows above |
 
 Each block current is its own bench at a balanced operating point. The bias's figure holds the
 current it sources into the comparator's IB, and the comparator's is its own supply, so the feed
@@ -159,8 +161,8 @@ ungated control); with the gate it is 0.027 uW, almost all of it the gate cell's
 
 The control after the stock OpenROAD flow (sky130hd, `logic_flow`): no route violation, worst setup
 slack 9.41 ns at the slow corner and worst hold slack 0.198 ns at the fast corner, with a 5%
-derate. It uses about 3,040 um² of cells in an 80 × 80 um core. The drawn OTA is 267 × 208 um and
-the comparator 89 × 149 um.
+derate. It uses about 3,040 um² of cells in an 80 × 80 um core. The six drawn analog leaves sum to
+107,336 um² (Curves, below).
 
 ## The real-number model
 
@@ -171,11 +173,11 @@ turns their figures into the model's parameters and converts (design notes, Real
 
 | bench | what it converts | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model_vs_tr | adc8_three's inputs: model codes; transistor codes (mixed); worst difference | 8, 128, 248; 8, 128, 248; 0 LSB | 8, 128, 249; 8, 129, 249; 1 LSB | 8, 128, 248; 8, 128, 248; 0 LSB |
-| model_vs_tr | trip time, model minus transistors, at codes 8, 128, 248 | −0.07, −0.10, −0.15 counts | −0.01, −0.18, −0.20 counts | −0.03, −0.05, −0.10 counts |
+| model_vs_tr | adc8_three's inputs: model codes; transistor codes (extracted); worst difference | 8, 128, 248; 8, 128, 248; 0 LSB | 8, 128, 249; 8, 129, 249; 1 LSB | 8, 128, 248; 8, 128, 248; 0 LSB |
+| model_vs_tr | trip time, model minus transistors, at codes 8, 128, 248 | −0.08, −0.11, −0.18 counts | −0.03, −0.19, −0.21 counts | −0.04, −0.06, −0.12 counts |
 | model_five | adc8_five's five inputs, 8 bits: codes; worst error | 8, 64, 128, 192, 248; 0 LSB | 8, 64, 128, 193, 249; 1 LSB | 8, 64, 128, 192, 248; 0 LSB |
 | model_five | 1/32, 1/2, 31/32 FS, 10 bits: codes; worst error | 32, 512, 992; 0 LSB | 33, 514, 994; 2 LSB | 30, 510, 990; 2 LSB |
-| model_ramp | a 10-bit ramp in ½-LSB steps: INL, DNL (histogram, terminal) | 1.49, 0.50 LSB (stretch 1 LSB missed) | — | — |
+| model_ramp | a 10-bit ramp in ½-LSB steps: INL, DNL (histogram, terminal) | 1.86, 0.50 LSB (stretch 1 LSB missed) | — | — |
 
 `make ramp` runs `model_ramp` at tt and records its output, with the parameters it used, in
 `runs/model_ramp.txt`, failures too.
@@ -201,32 +203,32 @@ bounds for that part. The resistor term does not depend on the mode, because R·
 ## The converter under mismatch
 
 `make mismatch` runs `adc8_three` at tt with 8 fixed-seed mismatch samples and records the result
-in `runs/adc8_mismatch.txt`, failures too. It is too long for the sign-off run. The record there is
-from the netlists before the strips' sidewall and the clock gate, and has not been rerun.
+in `runs/adc8_mismatch.txt`, failures too. It is too long for the sign-off run. The record is from
+every leaf extracted (commit 2048b03 with its layouts, 2026-12-26).
 
 | sample | codes (ideal 8, 128, 248) | in order, within 3 LSB | VOUT − VCM in RESET (mV) |
 |---|---|---|---|
 | nominal | 8, 128, 248 | yes | 0.05 |
-| 1 | 8, 128, 248 | yes | −0.09 |
-| 2 | 8, 128, 248 | yes | 0.67 |
-| 3 | 7, 127, 248 in its log; voided | listed miss (see below) | −0.36 |
-| 4 | 8, 128, 248 | yes | −0.12 |
-| 5 | 7, 127, 247 | yes | 0.63 |
-| 6 | 9, 129, 249 | yes | −0.14 |
-| 7 | 8, 128, 248 | yes | −0.10 |
-| 8 | 8, 128, 248 | yes | 0.21 |
+| 1 | 8, 128, 248 | yes | 0.26 |
+| 2 | 8, 129, 249 | yes | −0.01 |
+| 3 | 8, 128, 249 | yes | −0.67 |
+| 4 | 9, 129, 249 | yes | −0.70 |
+| 5 | 8, 129, 249 | yes | −0.22 |
+| 6 | 8, 128, 248 | yes | −0.09 |
+| 7 | 9, 129, 249 | yes | 0.31 |
+| 8 | 8, 128, 249 | yes | −0.68 |
 
-Sample 3 is a listed miss: signoff voids the run, because ngspice printed an error ("out of range
-for ^" in the behavioural body of one R8 segment, res_xhigh_po) during the first Newton steps of the
-operating point. ngspice then reached the operating point by gmin stepping and the conversion ran,
-but a run with an error in it gives no figure.
+Every sample ran; the worst error is 1 LSB. The samples are not the earlier record's: a mismatch
+sample is drawn over the netlist's instances, which the drawn leaves changed. The earlier record
+had one sample voided by an overflow in a res_xhigh_po body at the operating point (design notes,
+Integrating R and C).
 
 ## Curves
 
 ![10-bit transfer and INL from the model](model_ramp.png)
 
 The 10-bit transfer and INL of the model at tt (`make ramp`, a ½-LSB ramp, `runs/model_ramp.txt`).
-The INL (terminal line) is 1.49 LSB, and the stretch row's 1 LSB is missed: the lowest codes
+The INL (terminal line) is 1.86 LSB, and the stretch row's 1 LSB is missed: the lowest codes
 (0 to about 5) read up to 2 codes low, because R10's first-order lag in the model has not yet
 reached its full delay there (see What is not simulated), and the terminal line through that end
 tilts the rest. Above code 10 the codes lie within ½ LSB of ideal, the ramp's resolution. Generated by `scripts/plot_ramp.py`.
@@ -237,12 +239,17 @@ The OTA's input noise density from `.noise` at tt, extracted (`scripts/plot_nois
 
 ![a conversion](conversion.png)
 
-An 8-bit conversion of VIN − VCM = 0.4 V on transistors at tt, OTA and comparator extracted
+An 8-bit conversion of VIN − VCM = 0.4 V on transistors at tt, every analog leaf extracted
 (`make demo`, `scripts/plot_conversion.py`).
 
 ![OTA layout](layout_ota.png) ![comparator layout](layout_cmp.png)
 
-The two drawn blocks (`make layout-png`, `scripts/plot_layout.py`). `make plots` renews every
+![bias layout](layout_bias.png) ![switch leaf layout](layout_sw.png)
+
+![integrating resistors layout](layout_rint.png) ![C_int layout](layout_cint.png)
+
+The six drawn leaves (`make layout-png`, `scripts/plot_layout.py`): OTA 267 × 208 um, comparator
+89 × 149 um, bias 57 × 41 um, switches 106 × 28 um, resistors 36 × 180 um and C_int 127 × 211 um. `make plots` renews every
 picture and needs matplotlib (`python3 -m pip install matplotlib`).
 
 ## What is not simulated
@@ -254,16 +261,22 @@ picture and needs matplotlib (`python3 -m pip install matplotlib`).
 - R's distributed lag in the model is first order. It has the line's delay R·Cd/6 once settled,
   but delivers charge sooner in the first few lags, so at the lowest 10-bit codes (below about 5)
   the model reads up to 2 codes lower than the fixed delay implies; a uniform RC line would read
-  about half of that low. The strips' sidewall capacitance is added by the kit's own formula; no
-  drawn resistor has been extracted.
+  about half of that low. The strips' sidewall capacitance is added to the drawn resistors'
+  extracted netlist by the kit's own formula, since Magic gives a resistor body none.
 - res_xhigh_po's body noise: ngspice gives it none, so R8 and R10 appear in no `.noise` figure.
   Their 4kTR is added by formula, as in the table.
 - Noise in a conversion: ngspice has no periodic noise analysis and its devices are silent in
   transient. Every noise figure is an estimate from `.noise` at one operating point, and the model adds
   that estimate as a seeded sequence.
-- The bias, the switches, R8/R10 and C_int are not drawn. They are simulated from their schematics
-  with estimated wire loads.
+- The wires between the leaves: the parents (`spice/integrator.spice`, `spice/adc.spice`) are
+  not drawn, and each net between blocks carries an estimated 20 fF. The leaves are not yet placed
+  together; their summed area is 107,336 um².
+- Magic's extraction counts the metal 4 over each MIM unit's own top plate against its bottom
+  plate, which the top plate shields in silicon: C_int is simulated about 2.18 pF (4.5%) high and
+  the OTA's Cc about 1.1 pF high. A dual-slope code does not depend on C_int; the swing and k do,
+  and the `cint_swing` row holds C_int's floor on both figures.
 - The whole converter under mismatch was run at tt only, with 8 seeds (`make mismatch`); the
   offset's sigma was run at every corner with 30 seeds.
-- VDDA different from VDDD, a clock that stops in a conversion, supply noise, and the logic's LVS
-  (the flow's LVS step fails as installed) were not run.
+- A clock that stops in a conversion, supply noise, and the logic's LVS (the flow's LVS step fails
+  as installed) were not run. VDDA apart from VDDD was run once each way at tt (`make split`: VDDA
+  1.7 V with VDDD 1.9 V, and 1.9 V with 1.7 V; code 128 at 1/2 FS both times).

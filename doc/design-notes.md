@@ -9,14 +9,18 @@ loads, junction areas) unless they say extracted.
 
 The two parent levels are not listed cells. The decks include them and signoff supplies the leaf
 cells. The control (`rtl/invslope_ctrl.sv`) runs as one d_cosim (Icarus) instance, whose model the
-deck defines. Its phase outputs leave the logic through dac_bridges into kit inverters on VDDA, and
-those inverters drive the switches, so no ideal edge reaches an analog block. Digital pins enter the
-logic through kit buffers on VDDD and adc_bridges whose two thresholds are both 0.9 V. An unknown
-between two thresholds would reach Icarus, which reads an unknown followed by a 1 as a second edge.
-The result pins are bridged to 0 and 1.8 V for the bench.
+deck defines. Its phase outputs leave the logic through dac_bridges at VDDD levels into kit
+inverters on VDDA, and those inverters drive the switches, so no ideal edge reaches an analog block.
+Digital pins enter the logic through kit buffers on VDDD and adc_bridges whose two thresholds are
+both VDDD/2; the comparator's buffer, on VDDA, has its own bridge at VDDA/2. An unknown between two
+thresholds would reach Icarus, which reads an unknown followed by a 1 as a second edge. The result
+pins are bridged to 0 and VDDD for the bench. The decks take VDDD from a parameter `vddd`, which is
+`vdd` unless a deck sets it (Supply split, below).
 
 Switch controls come in pairs (on when high, and the complement) from kit inverters on VDDA. The
-switches are sized per use:
+nine transmission gates of the integrator are one leaf, `invslope_sw` (`spice/sw.spice`), at fixed
+sizes, so one layout serves them; the parameterised gate of the first cut is retired. The switches
+are sized per use:
 
 | switch | passes | NMOS W/L | PMOS W/L (lvt) | Ron, worst at ss, −40 C, 1.7 V |
 |---|---|---|---|---|
@@ -43,8 +47,11 @@ switches are sized per use:
 - A unit's area capacitance to the substrate (about 5 fF, half at each end) is in the kit's combined
   model, and its sidewall is not. The kit's per-device model writes the sidewall as
   2(l + 2·2.08 + w) · crpfsw_precision_1_1, half at each end, at 50.4 aF/um in its typical r+c
-  table. `spice/rint.spice` restores that term, 17.8 fF a unit at typical, in place of the 2.3 fF
-  joint estimates (the 2-3 um of joint wire lie inside it). Magic's rule for plain poly over field,
+  table. The project restores that term, 17.8 fF a unit at typical, in place of the 2.3 fF joint
+  estimates (the 2-3 um of joint wire lie inside it). Since the resistors are drawn it is added to
+  signoff extract's netlist by `scripts/rint_netlist.tcl` (Layout, below), because LVS refuses
+  ideal capacitors in the schematic; `spice/rint.spice` holds only the strips, so a `--schematic`
+  run has R's area capacitance alone. Magic's rule for plain poly over field,
   55.27 aF/um, would give 19.5 fF. R10's distributed capacitance is then about 0.74 pF and R8's
   0.19 pF, and the lag R·Cd/6 is 5.03 us for R10 and 0.31 us for R8 at tt (`model_rsw` in
   model_five, tt; 1.67 and 0.10 us before).
@@ -58,17 +65,29 @@ switches are sized per use:
   itself. The combined set defines it only in its typical and res-low/cap-low tables, so at ss_cold
   every deck stopped on an undefined parameter (offset_mc, `signoff sim`). Fix: the typical value
   times the corner factor.
-- C_int is four 77.4 um square cap_mim_m3_1 units, 12.03 pF each (2.0 fF/um² over (77.4 + 0.15)²
-  um²), 48.1 pF in all, so R8·C_int = 488 us and the swing is 0.42 V at tt. The kit's first terminal
-  is the top plate. The bottom plate (metal 3, with its substrate capacitance) is placed on the OTA
-  output, the low-impedance side, and the top plate on SUM.
+- C_int is 28 cap_mim_m3_1 units of 30 × 28.3 um, because the kit's generator stops at 30 um:
+  48.04 pF at tt, 53.91 pF at cap high and 42.47 pF at cap low (`cint_cap`, schematic), so
+  R8·C_int = 488 us and the swing is 0.42 V at tt. The first cut's four 77.4 um squares (48.11 pF)
+  could not be drawn. The kit's first terminal is the top plate. The bottom plate (metal 3, with its
+  substrate capacitance) is placed on the OTA output, the low-impedance side, and the top plate on
+  SUM.
+- C_int's floor is the swing: a full-scale 8-bit input must leave VOUT at or above 0.25 V at ff,
+  85 C, with R low and its 85 C factor (0.8615, which ngspice drops). That is
+  0.8 V · 256 us / (0.65 V · 8.631 Mohm · 0.8615) = 42.38 pF, the row `cint_swing`, and the array
+  gives 42.47 pF at cap low, 0.2% above it.
 - **res_xhigh_po's body overflowed under mismatch.** In `make mismatch` (adc8_three, 8 samples at
   tt) sample 3 printed "-1.3404e+159, 2 out of range for ^" in one R8 segment's behavioural body
   during the first Newton steps of the operating point. ngspice recovered by gmin stepping and the
   conversion gave 7, 127, 248, but signoff voids a run with an error in it, so the sample is a
-  listed miss in the datasheet. The comparator's loads met the same overflow once and became
-  res_high_po. R8 and R10 stay res_xhigh_po as specified; a starting point for the integrator's
-  nodes (`.nodeset`) is the next thing to try, and has not been tried.
+  listed miss. The comparator's loads met the same overflow once and became res_high_po. R8 and
+  R10 stay res_xhigh_po as specified. SUM and the resistor lines have no DC path at the operating
+  point but switch leakage, so Newton's first steps can put a strip's body far off. Fix:
+  `benches/adc_common.inc` sets `.nodeset` on SUM, N8 and N10 at VCM. On the netlist of that record
+  (commit f8ffbf2, the same seed) sample 3 printed the error without it and reached its operating
+  point cleanly with it and converted 7, 127, 248 (`signoff sim signoff/sweeps/adc8_mismatch.toml
+  adc8_three --corner tt --samples 3`, both ways). `make mismatch` on the extracted leaves then ran all 8 samples, every
+  one in order and within 1 LSB (datasheet); those samples are new draws, since the drawn leaves
+  changed the instance list.
 - **C_int's plates were the other way round.** The file's comment said the bottom plate sat on the
   OTA output, but the instances put the kit's first terminal, the top plate, there. The kit's
   ngspice model has no plate-to-substrate capacitance, so in simulation the swap moves only its
@@ -335,6 +354,15 @@ and 991 at 1/2 and 31/32 FS; with it, 32, 512 and 992 (model_five, tt). Over the
 moves the 10-bit codes by about ±2 counts (R10's lag 3.46 to 6.88 us): the model reads 33, 514,
 994 at ss_cold and 30, 510, 990 at ff_hot, within the 4 LSB limit.
 
+With every leaf drawn, the terms were taken again from the extracted netlists at tt: R10's lag
+5.100 us and R8's 0.305 us (`rint_lag`, the drawn resistors with their sidewall, `signoff run
+signoff/invslope_rint.toml`), and the comparator's delay 0.541 and 0.590 us at the two slopes
+(`cmp_delay`, tt, extracted, unchanged). D8 = 2 + 0.541 + 0.305 = 2.85 and D10 = 2 + 0.590 + 5.100
+= 7.69, so both constants stand (3 and 8). R10's lag rose by 1.4% with the drawn joints' wire. R8's
+fell by 1.6%: its driven strips couple into R10's floating line, which feeds SUM ahead of R8's
+own current. The row `rint_lag10_d10` holds R10's extracted lag to 4.91–5.90 us at tt, the band in
+which D10 stays 8.
+
 - **D set from the conversion that checks it.** D8 = 3 and D10 = 5 were first set from the transistor
   runs at tt (the sums then predicted 2.6 and 4.3 counts, and adc10_fs read 993 with D10 = 4). One
   input cannot tell a delay from a gain error, and the resistor's lag in those runs left out the
@@ -449,6 +477,11 @@ share offset/slope) and `model_qsw` (the charge at the start and the end of INTE
   transistors would read about half as low there. Not met; the next attempts are a line model the
   block run can fit (`model_rsw` at several frequencies) and, in the circuit, a lag short against
   the lowest codes' run-down.
+- **The same ramp on the extracted leaves** (no change aimed at the row, so no new attempt): INL
+  1.86 LSB, DNL 0.50 LSB (`make ramp`, tt, every leaf extracted, `runs/model_ramp.txt`). The lowest
+  codes still read up to 2 low (ideal 2.2 reads 0, 2.7 reads 1), and the terminal line through
+  them tilts the rest; R10's lag is 5.10 us and C_int 50.2 pF (with Magic's plate term) in the
+  model's parameters now, and the ramp's codes fall on other sides of its ½-LSB steps.
 - Convergence: with the noise off, DT of 500, 250, 125 and 62.5 ns gave the same codes for 19
   inputs in both modes, with trip times within 1 ns. The noise moves the trip by 6.5 ns rms at 8
   bits and 30 ns at 10 bits (40 repeats at 1.3 V), 0.03 LSB at most.
@@ -534,12 +567,37 @@ held.
 | ota_noise vn / 1/f corner | 6.05 uV / 283 Hz | 4.69 uV / 215 Hz |
 | cmp_delay delay8 / delay10 | 0.48 / 0.53 us | 0.49 / 0.50 us |
 
-## Layout (layout/invslope_ota.tcl, layout/invslope_cmp.tcl)
+The four leaves drawn later were run the same way, each with its own configuration included
+(`signoff/invslope_bias.toml` and so on, extracted). Every row held.
 
-Each block is one Magic Tcl script that places the kit's generated devices and wires them on metal
-1 to 4. `make layout` runs both into `build/layout/`. The two analog configurations check them:
+| bench | ff, 85 C, 1.7 V, passives low | ss, −40 C, 1.7 V, passives low |
+|---|---|---|
+| bias_startup t_settle / iref (1 us and 1 ms ramps) | 0.78 us / 315 nA | 0.69 us / 244 nA |
+| tg_ron ron_max / S_rst over 0.1–1.7 V | 9.0 / 6.7 kohm | 47.9 / 21.8 kohm |
+| rint_lag R10's lag / R8's lag | 3.52 / 0.209 us | 3.52 / 0.209 us |
+| cint_cap (with Magic's plate term) | 44.67 pF | 44.67 pF |
+
+R and C follow only the passive corner and not temperature here (ngspice drops res_xhigh_po's
+coefficient), so the two columns agree for them.
+
+## Layout (layout/*.tcl)
+
+Each leaf is one Magic Tcl script that places the kit's generated devices and wires them on metal
+1 to 4. `make layout` runs all six into `build/layout/`. Each leaf's analog configuration checks it:
 zero DRC errors in the KLayout deck and in Magic's full rules, and an LVS match (netgen), with the
-shorted dummies dropped.
+shorted dummies dropped. The parents (`spice/integrator.spice`, `spice/adc.spice`) are not drawn
+and keep their 20 fF estimates between blocks. The six leaves sum to 107,336 um² (OTA 55,606,
+comparator 13,145, C_int 26,852, resistors 6,453, switches 2,964, bias 2,316), before any space
+between them.
+
+| leaf | size | devices, ports (LVS) | extracted wiring |
+|---|---|---|---|
+| invslope_ota | 267 × 208 um | 58, 7 | |
+| invslope_cmp | 89 × 149 um | 74, 7 | |
+| invslope_bias | 57.0 × 40.6 um | 23, 6 | 141 fF |
+| invslope_sw | 106.4 × 27.9 um | 18, 19 | 289 fF |
+| invslope_rint | 35.9 × 179.6 um | 40 and 2 shorted dummies, 4 | 751 fF |
+| invslope_cint | 127.4 × 210.7 um | 28, 2 | 2573 fF (2194 fF of it plate to plate, below) |
 
 OTA, 267 × 208 um:
 
@@ -565,6 +623,53 @@ Comparator, 89 × 149 um:
 - Stages 3 and 4 share one row, so N5 and N6 stay short. Each net's metal-3 column stands near its
   own stubs, and the high-impedance nets keep a quiet track or an empty slot beside them.
 
+Bias, 57 × 41 um:
+
+- MN1 and MN2a–d in one row, D MNO 2a 2b 1 2c 2d D, the diode in the middle, MNO (a unit of MN1)
+  inside the left dummy. MP4, MP3 and MPO in one row with a dummy at each end, MP3 in the middle.
+  MP5 (0.42/16) does not fit the 4/4 pitch and sits in its own ring past the right dummy, in the
+  same n-well.
+- RB's four res_high_po segments side by side with a dummy strip on each side, joined at
+  alternating ends. The start-up, CY and the power-down switches stand above the matched rows.
+
+Switch leaf, 106 × 28 um:
+
+- Each mode is one slice drawn twice, shifted in x: series TG, shunt, series TG, reference switch,
+  every copy in the same orientation with the same stub lengths, since the two modes' edge charges
+  enter the code. S_rst stands at the right end.
+- Each 32/4 lvt PMOS is four 8 um fingers, the drains on the outer columns, so N8 and N10 see the
+  two inner ones. Gates leave to channels above and below the rows; the middle channel carries
+  only signal nets, and no control line runs beside SUM, N8 or N10. The T-switch middles M8 and
+  M10 are labelled, so benches still probe them as `xsw.m8`.
+
+Integrating resistors, 36 × 180 um:
+
+- The 40 strips (w 0.35, l 172.2) stand in one row in the order R10 12, R8 4, R10 8, R8 4, R10 12,
+  with a dummy strip at each end tied to the guard ring, each resistor a serpentine joined at
+  alternating ends. Both resistors share one centroid, so a linear gradient leaves R10:R8 at 4.
+  SUM joins its two strips on a 10 um metal-2 lane.
+- Magic gives a resistor body no capacitance, so the netlist simulated for this leaf is signoff
+  extract's (run on `signoff/extract/invslope_rint.toml`, a configuration without the `extracted`
+  key) with each strip's sidewall added by `scripts/rint_netlist.tcl`: one end's share at each
+  strip end on N8, N10 and SUM, two at each joint, found from the extracted nets, scaled by the
+  kit's sw_fox_poly_cap. `make layout` writes it to `build/layout/invslope_rint_pex.spice`, which
+  the cell's `extracted` key names in the models configuration and in `invslope_rint.toml`.
+
+Integrating capacitor, 127 × 211 um:
+
+- Four columns by seven rows of the kit's 30 × 28.3 um unit, none shrunk. The bottom plates (VOUT)
+  form one metal-3 sheet; each column's top plates (SUM) are strapped on 4 um of metal 4 to a bus
+  below the array, since the generator joins only each column.
+- **Magic counts the metal 4 over each unit's own top plate against the bottom plate.** The
+  extraction holds 2.194 pF from SUM to VOUT beside the 28 MIM devices: about 78 fF a unit from
+  that overlap (the generator's unit alone shows 74.5 fF, below) and 9.9 fF from the straps. The
+  top plate lies between the two and shields them, so about 2.18 pF of it is not in silicon.
+  signoff's cint_swing figure is therefore 44.67 pF at ff_hot, where an ngspice run of the same
+  extracted netlist with that capacitor cut to the straps' 9.9 fF gives 42.48 pF, and every
+  converter run carries C_int about 4.5% high. The row is met on both figures
+  (limit 42.38 pF). We have not worked round it; the OTA's Cc carries the same error (Extracted
+  against schematic, below).
+
 Failures:
 
 - **Magic's gencell placed nothing in batch mode** ("Box tool must be present"). Fix: `box 0 0 0 0`
@@ -578,6 +683,22 @@ Failures:
   mcon.2). Fix: such rings stand apart.
 - **LVS failed on the estimated wire loads** ("the schematic holds ideal elements"). Fix: the drawn
   blocks' schematics lose their wire loads, which the extraction now gives.
+- **The bias's MP5 ring** left a 0.27 um metal-1 notch beside the wide dummy plate where it joined
+  the row's ring (m1.2, m1.3ab). Fix: the bridge covers MP5's whole ring side, and the VDDA stub
+  sits on the row's ring.
+- **S_rst's NMOS as four 2/0.25 units** fell in another model bin than one 8 um device and had
+  11–19% more Ron (22.8 against 20.6 kohm at ss_cold). Fix: one 8 um finger. Short multi-finger
+  NMOS were avoided, because the generator staggers their gate contacts above and below.
+- **The switch leaf's shared tracks** first ended inside the 10-bit slice, so N8 had about 1.3 fF to
+  VCM and N10 none. Fix: both slices see the same neighbours; their couplings agree within 5%.
+- **R8's strips spread one in five among R10's** put an R8 contact head beside R10's at every strip
+  end, about 11 fF, which fed SUM from R10's floating line and cut R10's lag by 1% (4.976 us at tt).
+  Fix: R8 in two blocks of four.
+- **signoff's extraction reader refused capacitors with a parameter value** (`{2*cend}`). Fix:
+  `scripts/rint_netlist.tcl` writes the value at typical with `scale={sw_fox_poly_cap}`.
+- **`signoff extract` on the resistors' own configuration returns the netlist its `extracted` key
+  names**, and refuses while that file is missing. Fix: Magic's netlist is taken from
+  `signoff/extract/invslope_rint.toml`, which has no such key.
 - **ota_ac and ota_noise probed the OTA's inner nets** X and XD. Inner nets of a drawn block keep
   their names only while the layout matches, so the planted layout fault voided the runs instead
   of failing the row. The probes guarded against res_xhigh_po's false operating point in Rlev,
@@ -607,29 +728,30 @@ Comparator.
 
 ## Planted faults
 
-- `bias_startup_on_nb` (circuit): the start-up pull-down MNS drawn on NB instead of PB holds the
-  core off. Caught by `bias_startup_current`: 243 nA to 0.002 nA at tt in one run before it was
-  committed (`signoff sim signoff/invslope.toml bias_startup --corner tt` on a patched copy). It
-  replaces `ota_no_rz`, which patched the OTA's schematic; once the OTA is drawn no bench simulates
-  that file.
 - `ota_layout_z_via` (layout): the via stack that joins the Cc top-plate bus Z to Rz is drawn at
   Rz's X end. Cc then lands straight on X and Rz hangs from X. Caught by `ota_phase_margin`: 80.5
   to 46.7 deg at tt and 78.3 to 44.8 deg at ff_hot on a patched copy. A first version of this fault
   (the via stack left out, Z floating) made the operating point singular, which is a crash rather
   than a figure, so the via stack is moved instead.
 
-- `tg_pmos_regular` (circuit, moving the model): the transmission gate's PMOS drawn as the regular
-  pfet_01v8 instead of the lvt device. The switches stay schematic, and the model takes each
-  switch's chord resistance from `model_rsw` at the corner, so the fault reaches the model's own
-  row `model_code8` on the short bench `model_five` (block runs and the model, no transistor
-  conversion). On a patched copy, before it was committed (`signoff sim signoff/invslope.toml
-  model_five --corner C`): the input path reads 16.8 Mohm at 1.1 V at ss_cold, and the model's
-  worst code error is 3 LSB at tt, 38 LSB at ss_cold and 1 LSB at ff_hot, against 2 LSB. With the
-  strips' sidewall and the phase-change charge (which `model_qsw` now measures on the patched
-  switches too) the sign-off run catches it with 37 LSB at ss_cold.
-  A first choice, C_int halved (two units), was dropped without a run: the doubled swing would take
-  VOUT to about 0.07 V at 31/32 FS, and the OTA still has 72.7 dB of gain at 0.1 V (`model_ota`,
-  tt, extracted), so it was judged unlikely to move a code at adc8_five's inputs.
+- `integrator_in8_crossed` (circuit, moving the model): S_in8's control pair crossed where the
+  integrator wires the switch leaf, so S_in8 is open while commanded on and joins VIN to N8 while
+  commanded off. The integrator stays schematic and reaches every converter and model run;
+  `model_rsw` sees the fault in place, and the model's own row `model_code8` on its short bench
+  `model_five` catches it: 247 LSB (10 bits: 991) at tt on a patched copy before it was committed
+  (`signoff sim signoff/invslope.toml model_five --corner tt`, switches schematic then).
+- `adc_cmp_inputs_crossed` (circuit): the comparator's inputs crossed where the converter wires it,
+  so its output is already past threshold when the run-down starts. Caught by `over_range_code`
+  on the one over-range conversion: code 0 with UNR instead of 255 with OVR at tt on a patched copy
+  before it was committed (`signoff sim signoff/invslope.toml adc8_ovr --corner tt`).
+- In the sign-off run with every leaf extracted (`make test`, 8 cores, commit 2048b03) the four
+  faults are caught: `ota_layout_z_via` at 44.1–51.0 deg, `integrator_in8_crossed` at 244–246 LSB
+  over the three corners, `adc_cmp_inputs_crossed` with code 0 and `ovr_raw_count` with six
+  failures.
+- Retired with the drawing: `bias_startup_on_nb` (the start-up pull-down on NB, caught by
+  `bias_startup_current`) patched `spice/bias.spice`, which no simulation reads once the bias has
+  its `layout` key, and went in the same commit; `tg_pmos_regular` patched `spice/tg.spice`, which
+  the switch leaf replaced, so the patch could no longer apply.
 - `ovr_raw_count` (logic): over-range tested on the raw count (review case S1). Caught by
   `logic_tb`: six failures on a patched copy (codes 2^N-2 and 2^N-1 read OVR in both modes).
 
@@ -684,17 +806,35 @@ is 1.51, 2.23 and 1.14 mV (`signoff run`, extracted OTA and comparator). The tt 
 from 1.71 to 1.51 mV with k unchanged, because the deck's two new instances change the order of
 the mismatch draws, so the 30 samples are a new draw.
 
+## Supply split (benches/adc8_split.sp)
+
+VDDA and VDDD are separate pins with the same range. The decks take the logic's domain from a
+parameter `vddd`, which is `vdd` unless a deck sets it: VDDD itself, the clock and reset sources,
+the digital pins' bridge thresholds (VDDD/2) and the levels the phase and result bridges drive.
+The comparator's buffer sits on VDDA, so its bridge into the logic reads at VDDA/2. The phase
+bridges drive the switch drivers, kit inverters on VDDA, at VDDD levels, as the logic's outputs
+would.
+
+`adc8_split` converts 1/2 FS at 8 bits with VDDD = 3.6 V − VDDA. `make split` runs it at tt with
+VDDA at 1.7 V and at 1.9 V, so VDDD is 1.9 V and 1.7 V (`runs/adc_split.txt`, every leaf
+extracted). Both read code 128, with neither UNR nor OVR. A driver input 0.2 V below its own
+supply leaves its PMOS at Vsg = 0.2 V, below the kit's hvt threshold, so the phases still switch
+cleanly. No row was added, since neither case failed.
+
 ## Sign-off runs and CI
 
 `make test` runs the unit tests, then `signoff run` on each configuration in `signoff/`: first the
-drawn blocks' configurations of kind analog (`invslope_cmp.toml`, `invslope_ota.toml`), one after
-another, then the models configuration `invslope.toml`, each with as many jobs as `nproc` reports.
-signoff's time-outs (`minutes`) are wall-clock for each run, so no run may share a core.
+drawn leaves' configurations of kind analog (bias, C_int, comparator, OTA, resistors, switches),
+one after another, then the models configuration `invslope.toml`, each with as many jobs as
+`nproc` reports. signoff's time-outs (`minutes`) are wall-clock for each run, so no run may share
+a core. `signoff/extract/` and `signoff/sweeps/` hold configurations that `make` uses for other
+targets, not sign-off runs.
 
 - Signoff's table for `signoff/invslope.toml` says "met on the schematic" on every row, the drawn
-  blocks' rows too. Its notes list the cells that it simulated from SPICE with no layout extracted,
-  and the OTA and the comparator are not among them. The run folder's `netlists/` holds their
-  extracted netlists, and the figures differ from `--schematic` runs (Layout, above).
+  leaves' rows too. Its notes list the cells that it simulated from SPICE with no layout extracted:
+  only the kit's standard cells (the switch drivers, the pin buffers). The run folder's
+  `netlists/` holds the six leaves' extracted netlists, and the figures differ from the schematic
+  ones (README, Results).
 - **Configurations side by side on two cores.** `.ci/run` on a fresh clone under `taskset -c 0,1`
   gave SIGNOFF FAIL after 60 minutes: with the three configurations side by side, nine jobs shared
   two cores, and eight converter rows (adc8_five, adc8_three, adc10_fs, adc_en and model_vs_tr at
@@ -715,11 +855,31 @@ signoff's time-outs (`minutes`) are wall-clock for each run, so no run may share
   | 8 | as committed | 32 min 28 s |
   | 6 (`taskset -c 2-7`, beside the 2-core run) | as committed | 31 min 54 s |
   | 2 (`taskset -c 0,1`) | as committed | 73 min 46 s |
+  | 8 | every leaf drawn (commit 2048b03) | 27 min 16 s |
+  | 2 (`taskset -c 0,1`), beside `make mismatch` on the other six | every leaf drawn (commit 2048b03) | CI2_TIME |
 
   On 2 cores the models configuration's rows took 3791 s and its faults 555 s; the longest single
   run, adc8_five, took 12.1 of its 20 minutes, and adc10_fs 8.8 of its 25.
 
 ## Benches
+
+- **tg_ron moved by 1–5% at ss_cold and ff_hot when the switches became the leaf**, with the same
+  sizes: S_in 47.33 → 46.90 kohm and S_rst 21.76 → 20.62 kohm at ss_cold, nothing at tt (`signoff
+  sim signoff/invslope.toml tg_ron`, schematic, before and after). Cause: under signoff's start-up
+  file (`set ngbehavior=hsa`) an instance written `l=0.25` and one written `l={0.25}` fall in
+  different bins of the kit's nfet model, whose bin edge is at 0.25 um. One 8/0.25 NMOS at −40 C
+  carried 3.92 against 4.03 uA; at l = 0.26 the two forms agree, and without hsa both give 4.03 uA.
+  The retired gate wrote its sizes as parameters, the leaf and every extracted netlist as numbers.
+  Not a circuit change, and no fix: the extracted leaf (numbers) is what the sign-off simulates.
+  The same comparison gave equal sum_leak figures at tt and ss_cold (3.097 → 3.105 pA at ff_hot)
+  and equal model_rsw switch resistances and lags at tt; C_int moved from 48.11 to 48.04 pF with
+  the 28 units (`model_five`, tt, `--schematic`).
+- **cmp_delay's buffers and bias blocks had names equal but for case** (XB8 the bias, Xb8 the
+  buffer). ngspice names a device by its instance path, so once the bias came from its extracted
+  netlist, whose devices are X0, X1, and so on, `m.xb8.x2` was defined twice and the deck stopped
+  ("device already exists"). Fix: the buffers are Xbuf8, Xbuf10, Xbuf8t and Xbufb.
+- **loop_gain probed the T-switch middle as `xir.m8`**, which moved into the switch leaf. Fix:
+  `xir.xsw.m8`, a labelled net of the drawn leaf.
 
 - **The comparator's bias feed counted twice.** `bias_startup`'s supply figure holds the current
   the bias sources into the comparator's IB, and `cmp_delay` added the same feed to the
