@@ -146,7 +146,7 @@ installs what the tests use and calls `make test`.
 
 `make test` runs the drawn leaves' configurations one after another and then the models
 configuration, each on as many cores as `nproc` reports. CI (`.ci/run` in a fresh clone with an
-empty HOME, commit 2048b03) gave SIGNOFF PASS in 27 min 16 s on 8 cores and in CI2_TIME on 2 cores
+empty HOME, commit 2048b03) gave SIGNOFF PASS in 27 min 16 s on 8 cores and in 69 min 18 s on 2 cores
 (`taskset -c 0,1`), against CI's limit of 120 minutes.
 
 Other targets:

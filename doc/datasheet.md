@@ -248,8 +248,20 @@ An 8-bit conversion of VIN − VCM = 0.4 V on transistors at tt, every analog le
 
 ![integrating resistors layout](layout_rint.png) ![C_int layout](layout_cint.png)
 
-The six drawn leaves (`make layout-png`, `scripts/plot_layout.py`): OTA 267 × 208 um, comparator
-89 × 149 um, bias 57 × 41 um, switches 106 × 28 um, resistors 36 × 180 um and C_int 127 × 211 um. `make plots` renews every
+The six drawn leaves (`make layout-png`, `scripts/plot_layout.py`). Each leaf's own configuration
+(`signoff/invslope_LEAF.toml`, kind analog, in `make test`) gave zero DRC errors in the kit's
+KLayout deck and in Magic's full rules, an LVS match, and its row on the extracted netlist:
+
+| leaf | size | area | LVS | row (limit): tt, ss_cold, ff_hot |
+|---|---|---|---|---|
+| OTA | 267 × 208 um | 55,606 um² | 58 devices, 7 ports | ota_phase_margin (60 deg): 79.7, 81.6, 77.5 deg, and the gain and noise rows |
+| comparator | 89 × 149 um | 13,145 um² | 74 devices, 7 ports | cmp_delay8 (0.7 us): 0.55, 0.66, 0.48 us |
+| bias | 57.0 × 40.6 um | 2,316 um² | 23 devices, 6 ports | bias_startup_time (50 us): 0.83, 0.88, 0.72 us |
+| switches | 106.4 × 27.9 um | 2,964 um² | 18 devices, 19 ports | switch_ron (100 kΩ): 10.1, 47.9, 6.2 kΩ |
+| R8/R10 | 35.9 × 179.6 um | 6,453 um² | 40 strips, 4 ports | rint_lag10 (2.5–7.5 us): 5.10, 6.96, 3.52 us |
+| C_int | 127.4 × 210.7 um | 26,852 um² | 28 units, 2 ports | cint_swing (42.38 pF): 50.23, 56.10, 44.67 pF (about 2.18 pF of it Magic's plate term) |
+
+The leaves sum to 107,336 um²; they are not yet placed together. `make plots` renews every
 picture and needs matplotlib (`python3 -m pip install matplotlib`).
 
 ## What is not simulated

@@ -856,10 +856,11 @@ targets, not sign-off runs.
   | 6 (`taskset -c 2-7`, beside the 2-core run) | as committed | 31 min 54 s |
   | 2 (`taskset -c 0,1`) | as committed | 73 min 46 s |
   | 8 | every leaf drawn (commit 2048b03) | 27 min 16 s |
-  | 2 (`taskset -c 0,1`), beside `make mismatch` on the other six | every leaf drawn (commit 2048b03) | CI2_TIME |
+  | 2 (`taskset -c 0,1`), beside `make mismatch` on the other six | every leaf drawn (commit 2048b03) | 69 min 18 s |
 
-  On 2 cores the models configuration's rows took 3791 s and its faults 555 s; the longest single
-  run, adc8_five, took 12.1 of its 20 minutes, and adc10_fs 8.8 of its 25.
+  On 2 cores the models configuration's rows took 3791 s and its faults 555 s before the leaves
+  were drawn (the longest single run, adc8_five, took 12.1 of its 20 minutes, and adc10_fs 8.8 of
+  its 25), and 3622 s and 406 s after.
 
 ## Benches
 
