@@ -52,7 +52,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "layout $* wrote no GDS: see $(@D)/$*.log" >&2; exit 1; }
 
 # Magic gives the resistor bodies no capacitance: the netlist simulated for the drawn resistors is
-# signoff's extraction with each strip's sidewall added, as the schematic had it.
+# signoff's extraction with each strip's sidewall added by the kit's formula.
 $(RINT_PEX): $(BUILD)/layout/invslope_rint.gds scripts/rint_netlist.tcl signoff/extract/invslope_rint.toml
 	signoff extract signoff/extract/invslope_rint.toml invslope_rint > $(BUILD)/layout/invslope_rint_extract.log 2>&1 || \
 	  { cat $(BUILD)/layout/invslope_rint_extract.log >&2; exit 1; }

@@ -5,8 +5,8 @@
 * An off S_in with VIN at 1.7 V leaks into VCM through the shunt, not into SUM. Each series TG has
 * a 32 um PMOS so that the pair's Ron stays that of one TG of half the width.
 * lvt PMOS: a regular PMOS does not conduct at 0.9-1.1 V at ss, -40 C, 1.7 V
-* Junctions as drawn: each 32 um PMOS is four 8 um fingers with the drain on the three outer
-* columns, so N8 and N10 see the two inner ones.
+* Junctions as drawn: each 32 um PMOS is four 8 um fingers, its first terminal on the two end
+* columns and the middle one, its second on the two between, so N8 and N10 take the smaller side.
 XMin8an  VIN   IN8    M8   VSSA sky130_fd_pr__nfet_01v8     w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMin8ap  VIN   IN8B   M8   VDDA sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=6.96 as=4.64 pd=49.74 ps=33.16
 XMin8bn  M8    IN8    N8   VSSA sky130_fd_pr__nfet_01v8     w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58

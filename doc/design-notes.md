@@ -592,8 +592,8 @@ between them.
 
 | leaf | size | devices, ports (LVS) | extracted wiring |
 |---|---|---|---|
-| invslope_ota | 267 × 208 um | 58, 7 | |
-| invslope_cmp | 89 × 149 um | 74, 7 | |
+| invslope_ota | 267 × 208 um | 58, 7 | 2701 fF |
+| invslope_cmp | 89 × 149 um | 74, 7 | 303 fF |
 | invslope_bias | 57.0 × 40.6 um | 23, 6 | 141 fF |
 | invslope_sw | 106.4 × 27.9 um | 18, 19 | 289 fF |
 | invslope_rint | 35.9 × 179.6 um | 40 and 2 shorted dummies, 4 | 751 fF |
@@ -637,8 +637,8 @@ Switch leaf, 106 × 28 um:
 - Each mode is one slice drawn twice, shifted in x: series TG, shunt, series TG, reference switch,
   every copy in the same orientation with the same stub lengths, since the two modes' edge charges
   enter the code. S_rst stands at the right end.
-- Each 32/4 lvt PMOS is four 8 um fingers, the drains on the outer columns, so N8 and N10 see the
-  two inner ones. Gates leave to channels above and below the rows; the middle channel carries
+- Each 32/4 lvt PMOS is four 8 um fingers, its first terminal on the two end columns and the middle
+  one, its second on the two between, so N8 and N10 take the smaller side. Gates leave to channels above and below the rows; the middle channel carries
   only signal nets, and no control line runs beside SUM, N8 or N10. The T-switch middles M8 and
   M10 are labelled, so benches still probe them as `xsw.m8`.
 
@@ -868,7 +868,7 @@ targets, not sign-off runs.
   sizes: S_in 47.33 → 46.90 kohm and S_rst 21.76 → 20.62 kohm at ss_cold, nothing at tt (`signoff
   sim signoff/invslope.toml tg_ron`, schematic, before and after). Cause: under signoff's start-up
   file (`set ngbehavior=hsa`) an instance written `l=0.25` and one written `l={0.25}` fall in
-  different bins of the kit's nfet model, whose bin edge is at 0.25 um. One 8/0.25 NMOS at −40 C
+  different bins of the kit's nfet model, whose bins for 0.18–0.25 and 0.25–0.5 um meet there. One 8/0.25 NMOS at −40 C
   carried 3.92 against 4.03 uA; at l = 0.26 the two forms agree, and without hsa both give 4.03 uA.
   The retired gate wrote its sizes as parameters, the leaf and every extracted netlist as numbers.
   Not a circuit change, and no fix: the extracted leaf (numbers) is what the sign-off simulates.
