@@ -252,7 +252,7 @@ Review of the plan for the other leaves
      - res_xhigh_po's combined model carries only its area capacitance, so R10's lag was 1.7 us simulated against about 5 us in silicon, and a D10 set from it would leave 10-bit codes about 4 counts high
      - serious
      - each strip's sidewall, 2(l + 2·2.08 + w) at the kit's 50.4 aF/um, scaled by the kit's poly-over-field corner factor, half at each end, in ``spice/rint.spice``; D8 and D10 derived with it
-     - ``model_rsw`` (in ``model_five``): R10's lag 5.03, 6.88, 3.46 us (high at ss_cold, low at ff_hot), R8's 0.31 us at tt (1.67 and 0.10 us before); D10 = 8; ``adc10_fs`` 992 and ``adc10_low`` 32 at tt. Drawn: the simulated netlist is signoff extract's with the same sidewall added by ``scripts/rint_netlist.tcl`` (``tests/test_rint_netlist.py``); R10's lag 5.10, 6.96, 3.52 us and R8's 0.305 us at tt (``rint_lag``, ``invslope_rint.toml``, extracted), D8 and D10 unchanged (3, 8); rows ``rint_lag10`` (2.5–7.5 us, every corner) and ``rint_lag10_d10`` (4.91–5.90 us at tt, where D10 stays 8): met
+     - ``model_rsw`` (in ``model_five``): R10's lag 5.03, 6.88, 3.46 us (high at ss_cold, low at ff_hot), R8's 0.31 us at tt (1.67 and 0.10 us before); D10 = 8; ``adc10_fs`` 992 and ``adc10_low`` 32 at tt (993 and 32 with every leaf extracted). Drawn: the simulated netlist is signoff extract's with the same sidewall added by ``scripts/rint_netlist.tcl`` (``tests/test_rint_netlist.py``); R10's lag 5.10, 6.96, 3.52 us and R8's 0.305 us at tt (``rint_lag``, ``invslope_rint.toml``, extracted), D8 and D10 unchanged (3, 8); rows ``rint_lag10`` (2.5–7.5 us, every corner) and ``rint_lag10_d10`` (4.91–5.90 us at tt, where D10 stays 8): met
    * - P2
      - drawing a leaf makes its circuit fault patch a schematic no simulation reads; retiring ``spice/tg.spice`` leaves ``tg_pmos_regular`` a patch that cannot apply
      - serious

@@ -99,7 +99,10 @@ Each extracted figure against its "before" moves the way the drawn wiring pushes
 move, but for the few with causes of their own below (design notes, Layout and Benches):
 
 - The bias starts 0.1 us later: the drawn PB and NB carry about 40 and 30 fF against 8 fF each
-  estimated. Leakage into SUM doubles at ff_hot, from the drawn switches' junctions.
+  estimated.
+- Leakage into SUM doubles at ff_hot (3.1 to 6.2 pA, limit 20). The extracted leaf writes each
+  32 um PMOS as four 8 um devices with the drawn junctions; which of the two moves the leakage has
+  not been split.
 - C_int reads 2.2 pF high and the OTA's phase margin falls by 0.8 deg with it. Magic counts the
   metal 4 over each MIM unit's own top plate against its bottom plate, which the top plate shields
   in silicon (42.48 pF at ff_hot without that term, above the 42.38 pF floor). k, and with it the

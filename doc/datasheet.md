@@ -128,7 +128,7 @@ corner on the same netlists. Every offset is untrimmed. Figures are from the sig
 | R8 | 8.63 | 10.15 | 11.68 | MΩ | rint_lag, extracted |
 | R8 lag R·Cd/6 | 0.209 | 0.305 | 0.418 | us | rint_lag, extracted with the strips' sidewall |
 | R10 lag R·Cd/6 | 3.52 | 5.10 | 6.96 | us | rint_lag, extracted with the strips' sidewall |
-| C_int | 44.7 | 50.2 | 56.1 | pF | cint_cap, extracted, with Magic's 2.18 pF over the top plates (42.5, 48.0, 53.9 pF without) |
+| C_int | 44.7 | 50.2 | 56.1 | pF | cint_cap, extracted, with Magic's 2.18 pF over the top plates (42.48 pF at ff_hot without it; the schematic gives 42.47, 48.04, 53.91) |
 | charge onto C_int at the end of INTEGRATE, 8 bits, VIN = 0.925–1.675 V | | −30.3 to −55.8 | | fC | model_qsw block run, tt, extracted |
 | switch on-resistance, worst over its node range | 6.2 | 10.1 | 47.9 | kΩ | tg_ron, extracted |
 | leakage into SUM, switches off | 0.004 | 0.009 | 6.2 | pA | sum_leak, extracted |
