@@ -2,7 +2,8 @@
 #   make            builds what the benches need (the d_cosim binary of the control, the layouts)
 #   make test       unit tests, then signoff run on every configuration in signoff/, then the pending list
 #   make demo       one 8-bit conversion on transistors at typical; prints its code
-#   make mismatch   the converter under mismatch (adc8_three, 8 samples, tt), recorded in runs/
+#   make mismatch   the converter under mismatch (adc8_three; 10 bits near the bottom without and
+#                   with AZ; 8 samples each, tt), recorded in runs/
 #   make split      one conversion with VDDA and VDDD apart, both ways, recorded in runs/
 #   make ramp       the model's 10-bit ramp and its INL at typical, recorded in runs/
 #   make plots      renews the datasheet's PNGs in doc/ (needs matplotlib)
@@ -103,6 +104,16 @@ mismatch: cosim layout
 	  for d in $(BUILD)/mismatch/spec/adc8_three/*/; do \
 	    echo "$$(basename $$d): $$(grep -h -E '^codes|^Error|vos_reset_mv =' $$d/run.log | tr '\n' ' ')"; \
 	  done; } | tee runs/adc8_mismatch.txt
+	@{ echo "# make mismatch: signoff sim signoff/sweeps/adc10_mismatch.toml BENCH --corner tt --samples 8, BENCH adc10_bottom (AZ 0) and adc10_bottom_az (AZ 1)"; \
+	  echo "# run on $$(date -u +%Y-%m-%d), layouts from layout/*.tcl"; \
+	  for b in adc10_bottom adc10_bottom_az; do \
+	    signoff sim signoff/sweeps/adc10_mismatch.toml $$b --corner tt --samples 8 \
+	      --out $(BUILD)/mismatch10 2>&1; echo "# $$b: exit status $$?"; \
+	  done; \
+	  echo "# each run's own log, voided runs too:"; \
+	  for d in $(BUILD)/mismatch10/spec/*/*/; do \
+	    echo "$$(basename $$(dirname $$d)) $$(basename $$d): $$(grep -h -E '^code |^trips|^Error' $$d/run.log | tr '\n' ' ')"; \
+	  done; } | tee runs/adc10_mismatch.txt
 
 # One conversion with VDDA and VDDD apart, both ways round, at typical; recorded whether it passes
 # or not.

@@ -32,7 +32,12 @@ Ren    en_s    EN    50
 Rstart start_s START 50
 Rmode  mode_s  MODE  50
 
-XDUT VDDA 0 VDDD 0 VIN VCM VREFN CLK RST_N EN START MODE
+* AZ is low unless a deck sets .param az = 1 after this include.
+.param az = 0
+Vaz    az_s    0 {az*vddd}
+Raz    az_s    AZ    50
+
+XDUT VDDA 0 VDDD 0 VIN VCM VREFN CLK RST_N EN START MODE AZ
 + c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done busy ovr unr invslope_adc
 
 * SUM and the resistor lines have no DC path at the operating point but switch leakage, and a

@@ -12,9 +12,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # MICROCONTROLLER PINS
-# The microcontroller launches EN, START and MODE and samples the results on the same CLK edge.
+# The microcontroller launches EN, START, MODE and AZ and samples the results on the same CLK edge.
 # Each side keeps 300 ns of the period for its own logic and wiring.
-set host_inputs [get_ports {EN START MODE}]
+set host_inputs [get_ports {EN START MODE AZ}]
 set host_outputs [get_ports {CODE[*] DONE BUSY OVR UNR}]
 set_input_delay -max 300 -clock CLK $host_inputs
 set_input_delay -min 0 -clock CLK $host_inputs
@@ -26,7 +26,7 @@ set_output_delay -min 0 -clock CLK $host_outputs
 # edge moves the comparator's trip against the count, so each registered phase must reach its pin
 # within 20 ns (0.02 count) of its clock edge. EN also opens the switches through a gate, and that
 # path only has to settle within the cycle.
-set phase_outputs [get_ports {S_RST S_IN8 S_REF8 S_IN10 S_REF10}]
+set phase_outputs [get_ports {S_RST S_IN8 S_INR8 S_Z8 S_REF8 S_PED8 S_IN10 S_INR10 S_Z10 S_REF10 S_PED10}]
 set_output_delay 0 -clock CLK $phase_outputs
 set_max_delay 20 -from [all_registers -clock_pins] -to $phase_outputs
 

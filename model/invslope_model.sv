@@ -35,7 +35,8 @@ module invslope_model #(
     parameter real RON_IN10_1V7   = 2692,
     parameter real RON_REF10      = 1354,
     parameter real RON_RST        = 1721,
-    parameter real RSRC           = 1e3,  // bench source, in series with VIN and with VREFN
+    parameter real RSRC           = 1e3,  // bench source, in series with VIN, VCM and VREFN
+    parameter real RON_PED        = 3e4,  // pedestal gate, estimate: it cancels between the halves
 
     parameter real C_INT = 4.811e-11,
 
@@ -54,6 +55,12 @@ module invslope_model #(
     parameter real Q_END10_1V3     = -1.239e-14,
     parameter real Q_END10_1V675   = -1.485e-14,
 
+    // the same for the zero half (zero switch and R-side half, VCM at the input)
+    parameter real Q_ZSTART8  = 4.475e-15,
+    parameter real Q_ZEND8    = -2.99e-14,
+    parameter real Q_ZSTART10 = 4.23e-15,
+    parameter real Q_ZEND10   = -7.499e-15,
+
     // comparator
     parameter real VOS_CMP = 1.401e-05,
     parameter real TD8     = 5.358e-07,
@@ -71,12 +78,19 @@ module invslope_model #(
     input  real  VIN,     // absolute volts
     input  real  VCM,
     input  real  VREFN,
+    input  real  VDDA,    // the pedestal's source
     input  logic EN,
     input  logic S_RST,
     input  logic S_IN8,
+    input  logic S_INR8,
+    input  logic S_Z8,
     input  logic S_REF8,
+    input  logic S_PED8,
     input  logic S_IN10,
+    input  logic S_INR10,
+    input  logic S_Z10,
     input  logic S_REF10,
+    input  logic S_PED10,
     output logic CMP
 );
   localparam real NS       = 1e-9;   // the module's time unit
@@ -112,7 +126,7 @@ module invslope_model #(
   int unsigned ticket;
 
   // INPUTS HELD SINCE t_last
-  logic en_q, rst_q, in8_q, in10_q;
+  logic en_q, rst_q, in8_q, in10_q, z8_q, z10_q;
   real  vcm_q;
   logic on_8, on_10;          // a switch of the branch is closed
   real  v_th_8, v_th_10;      // the closed switches as one source
@@ -172,15 +186,20 @@ module invslope_model #(
   endfunction
 
   // BRANCH SOURCES
-  // The closed switches of a branch seen as one Thevenin source (VIN and VREFN each behind RSRC).
-  task thevenin(input logic in_on, input logic ref_on, input real ron_in, input real ron_ref,
-                input real r, output logic on, output real v_th, output real r_path);
-    real g_in, g_ref;
-    g_in   = in_on  ? 1.0 / (ron_in + RSRC)  : 0.0;
-    g_ref  = ref_on ? 1.0 / (ron_ref + RSRC) : 0.0;
-    on     = in_on | ref_on;
-    v_th   = on ? (g_in * VIN + g_ref * VREFN) / (g_in + g_ref) : 0.0;
-    r_path = on ? r + 1.0 / (g_in + g_ref) : r;
+  // The closed switches of a branch seen as one Thevenin source (VIN, VCM and VREFN each behind
+  // RSRC). The zero path is the input path's copy, so it takes the input path's resistance at VCM.
+  task thevenin(input logic in_on, input logic zero_on, input logic ref_on, input logic ped_on,
+                input real ron_in, input real ron_zero, input real ron_ref, input real r,
+                output logic on, output real v_th, output real r_path);
+    real g_in, g_zero, g_ref, g_ped;
+    g_in   = in_on   ? 1.0 / (ron_in + RSRC)   : 0.0;
+    g_zero = zero_on ? 1.0 / (ron_zero + RSRC) : 0.0;
+    g_ref  = ref_on  ? 1.0 / (ron_ref + RSRC)  : 0.0;
+    g_ped  = ped_on  ? 1.0 / RON_PED           : 0.0;
+    on     = in_on | zero_on | ref_on | ped_on;
+    v_th   = on ? (g_in * VIN + g_zero * VCM + g_ref * VREFN + g_ped * VDDA)
+                  / (g_in + g_zero + g_ref + g_ped) : 0.0;
+    r_path = on ? r + 1.0 / (g_in + g_zero + g_ref + g_ped) : r;
   endtask
 
   // Each S_in edge adds its charge, taken as V(VOUT) - V(SUM) = -v_cap. A step across the
@@ -196,6 +215,8 @@ module invslope_model #(
     if (S_IN10 !== in10_q)
       dv = dv + (S_IN10 ? phase_charge(VIN, Q_START10_0V925, Q_START10_1V3, Q_START10_1V675)
                         : phase_charge(VIN, Q_END10_0V925, Q_END10_1V3, Q_END10_1V675));
+    if (S_Z8 !== z8_q)   dv = dv + (S_Z8 ? Q_ZSTART8 : Q_ZEND8);
+    if (S_Z10 !== z10_q) dv = dv + (S_Z10 ? Q_ZSTART10 : Q_ZEND10);
     if (dv == 0.0) return;
     dv = dv / C_INT;
     v_cap = v_cap - dv;
@@ -211,12 +232,16 @@ module invslope_model #(
     rst_q  = S_RST;
     in8_q  = S_IN8;
     in10_q = S_IN10;
-    vcm_q = VCM;
-    thevenin(S_IN8, S_REF8,
+    z8_q   = S_Z8;
+    z10_q  = S_Z10;
+    vcm_q  = VCM;
+    thevenin(S_IN8 & S_INR8, S_Z8 & S_INR8, S_REF8, S_PED8,
              ron_input(VIN, RON_IN8_0V925, RON_IN8_1V1, RON_IN8_1V3, RON_IN8_1V5, RON_IN8_1V7),
+             ron_input(VCM, RON_IN8_0V925, RON_IN8_1V1, RON_IN8_1V3, RON_IN8_1V5, RON_IN8_1V7),
              RON_REF8, R8, on_8, v_th_8, r_path_8);
-    thevenin(S_IN10, S_REF10,
+    thevenin(S_IN10 & S_INR10, S_Z10 & S_INR10, S_REF10, S_PED10,
              ron_input(VIN, RON_IN10_0V925, RON_IN10_1V1, RON_IN10_1V3, RON_IN10_1V5, RON_IN10_1V7),
+             ron_input(VCM, RON_IN10_0V925, RON_IN10_1V1, RON_IN10_1V3, RON_IN10_1V5, RON_IN10_1V7),
              RON_REF10, R10, on_10, v_th_10, r_path_10);
   endtask
 
@@ -335,7 +360,8 @@ module invslope_model #(
   end
 
   // The state is solved up to each input change with the inputs held before it.
-  always @(VIN or VCM or VREFN or EN or S_RST or S_IN8 or S_REF8 or S_IN10 or S_REF10) begin
+  always @(VIN or VCM or VREFN or VDDA or EN or S_RST or S_IN8 or S_INR8 or S_Z8 or S_REF8 or S_PED8
+           or S_IN10 or S_INR10 or S_Z10 or S_REF10 or S_PED10) begin
     advance($realtime * NS);
     step_phase_charge();
     hold_inputs();

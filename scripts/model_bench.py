@@ -13,6 +13,9 @@ VCM = 0.9
 FIVE = [0.925, 1.1, 1.3, 1.5, 1.675]
 THREE = [0.925, 1.3, 1.675]
 TEN = [0.925, 1.3, 1.675]
+VDDA_STEP = 0.05   # volts, between the halves of one AZ reading
+AZTRACE = re.compile(r"(?m)^aztrace\s+(\d+)\s+zero\s+(\S+)\s+input\s+(\S+)\s+counts after S_ref\s*$")
+SWING = re.compile(r"(?m)^swing\s+(\d+)\s+vout_min\s+(\S+)\s+V\s*$")
 TRACE = re.compile(r"(?m)^trace\s+(\d+)\s+cross\s+(\S+)\s+trip\s+(\S+)\s+counts after S_ref, "
                    r"VOUT-SUM\s+(\S+)\s+(\S+)\s+V, VOUT\s+(\S+)\s+(\S+)\s+V\s*$")
 
@@ -159,7 +162,11 @@ def parameters(vdd, temp, ota, rsw, off, cmp, slopes, qsw):
 
 
 def ideal_code(mode, vin):
-    return round((1024 if mode else 256) * (vin - VCM) / 0.8)
+    return min(round(exact_counts(mode, vin)), (1024 if mode else 256) - 1)
+
+
+def exact_counts(mode, vin):
+    return (1024 if mode else 256) * (vin - VCM) / 0.8
 
 
 def traces(text, count, source):
@@ -194,10 +201,38 @@ def worst_difference(codes, reference):
     return max(abs(a - b) for a, b in zip(codes, reference))
 
 
+def az_traces(text, numbers, source):
+    """The zero and input halves' trip times after S_ref of the AZ conversions numbered: {k: (zero,
+    input)}. A missing, doubled or unparsed line fails."""
+    found = {}
+    for line in text.split("\n"):
+        if not line.startswith("aztrace"):
+            continue
+        match = AZTRACE.match(line)
+        if not match:
+            raise Failed(f"{source}: unparsed AZ trace line: {line}")
+        k = int(match[1])
+        if k in found:
+            raise Failed(f"{source}: conversion {k} AZ-traced twice")
+        found[k] = (float(match[2]), float(match[3]))
+    if sorted(found) != sorted(numbers):
+        raise Failed(f"{source}: AZ traces for conversions {sorted(found)}, expected {sorted(numbers)}")
+    return found
+
+
+def swings(text, count, source):
+    """VOUT's lowest in each conversion: {k: volts}."""
+    found = {int(m[1]): float(m[2]) for m in SWING.finditer(text)}
+    if sorted(found) != list(range(1, count + 1)):
+        raise Failed(f"{source}: swings for conversions {sorted(found)}, expected 1 to {count}")
+    return found
+
+
 def run_model(folder, params, inputs, name, trace=True):
     """Compile the control and the model with these parameters, convert the inputs (with the trip
-    trace unless trace is false)."""
-    lines = [f"{mode} {vin:.9f}" for mode, vin in inputs]
+    trace unless trace is false). An input is (mode, vin) or (mode, vin, az, dvdda)."""
+    lines = [" ".join([str(i[0]), f"{i[1]:.9f}"] + ([str(i[2]), f"{i[3]:.6f}"] if len(i) > 2 else []))
+             for i in inputs]
     (folder / f"{name}_inputs.txt").write_text("\n".join(lines) + "\n")
     binary = folder / f"{name}.vvp"
     # the block runs' figures reach the model as defparams of a second root module
@@ -247,14 +282,36 @@ def main(which):
         print(f"param {key} {value:.6g}")
 
     if which == "five":
-        inputs = [(0, v) for v in FIVE] + [(1, v) for v in TEN]
-        codes, _ = run_model(folder, params, inputs, "five")
-        ideal = [ideal_code(mode, v) for mode, v in inputs]
-        n = len(FIVE)
+        plain = [(0, v) for v in FIVE] + [(1, v) for v in TEN]
+        az = [(0, v, 1, 0.0) for v in THREE] + [(1, v, 1, 0.0) for v in TEN]
+        # the VDDA step between the halves (10 bits, 1/2 FS), and the swing at 9/8 FS
+        step = [(1, 1.3, 1, VDDA_STEP), (0, VCM + 0.9, 1, 0.0), (1, VCM + 0.9, 1, 0.0), (1, VCM + 0.9)]
+        inputs = plain + az + step
+        codes, log = run_model(folder, params, inputs, "five")
+        text = log.read_text(errors="replace")
+        halves = az_traces(text, [i + 1 for i, x in enumerate(inputs) if len(x) > 2], "model")
+        low = swings(text, len(inputs), "model")
+        ideal = [ideal_code(i[0], i[1]) for i in inputs]
+        n, m = len(FIVE), len(plain)
         print("codes " + " ".join(map(str, codes[:n])) + " (ideal " + " ".join(map(str, ideal[:n])) + ")")
-        print("codes10 " + " ".join(map(str, codes[n:])) + " (ideal " + " ".join(map(str, ideal[n:])) + ")")
+        print("codes10 " + " ".join(map(str, codes[n:m])) + " (ideal " + " ".join(map(str, ideal[n:m])) + ")")
+        k = m + len(az)
+        print("az codes " + " ".join(map(str, codes[m:k])) + " (ideal " + " ".join(map(str, ideal[m:k])) + ")")
+        fractions = [halves[i + 1][1] - halves[i + 1][0] - exact_counts(inputs[i][0], inputs[i][1])
+                     for i in range(m, k)]
+        print("az frac_counts " + " ".join(f"{f:.4f}" for f in fractions))
         print(f"err_max_lsb = {worst_difference(codes[:n], ideal[:n])}")
-        print(f"err10_max_lsb = {worst_difference(codes[n:], ideal[n:])}")
+        print(f"err10_max_lsb = {worst_difference(codes[n:m], ideal[n:m])}")
+        print(f"az_err_max_lsb = {worst_difference(codes[m:k], ideal[m:k])}")
+        print(f"az_frac_max_counts = {max(abs(f) for f in fractions):.4f}")
+        half = m + len(THREE) + TEN.index(1.3)    # the 10-bit AZ conversion at 1/2 FS (index)
+        zero_step, input_step = halves[k + 1]
+        zero_flat, input_flat = halves[half + 1]
+        moved = (input_step - zero_step) - (input_flat - zero_flat)
+        print(f"vdda_counts_per_mv = {moved / (VDDA_STEP * 1e3):.5f}")
+        print(f"az_vout_min8_v = {low[k + 2]:.4f}")
+        print(f"az_vout_min10_v = {low[k + 3]:.4f}")
+        print(f"vout_min10_v = {low[k + 4]:.4f}")
     elif which == "vs_tr":
         model, log = run_model(folder, params, [(0, v) for v in THREE], "three")
         transistors, output = transistor_codes(folder, header, netlist)

@@ -1,4 +1,4 @@
-.subckt invslope_adc VDDA VSSA VDDD VSSD VIN VCM VREFN CLK RST_N EN START MODE
+.subckt invslope_adc VDDA VSSA VDDD VSSD VIN VCM VREFN CLK RST_N EN START MODE AZ
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE BUSY OVR UNR
 
 * ---- analog enable: EN pin -> inverters on VDDA (ENB_A parks OTA and comparator) ----
@@ -10,7 +10,8 @@ XB VDDA VSSA EN_A ENB_A IB_OTA IB_CMP invslope_bias
 
 * ---- integrator ----
 XI VDDA VSSA VIN VREFN VCM IB_OTA ENB_A VOUT SUM
-+ IN8 IN8B REF8 REF8B IN10 IN10B REF10 REF10B RST RSTB invslope_integrator
++ IN8 IN8B INR8 INR8B ZER8 ZER8B REF8 REF8B PED8B IN10 IN10B INR10 INR10B ZER10 ZER10B REF10 REF10B
++ PED10B RST RSTB invslope_integrator
 
 * ---- comparator: VOUT against SUM, output buffered on VDDA ----
 XK VDDA VSSA VOUT SUM CMP_OUT IB_CMP ENB_A invslope_cmp
@@ -22,8 +23,9 @@ XPrst   RST_N VSSD VSSD VDDD VDDD RST_N_I sky130_fd_sc_hd__buf_1
 XPen    EN    VSSD VSSD VDDD VDDD EN_I    sky130_fd_sc_hd__buf_1
 XPstart START VSSD VSSD VDDD VDDD START_I sky130_fd_sc_hd__buf_1
 XPmode  MODE  VSSD VSSD VDDD VDDD MODE_I  sky130_fd_sc_hd__buf_1
+XPaz    AZ    VSSD VSSD VDDD VDDD AZ_I    sky130_fd_sc_hd__buf_1
 
-Abin [CLK_I RST_N_I EN_I START_I MODE_I] [dclk drst den dstart dmode] invslope_bin
+Abin [CLK_I RST_N_I EN_I START_I MODE_I AZ_I] [dclk drst den dstart dmode daz] invslope_bin
 * Both thresholds are equal because Icarus reads an unknown input after a level as a second edge.
 .model invslope_bin adc_bridge in_low={vddd/2} in_high={vddd/2}
 * the comparator's buffer is on VDDA
@@ -31,21 +33,33 @@ Abcmp [CMP_BUF] [dcmp] invslope_bcmp
 .model invslope_bcmp adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * ---- the control (one d_cosim instance) ----
-Actrl [dclk drst den dstart dmode dcmp]
-+ [dsrst dsin8 dsref8 dsin10 dsref10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone dbusy dovr dunr]
+Actrl [dclk drst den dstart dmode daz dcmp]
++ [dsrst dsin8 dsinr8 dsz8 dsref8 dsped8 dsin10 dsinr10 dsz10 dsref10 dsped10
++  dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ddone dbusy dovr dunr]
 + invslope_ctrl_cosim
 
 * ---- phases out of the logic, into the switch drivers on VDDA ----
-Abph [dsrst dsin8 dsref8 dsin10 dsref10] [RST_D IN8_D REF8_D IN10_D REF10_D] invslope_bph
+Abph [dsrst dsin8 dsinr8 dsz8 dsref8 dsped8 dsin10 dsinr10 dsz10 dsref10 dsped10]
++ [RST_D IN8_D INR8_D ZER8_D REF8_D PED8_D IN10_D INR10_D ZER10_D REF10_D PED10_D] invslope_bph
 .model invslope_bph dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 XDrst1   RST_D   VSSA VSSA VDDA VDDA RSTB   sky130_fd_sc_hd__inv_1
 XDrst2   RSTB    VSSA VSSA VDDA VDDA RST    sky130_fd_sc_hd__inv_1
 XDin81   IN8_D   VSSA VSSA VDDA VDDA IN8B   sky130_fd_sc_hd__inv_1
 XDin82   IN8B    VSSA VSSA VDDA VDDA IN8    sky130_fd_sc_hd__inv_1
+XDinr81  INR8_D  VSSA VSSA VDDA VDDA INR8B  sky130_fd_sc_hd__inv_1
+XDinr82  INR8B   VSSA VSSA VDDA VDDA INR8   sky130_fd_sc_hd__inv_1
+XDzer81  ZER8_D  VSSA VSSA VDDA VDDA ZER8B  sky130_fd_sc_hd__inv_1
+XDzer82  ZER8B   VSSA VSSA VDDA VDDA ZER8   sky130_fd_sc_hd__inv_1
+XDped8   PED8_D  VSSA VSSA VDDA VDDA PED8B  sky130_fd_sc_hd__inv_1
 XDref81  REF8_D  VSSA VSSA VDDA VDDA REF8B  sky130_fd_sc_hd__inv_1
 XDref82  REF8B   VSSA VSSA VDDA VDDA REF8   sky130_fd_sc_hd__inv_1
 XDin101  IN10_D  VSSA VSSA VDDA VDDA IN10B  sky130_fd_sc_hd__inv_1
 XDin102  IN10B   VSSA VSSA VDDA VDDA IN10   sky130_fd_sc_hd__inv_1
+XDinr101 INR10_D VSSA VSSA VDDA VDDA INR10B sky130_fd_sc_hd__inv_1
+XDinr102 INR10B  VSSA VSSA VDDA VDDA INR10  sky130_fd_sc_hd__inv_1
+XDzer101 ZER10_D VSSA VSSA VDDA VDDA ZER10B sky130_fd_sc_hd__inv_1
+XDzer102 ZER10B  VSSA VSSA VDDA VDDA ZER10  sky130_fd_sc_hd__inv_1
+XDped10  PED10_D VSSA VSSA VDDA VDDA PED10B sky130_fd_sc_hd__inv_1
 XDref101 REF10_D VSSA VSSA VDDA VDDA REF10B sky130_fd_sc_hd__inv_1
 XDref102 REF10B  VSSA VSSA VDDA VDDA REF10  sky130_fd_sc_hd__inv_1
 
@@ -70,4 +84,14 @@ Cw_in10 IN10    VSSA 20f
 Cw_i10b IN10B   VSSA 20f
 Cw_r10  REF10   VSSA 20f
 Cw_r10b REF10B  VSSA 20f
+Cw_inr8 INR8    VSSA 20f
+Cw_ir8b INR8B   VSSA 20f
+Cw_z8   ZER8    VSSA 20f
+Cw_z8b  ZER8B   VSSA 20f
+Cw_p8b  PED8B   VSSA 20f
+Cw_ir10 INR10   VSSA 20f
+Cw_i10r INR10B  VSSA 20f
+Cw_z10  ZER10   VSSA 20f
+Cw_z10b ZER10B  VSSA 20f
+Cw_p10b PED10B  VSSA 20f
 .ends invslope_adc
