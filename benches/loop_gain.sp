@@ -11,9 +11,10 @@ invslope loop_gain: loop gain of the integrator as built, broken at the OTA outp
 * Wired as invslope_integrator, except that the OTA drives OA and the rest of the VOUT net (C_int,
 * S_rst, its wire load and the comparator outside) hangs on VOUT, so a probe fits between the two.
 .subckt loop_integrator VDDA VSSA VIN VREFN VCM IB ENB OA VOUT SUM
-+ IN8 IN8B REF8 REF8B IN10 IN10B REF10 REF10B RST RSTB
-XSW VIN VREFN VCM N8 N10 VOUT SUM IN8 IN8B REF8 REF8B IN10 IN10B REF10 REF10B RST RSTB VDDA VSSA
-+ invslope_sw
++ IN8 IN8B INR8 INR8B ZER8 ZER8B REF8 REF8B PED8B IN10 IN10B INR10 INR10B ZER10 ZER10B REF10 REF10B
++ PED10B RST RSTB
+XSW VIN VREFN VCM N8 N10 VOUT SUM IN8 IN8B INR8 INR8B ZER8 ZER8B REF8 REF8B PED8B
++ IN10 IN10B INR10 INR10B ZER10 ZER10B REF10 REF10B PED10B RST RSTB VDDA VSSA invslope_sw
 XR SUM N8 N10 VSSA invslope_rint
 XC VOUT SUM invslope_cint
 XA VDDA VSSA VCM SUM OA IB ENB invslope_ota
@@ -62,7 +63,8 @@ Rvinr vins vinr 1k
 Rvrefr vrefns vrefr 1k
 Rvcmr vcms vcmr 1k
 XIr vdda 0 vinr vrefr vcmr ibr benb oar vor sumr
-+ coff coffb coff coffb coff coffb coff coffb con conb loop_integrator
++ coff coffb coff coffb coff coffb coff coffb coffb
++ coff coffb coff coffb coff coffb coff coffb coffb con conb loop_integrator
 Vir vor oar dc 0 ac 1
 Iir 0 vor dc 0 ac 0
 XKr vdda 0 vor sumr kr ibkr benb invslope_cmp
@@ -88,7 +90,8 @@ Rvinv vins vinv 1k
 Rvrefv vrefns vrefv 1k
 Rvcmv vcms vcmv 1k
 XIv vdda 0 vinv vrefv vcmv ibv benb oav vov sumv
-+ con conb coff coffb coff coffb coff coffb coff coffb loop_integrator
++ con conb con conb coff coffb coff coffb coffb
++ coff coffb coff coffb coff coffb coff coffb coffb coff coffb loop_integrator
 Lfv vov sumv 1e18
 Viv vov oav dc 0 ac 1
 Iiv 0 vov dc 0 ac 0
@@ -110,7 +113,8 @@ Rvinl vins vinl 1k
 Rvrefl vrefns vrefl 1k
 Rvcml vcms vcml 1k
 XIl vdda 0 vinl vrefl vcml ibl benb oal vol suml
-+ con conb coff coffb coff coffb coff coffb coff coffb loop_integrator
++ con conb con conb coff coffb coff coffb coffb
++ coff coffb coff coffb coff coffb coff coffb coffb coff coffb loop_integrator
 * v(vol) - v(fbl) = -0.65 V: with SUM at VCM, VOUT = 0.25 V
 Vshl vol fbl dc -0.65
 Lfl fbl suml 1e18

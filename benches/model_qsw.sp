@@ -59,14 +59,18 @@ Rvc8 vcms vc8 1k
 Rvr8 vrs8 vr8 1k
 XBI8 vdda 0 ben benb ib8 bc8 invslope_bias
 Rbc8 bc8 0 1meg
-XI8 vdda 0 vi8 vr8 vc8 ib8 benb vo8 sm8 inp inbp refp refbp lo hi lo hi rstp rstbp invslope_integrator
+XI8 vdda 0 vi8 vr8 vc8 ib8 benb vo8 sm8
++ inp inbp inp inbp lo hi refp refbp hi
++ lo hi lo hi lo hi lo hi hi rstp rstbp invslope_integrator
 
 Rvi10 vis vi10 1k
 Rvc10 vcms vc10 1k
 Rvr10 vrs8 vr10 1k
 XBI10 vdda 0 ben benb ib10 bc10 invslope_bias
 Rbc10 bc10 0 1meg
-XI10 vdda 0 vi10 vr10 vc10 ib10 benb vo10 sm10 lo hi lo hi inp inbp refp refbp rstp rstbp invslope_integrator
+XI10 vdda 0 vi10 vr10 vc10 ib10 benb vo10 sm10
++ lo hi lo hi lo hi lo hi hi
++ inp inbp inp inbp lo hi refp refbp hi rstp rstbp invslope_integrator
 
 .control
 set num_threads=1

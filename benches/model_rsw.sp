@@ -46,7 +46,9 @@ Vmi8 vim8 vi8 0
 Rvc1 vcms vc1 1k
 XBI1 vdda 0 ben benb ib1 bc1 invslope_bias
 Rbc1 bc1 0 1meg
-XI1 vdda 0 vi8 vr1 vc1 ib1 benb vo1 sm1 hi lo lo hi lo hi lo hi hi lo invslope_integrator
+XI1 vdda 0 vi8 vr1 vc1 ib1 benb vo1 sm1
++ hi lo hi lo lo hi lo hi hi
++ lo hi lo hi lo hi lo hi hi hi lo invslope_integrator
 Rvr1 vcms vr1 1k
 
 Vvr8 vrs8 0 0.1
@@ -55,7 +57,9 @@ Vmr8 vrm8 vr8 0
 Rvc2 vcms vc2 1k
 XBI2 vdda 0 ben benb ib2 bc2 invslope_bias
 Rbc2 bc2 0 1meg
-XI2 vdda 0 vcms vr8 vc2 ib2 benb vo2 sm2 lo hi hi lo lo hi lo hi hi lo invslope_integrator
+XI2 vdda 0 vcms vr8 vc2 ib2 benb vo2 sm2
++ lo hi lo hi lo hi hi lo hi
++ lo hi lo hi lo hi lo hi hi hi lo invslope_integrator
 
 Vvi10 vis10 0 0.925
 Rvi10 vis10 vim10 1k
@@ -63,7 +67,9 @@ Vmi10 vim10 vi10 0
 Rvc3 vcms vc3 1k
 XBI3 vdda 0 ben benb ib3 bc3 invslope_bias
 Rbc3 bc3 0 1meg
-XI3 vdda 0 vi10 vr3 vc3 ib3 benb vo3 sm3 lo hi lo hi hi lo lo hi hi lo invslope_integrator
+XI3 vdda 0 vi10 vr3 vc3 ib3 benb vo3 sm3
++ lo hi lo hi lo hi lo hi hi
++ hi lo hi lo lo hi lo hi hi hi lo invslope_integrator
 Rvr3 vcms vr3 1k
 
 Vvr10 vrs10 0 0.1
@@ -72,7 +78,9 @@ Vmr10 vrm10 vr10 0
 Rvc4 vcms vc4 1k
 XBI4 vdda 0 ben benb ib4 bc4 invslope_bias
 Rbc4 bc4 0 1meg
-XI4 vdda 0 vcms vr10 vc4 ib4 benb vo4 sm4 lo hi lo hi lo hi hi lo hi lo invslope_integrator
+XI4 vdda 0 vcms vr10 vc4 ib4 benb vo4 sm4
++ lo hi lo hi lo hi lo hi hi
++ lo hi lo hi lo hi hi lo hi hi lo invslope_integrator
 
 .control
 set num_threads=1

@@ -2,7 +2,8 @@ invslope sum_leak: leakage into SUM from every off switch of the integrator
 
 * CASE
 * Every series switch is off, with VIN at its top (1.7 V), VREFN at 0.1 V and VOUT at the bottom of
-* its swing (0.25 V), the largest voltages across the off switches. N8 and N10 both float, which
+* its swing (0.25 V), the largest voltages across the off switches. The zero switches are off with
+* VCM on both sides, and the pedestal gates off with VDDA across them to N8 and N10. Both float, which
 * counts both modes' worst case at once (in operation the driven mode's leakage flows into its
 * own switch, not into SUM). SUM is held at 0.9 V and its source current is the net leakage, the
 * OTA's input gate included. gmin is lowered so that the simulator's shunts add no pA.
@@ -39,7 +40,8 @@ XDC   bc bc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vsum  sum 0 0.9
 
 XINT vdd 0 vin vrefn vcm ib 0 vout sum
-+ ctlo ctlb ctlo ctlb ctlo ctlb ctlo ctlb ctlo ctlb invslope_integrator
++ ctlo ctlb ctlo ctlb ctlo ctlb ctlo ctlb vdd
++ ctlo ctlb ctlo ctlb ctlo ctlb ctlo ctlb vdd ctlo ctlb invslope_integrator
 * inter-block wire loads (20 fF)
 Cwv   vin 0 20f
 Cwr   vrefn 0 20f

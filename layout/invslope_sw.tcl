@@ -61,6 +61,7 @@ set series_p [generate sky130_fd_pr__pfet_01v8_lvt w 8 l 4 nf 4 guard 0 topc 1 b
 set shunt_p  [generate sky130_fd_pr__pfet_01v8_lvt w 0.42 l 4 nf 1 guard 0 topc 1 botc 0]
 set ref_p    [generate sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0]
 set rst_p    [generate sky130_fd_pr__pfet_01v8_lvt w 2 l 0.5 nf 1 guard 0 topc 1 botc 0]
+set ped_p    [generate sky130_fd_pr__pfet_01v8 w 1 l 0.5 nf 1 guard 0 topc 1 botc 0]
 set series_n [generate sky130_fd_pr__nfet_01v8 w 2 l 0.25 nf 1 guard 0 topc 0 botc 1]
 set shunt_n  [generate sky130_fd_pr__nfet_01v8 w 0.42 l 0.25 nf 1 guard 0 topc 0 botc 1]
 set ref_n    [generate sky130_fd_pr__nfet_01v8 w 1 l 0.25 nf 1 guard 0 topc 0 botc 1]
@@ -74,9 +75,9 @@ set nrow_top 7.4
 set prow_bottom 12.6
 set prow_height 8.0
 foreach {channel nets y step} {
-    bottom {IN8 IN8B IN10 IN10B {REF8 REF10} VSSA RST} 3.4 -0.8
+    bottom {INR8 INR8B INR10 INR10B {ZER8 IN8 REF8 ZER10 IN10 REF10} VSSA RST} 3.4 -0.8
     middle {VIN {M8 M10 VOUT} {N8 N10 SUM} VCM VREFN} 11.6 -0.8
-    top {IN8B IN8 IN10B IN10 {REF8B REF10B RSTB} VDDA} 22.1 0.8
+    top {INR8B INR8 INR10B INR10 {ZER8B IN8B REF8B PED8B ZER10B IN10B REF10B PED10B RSTB} VDDA} 22.1 0.8
 } {
     foreach level $nets {
         foreach net $level { set track($channel,$net) $y }
@@ -86,14 +87,18 @@ foreach {channel nets y step} {
 
 # ROW DEVICES
 # PMOS sources and drains end on the row's lower edge, NMOS ones on the row's upper edge.
-# nets: the diffusion columns from left to right, then the gate
+# nets: the diffusion columns from left to right, then the gate; a column with no net is left to
+# the caller
 proc pmos {name cell x w l nf columns gate} {
     global prow_bottom
     set y [expr {$prow_bottom + $w / 2.0 + 0.18}]
     place $name $cell $x $y
     set pitch [expr {$l + 0.29}]
     for {set k 0} {$k <= $nf} {incr k} {
-        stub middle [lindex $columns $k] [expr {$x + ($k - $nf / 2.0) * $pitch}] [expr {$prow_bottom + 0.2}]
+        set net [lindex $columns $k]
+        if {$net ne ""} {
+            stub middle $net [expr {$x + ($k - $nf / 2.0) * $pitch}] [expr {$prow_bottom + 0.2}]
+        }
     }
     set gate_y [expr {$y + $w / 2.0 + 0.14}]
     if {$nf > 1} {
@@ -123,36 +128,47 @@ proc taps {x} {
     stub bottom VSSA $x [expr {$nrow_top - 1.7}]
 }
 
-# T-SWITCHES AND REFERENCE SWITCHES
-# Both modes are one slice drawn twice, shifted in x: series, shunt, series, reference, each
-# series pair in the same orientation. The series NMOS sits between PMOS columns, clear of them.
-# N8 and N10 take the inner PMOS columns, the smaller junction.
+# T-SWITCHES, ZERO, REFERENCE AND PEDESTAL SWITCHES
+# Both modes are one slice drawn twice, shifted in x: zero switch, series, shunt, series,
+# reference, pedestal, each series pair in the same orientation. The zero switch is the VIN-side
+# half again with VCM on its outer columns, so both halves of a conversion see the same M8 node.
+# The series NMOS sits between PMOS columns, clear of them. N8 and N10 take the inner PMOS
+# columns, the smaller junction.
 set clearance 0.7
 set x 5.0
 foreach mode {8 10} {
-    taps $x
-    set a [expr {$x + $clearance + 8.905}]
-    pmos XMin${mode}ap $series_p $a 8 4 4 [list VIN M$mode VIN M$mode VIN] IN${mode}B
-    nmos XMin${mode}an $series_n [expr {$a - 2.145}] 2 [list VIN M$mode] IN$mode
-    set x [expr {$a + 8.905 + $clearance}]
+    foreach {name outer gate} [list XMzer$mode VCM ZER$mode XMin${mode}a VIN IN$mode] {
+        taps $x
+        set a [expr {$x + $clearance + 8.905}]
+        pmos ${name}p $series_p $a 8 4 4 [list $outer M$mode $outer M$mode $outer] ${gate}B
+        nmos ${name}n $series_n [expr {$a - 2.145}] 2 [list $outer M$mode] $gate
+        set x [expr {$a + 8.905 + $clearance}]
+    }
     taps $x
 
     set s [expr {$x + $clearance + 2.47}]
-    pmos XMin${mode}sp $shunt_p $s 0.42 4 1 [list M$mode VCM] IN$mode
-    nmos XMin${mode}sn $shunt_n $s 0.42 [list M$mode VCM] IN${mode}B
+    pmos XMin${mode}sp $shunt_p $s 0.42 4 1 [list M$mode VCM] INR$mode
+    nmos XMin${mode}sn $shunt_n $s 0.42 [list M$mode VCM] INR${mode}B
     set x [expr {$s + 2.47 + $clearance}]
     taps $x
 
     set b [expr {$x + $clearance + 8.905}]
-    pmos XMin${mode}bp $series_p $b 8 4 4 [list M$mode N$mode M$mode N$mode M$mode] IN${mode}B
-    nmos XMin${mode}bn $series_n [expr {$b - 2.145}] 2 [list M$mode N$mode] IN$mode
+    pmos XMin${mode}bp $series_p $b 8 4 4 [list M$mode N$mode M$mode N$mode M$mode] INR${mode}B
+    nmos XMin${mode}bn $series_n [expr {$b - 2.145}] 2 [list M$mode N$mode] INR$mode
     set x [expr {$b + 8.905 + $clearance}]
     taps $x
 
     set r [expr {$x + $clearance + 0.72}]
     pmos XMref${mode}p $ref_p $r 0.42 0.5 1 [list VREFN N$mode] REF${mode}B
     nmos XMref${mode}n $ref_n [expr {$r + 1.2}] 1 [list VREFN N$mode] REF$mode
-    set x [expr {$r + 1.2 + 0.54 + $clearance}]
+
+    # The pedestal PMOS takes VDDA on its right column from the next tap column on metal 1, so
+    # no supply track enters the middle channel. Its N8 column lines up with the reference NMOS's
+    # N8 stub, so both land on one via.
+    set p [expr {$r + 1.2 + 0.27 + 0.395}]
+    set x [expr {$p + 0.72 + $clearance}]
+    pmos XMped${mode} $ped_p $p 1 0.5 1 [list N$mode {}] PED${mode}B
+    rect m1 [expr {$p + 0.28}] [expr {$prow_bottom + 0.3}] $x [expr {$prow_bottom + 0.56}]
 }
 
 # The shared tracks cover both slices end to end, so N8 and N10 see the same neighbours.
@@ -174,12 +190,13 @@ rect nwell [expr {[lindex $tapx 0] - 0.6}] [expr {$prow_bottom - 0.5}] $right \
     [expr {$prow_bottom + $prow_height + 0.5}]
 
 # CONTROL RISERS
-# The T-switch controls reach both gate channels on metal 3 at the left edge, away from SUM.
-set riser(IN8) 0.6
-set riser(IN8B) 1.6
-set riser(IN10) 2.6
-set riser(IN10B) 3.6
-foreach net {IN8 IN8B IN10 IN10B} {
+# Each R-side control drives a series half and a shunt, so it reaches both gate channels on metal 3
+# at the left edge, away from SUM.
+set riser(INR8) 0.6
+set riser(INR8B) 1.6
+set riser(INR10) 2.6
+set riser(INR10B) 3.6
+foreach net {INR8 INR8B INR10 INR10B} {
     set rx $riser($net)
     foreach channel {bottom top} {
         via2 $rx $track($channel,$net)
@@ -193,9 +210,10 @@ tracks
 set index 1
 foreach {net channel layer} {
     VIN middle m2  VREFN middle m2  VCM middle m2  N8 middle m2  N10 middle m2  VOUT middle m2
-    SUM middle m2  IN8 riser m3  IN8B riser m3  REF8 bottom m2  REF8B top m2  IN10 riser m3
-    IN10B riser m3  REF10 bottom m2  REF10B top m2  RST bottom m2  RSTB top m2  VDDA top m2
-    VSSA bottom m2
+    SUM middle m2  IN8 bottom m2  IN8B top m2  INR8 riser m3  INR8B riser m3  ZER8 bottom m2
+    ZER8B top m2  REF8 bottom m2  REF8B top m2  PED8B top m2  IN10 bottom m2  IN10B top m2
+    INR10 riser m3  INR10B riser m3  ZER10 bottom m2  ZER10B top m2  REF10 bottom m2
+    REF10B top m2  PED10B top m2  RST bottom m2  RSTB top m2  VDDA top m2  VSSA bottom m2
 } {
     if {$channel eq "riser"} {
         set px $riser($net)

@@ -9,8 +9,10 @@ XenB  ENB_A VSSA VSSA VDDA VDDA EN_A  sky130_fd_sc_hd__inv_1
 XB VDDA VSSA EN_A ENB_A IB_OTA IB_CMP invslope_bias
 
 * ---- integrator ----
+* zero and pedestal switches off, each R-side half on its S_in's drive
 XI VDDA VSSA VIN VREFN VCM IB_OTA ENB_A VOUT SUM
-+ IN8 IN8B REF8 REF8B IN10 IN10B REF10 REF10B RST RSTB invslope_integrator
++ IN8 IN8B IN8 IN8B VSSA VDDA REF8 REF8B VDDA
++ IN10 IN10B IN10 IN10B VSSA VDDA REF10 REF10B VDDA RST RSTB invslope_integrator
 
 * ---- comparator: VOUT against SUM, output buffered on VDDA ----
 XK VDDA VSSA VOUT SUM CMP_OUT IB_CMP ENB_A invslope_cmp
