@@ -26,6 +26,11 @@ export HOLD_SLACK_MARGIN = 0.2
 # five-buffer tree took 1.87 uW of the logic's 3.93 uW at typical, and with clkbuf_4 it takes
 # 1.13 uW while the register clock pins still see 0.13 ns slews.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
+# The result registers' own clock gate hangs off the main gate's clock. CTS then balanced the two
+# trees with two bufinv_16 dummy loads and two delay buffers, 0.63 uW of a 3.57 uW total; at 1 MHz
+# the skew costs nothing, so both are left out and hold is repaired on the data paths instead.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list $(CTS_BUF_LIST) \
+  -dont_use_dummy_load -no_insertion_delay
 
 # FLOORPLAN
 # About 3,040 um2 of cells in a 6,280 um2 core (48%).

@@ -17,13 +17,13 @@ load invslope_cint
 box 0 0 0 0
 
 # UNITS
-# 4 columns x 7 rows at 31.86 x 29.5 um. Bottom plates abut along a row, and the 0.8 um gaps
+# 4 columns x 8 rows at 31.86 x 29.5 um. Bottom plates abut along a row, and the 0.8 um gaps
 # between rows are filled, so metal 3 is one plate (TOP). The unit's top plate is metal 4 from
 # -15.535 to 14.075 um about its origin; its bottom plate also comes up on a metal-4 bar at
 # 15.43 to 15.83 um, which the straps keep clear of.
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 28.3]
 set columns 4
-set rows 7
+set rows 8
 set pitchx 31.86
 set pitchy 29.5
 set n 1

@@ -1,5 +1,5 @@
 .subckt invslope_cint TOP BOT
-* 28 units of 30 x 28.3 um (the kit's generator stops at 30 um), 47.96 pF, separate mismatch
+* 32 units of 30 x 28.3 um (the kit's generator stops at 30 um), 54.8 pF, separate mismatch
 * draws; the first terminal is the kit's top plate (metal 4) on BOT (SUM), so the bottom plate
 * (metal 3, with its substrate capacitance) sits on TOP, the OTA output
 XC1  BOT TOP sky130_fd_pr__cap_mim_m3_1 w=30 l=28.3
@@ -30,4 +30,8 @@ XC25 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=30 l=28.3
 XC26 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=30 l=28.3
 XC27 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=30 l=28.3
 XC28 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=30 l=28.3
+XC29 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=30 l=28.3
+XC30 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=30 l=28.3
+XC31 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=30 l=28.3
+XC32 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=30 l=28.3
 .ends invslope_cint
