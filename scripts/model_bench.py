@@ -147,6 +147,8 @@ def parameters(vdd, temp, ota, rsw, off, cmp, slopes, qsw):
         for edge in ("start", "end"):
             for level, key in (("0.925", "0V925"), ("1.3", "1V3"), ("1.675", "1V675")):
                 p[f"Q_{edge.upper()}{mode}_{key}"] = need(qsw, f"q_{edge}{mode}_at_{level}", "model_qsw")
+        for edge in ("start", "end"):
+            p[f"Q_Z{edge.upper()}{mode}"] = need(qsw, f"q_z{edge}{mode}", "model_qsw")
 
     p["VOS_OTA"] = need(off, "vos_ota_mv", "offset") * 1e-3
     p["VOS_CMP"] = need(off, "vc_cmp_mv", "offset") * 1e-3
