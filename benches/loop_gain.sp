@@ -14,7 +14,7 @@ invslope loop_gain: loop gain of the integrator as built, broken at the OTA outp
 + IN8 IN8B REF8 REF8B IN10 IN10B REF10 REF10B RST RSTB
 XSW VIN VREFN VCM N8 N10 VOUT SUM IN8 IN8B REF8 REF8B IN10 IN10B REF10 REF10B RST RSTB VDDA VSSA
 + invslope_sw
-XR SUM N8 N10 VSSA invslope_rint
+XR SUM N8 N10 VSSA invslope_rint tc={xhigh_tc}
 XC VOUT SUM invslope_cint
 XA VDDA VSSA VCM SUM OA IB ENB invslope_ota
 Cw_n8   N8   VSSA 20f

@@ -6,6 +6,7 @@ invslope model_qsw: charge onto C_int at the start and the end of INTEGRATE, for
 .include $ROOT/spice/sw.spice
 .include $ROOT/spice/rint.spice
 .include $ROOT/spice/cint.spice
+.include $ROOT/spice/cmp.spice
 .include $ROOT/spice/integrator.spice
 
 VDD vdda 0 {vdd}
@@ -23,10 +24,10 @@ Vlo lo 0 0
 * R8, R10 AND C_INT ALONE, for the lags and C inp the figures' formula (as model_rsw has them)
 Va8 a8 0 dc 0.9 ac 1
 Vs8 s8 0 0.9
-XRA s8 a8 o10 0 invslope_rint
+XRA s8 a8 o10 0 invslope_rint tc={xhigh_tc}
 Va10 a10 0 dc 0.9 ac 1
 Vs10 s10 0 0.9
-XRB s10 o8 a10 0 invslope_rint
+XRB s10 o8 a10 0 invslope_rint tc={xhigh_tc}
 Vct ct 0 dc 0.9 ac 1
 Vcb cb 0 0.9
 XCI ct cb invslope_cint
@@ -58,14 +59,23 @@ Rvi8 vis vi8 1k
 Rvc8 vcms vc8 1k
 Rvr8 vrs8 vr8 1k
 XBI8 vdda 0 ben benb ib8 bc8 invslope_bias
-Rbc8 bc8 0 1meg
+* the comparator and its buffer load VOUT and SUM as in the converter
+XK8 vdda 0 vo8 sm8 k8 bc8 benb invslope_cmp
+XKB8 k8 0 0 vdda vdda kb8 sky130_fd_sc_hd__buf_1
+Cwk8a bc8 0 20f
+Cwk8b k8 0 20f
+Cwk8c kb8 0 20f
 XI8 vdda 0 vi8 vr8 vc8 ib8 benb vo8 sm8 inp inbp refp refbp lo hi lo hi rstp rstbp invslope_integrator
 
 Rvi10 vis vi10 1k
 Rvc10 vcms vc10 1k
 Rvr10 vrs8 vr10 1k
 XBI10 vdda 0 ben benb ib10 bc10 invslope_bias
-Rbc10 bc10 0 1meg
+XK10 vdda 0 vo10 sm10 k10 bc10 benb invslope_cmp
+XKB10 k10 0 0 vdda vdda kb10 sky130_fd_sc_hd__buf_1
+Cwk10a bc10 0 20f
+Cwk10b k10 0 20f
+Cwk10c kb10 0 20f
 XI10 vdda 0 vi10 vr10 vc10 ib10 benb vo10 sm10 lo hi lo hi inp inbp refp refbp rstp rstbp invslope_integrator
 
 .control

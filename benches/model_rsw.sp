@@ -6,6 +6,7 @@ invslope model_rsw: integrating resistors, their lag, the switches' on-resistanc
 .include $ROOT/spice/sw.spice
 .include $ROOT/spice/rint.spice
 .include $ROOT/spice/cint.spice
+.include $ROOT/spice/cmp.spice
 .include $ROOT/spice/integrator.spice
 
 VDD vdda 0 {vdd}
@@ -21,10 +22,10 @@ Vvcm vcms 0 0.9
 * resistor's end floats, as it does behind open switches.
 Va8 a8 0 dc 0.9 ac 1
 Vs8 s8 0 0.9
-XRA s8 a8 o10 0 invslope_rint
+XRA s8 a8 o10 0 invslope_rint tc={xhigh_tc}
 Va10 a10 0 dc 0.9 ac 1
 Vs10 s10 0 0.9
-XRB s10 o8 a10 0 invslope_rint
+XRB s10 o8 a10 0 invslope_rint tc={xhigh_tc}
 
 * C_INT ALONE
 Vct ct 0 dc 0.9 ac 1
@@ -34,7 +35,8 @@ XCI ct cb invslope_cint
 * SWITCHES IN PLACE
 * Four integrators, each with one input or reference switch closed and S_rst closed, so the OTA
 * holds SUM at VCM as a follower and the DC current returns through S_rst. The switch controls
-* are DC levels at the rails. Each has its own bias block, its comparator output into 1 Mohm.
+* are DC levels at the rails. Each has its own bias block, which feeds its comparator. The
+* comparator and its buffer load VOUT and SUM as in the converter.
 .param on = {vdd}
 Vhi hi 0 {on}
 Vlo lo 0 0
@@ -45,7 +47,11 @@ Rvi8 vis8 vim8 1k
 Vmi8 vim8 vi8 0
 Rvc1 vcms vc1 1k
 XBI1 vdda 0 ben benb ib1 bc1 invslope_bias
-Rbc1 bc1 0 1meg
+XK1 vdda 0 vo1 sm1 k1 bc1 benb invslope_cmp
+XKB1 k1 0 0 vdda vdda kb1 sky130_fd_sc_hd__buf_1
+Cwk1a bc1 0 20f
+Cwk1b k1 0 20f
+Cwk1c kb1 0 20f
 XI1 vdda 0 vi8 vr1 vc1 ib1 benb vo1 sm1 hi lo lo hi lo hi lo hi hi lo invslope_integrator
 Rvr1 vcms vr1 1k
 
@@ -54,7 +60,11 @@ Rvr8 vrs8 vrm8 1k
 Vmr8 vrm8 vr8 0
 Rvc2 vcms vc2 1k
 XBI2 vdda 0 ben benb ib2 bc2 invslope_bias
-Rbc2 bc2 0 1meg
+XK2 vdda 0 vo2 sm2 k2 bc2 benb invslope_cmp
+XKB2 k2 0 0 vdda vdda kb2 sky130_fd_sc_hd__buf_1
+Cwk2a bc2 0 20f
+Cwk2b k2 0 20f
+Cwk2c kb2 0 20f
 XI2 vdda 0 vcms vr8 vc2 ib2 benb vo2 sm2 lo hi hi lo lo hi lo hi hi lo invslope_integrator
 
 Vvi10 vis10 0 0.925
@@ -62,7 +72,11 @@ Rvi10 vis10 vim10 1k
 Vmi10 vim10 vi10 0
 Rvc3 vcms vc3 1k
 XBI3 vdda 0 ben benb ib3 bc3 invslope_bias
-Rbc3 bc3 0 1meg
+XK3 vdda 0 vo3 sm3 k3 bc3 benb invslope_cmp
+XKB3 k3 0 0 vdda vdda kb3 sky130_fd_sc_hd__buf_1
+Cwk3a bc3 0 20f
+Cwk3b k3 0 20f
+Cwk3c kb3 0 20f
 XI3 vdda 0 vi10 vr3 vc3 ib3 benb vo3 sm3 lo hi lo hi hi lo lo hi hi lo invslope_integrator
 Rvr3 vcms vr3 1k
 
@@ -71,7 +85,11 @@ Rvr10 vrs10 vrm10 1k
 Vmr10 vrm10 vr10 0
 Rvc4 vcms vc4 1k
 XBI4 vdda 0 ben benb ib4 bc4 invslope_bias
-Rbc4 bc4 0 1meg
+XK4 vdda 0 vo4 sm4 k4 bc4 benb invslope_cmp
+XKB4 k4 0 0 vdda vdda kb4 sky130_fd_sc_hd__buf_1
+Cwk4a bc4 0 20f
+Cwk4b k4 0 20f
+Cwk4c kb4 0 20f
 XI4 vdda 0 vcms vr10 vc4 ib4 benb vo4 sm4 lo hi lo hi lo hi hi lo hi lo invslope_integrator
 
 .control

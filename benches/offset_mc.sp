@@ -38,12 +38,7 @@ Cob   oib 0 20f
 * C_int between a 1 kHz source and VCM
 Vra   ra 0 0.9
 Vrs   rs 0 0.9
-XR    rs ra ro 0 invslope_rint
-* ngspice drops res_xhigh_po's temperature coefficients, so RTC carries the kit model card's as a
-* factor on R8: tc1 = -1.47e-3 - 5e-7 rs (rs the corner's sheet resistance), tc2 = 2.7e-6, tnom 25 C.
-* The strips' heads (about 0.02% of R8) are taken at the body's coefficient.
-Brtc  rtc 0 V = 1 + ({-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs})*(temper - 25) + 2.7e-6*(temper - 25)*(temper - 25)
-Rrtc  rtc 0 1k
+XR    rs ra ro 0 invslope_rint tc={xhigh_tc}
 Vct   ct 0 dc 0.9 ac 1
 Vcb   cb 0 0.9
 XC    ct cb invslope_cint
@@ -61,7 +56,7 @@ Ccb   cib 0 20f
 Ccy   cy 0 2f
 
 .option num_threads=1
-.save v(oout) v(cout) v(vdd) i(vmo) i(vmc) i(vrs) i(vcb) v(rtc)
+.save v(oout) v(cout) v(vdd) i(vmo) i(vmc) i(vrs) i(vcb)
 
 .control
 set num_threads=1
@@ -69,13 +64,10 @@ set num_threads=1
 dc vra 0.1 1.7 0.8
 let r8 = 1.6 / abs(i(vrs)[2] - i(vrs)[0])
 set r8 = $&r8
-op
-let rtc = v(rtc)
-set rtc = $&rtc
 ac lin 1 1e3 1e3
 let cint = abs(imag(i(vcb)))/(2*pi*1e3)
 set cint = $&cint
-let k = $r8 * $rtc * $cint / 256e-6
+let k = $r8 * $cint / 256e-6
 if k < 1 | k > 4
   echo "ERROR: k = R8*C_int/T1 = $&k is outside 1-4: R8 or C_int not measured"
   quit 1

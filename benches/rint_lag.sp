@@ -8,11 +8,11 @@ invslope rint_lag: R8 and R10 alone, their values and the lag of their current
 Va8  a8s 0 dc 0.9 ac 1
 Ra8  a8s a8 1k
 Vs8  s8 0 0.9
-XRA  s8 a8 o10 0 invslope_rint
+XRA  s8 a8 o10 0 invslope_rint tc={xhigh_tc}
 Va10 a10s 0 dc 0.9 ac 1
 Ra10 a10s a10 1k
 Vs10 s10 0 0.9
-XRB  s10 o8 a10 0 invslope_rint
+XRB  s10 o8 a10 0 invslope_rint tc={xhigh_tc}
 
 .option num_threads=1
 .save i(vs8) i(vs10) v(a8) v(a10) v(o8) v(o10)

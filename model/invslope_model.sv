@@ -1,72 +1,12 @@
 // Real-number model of the integrator and comparator of the invslope converter.
 `timescale 1ns / 1ps
 module invslope_model #(
-    // defaults: the block runs of model_five at tt (OTA and comparator extracted)
-    parameter real VDD    = 1.8,
-    parameter real TEMP_C = 27,
-
-    // OTA open-loop gain (dB) against VOUT
-    parameter real A_DB_1V3 = 87.15,
-    parameter real A_DB_0V9 = 87.3,
-    parameter real A_DB_0V5 = 86.35,
-    parameter real A_DB_0V3 = 84.87,
-    parameter real A_DB_0V2 = 82.61,
-    parameter real A_DB_0V1 = 72.68,
-    parameter real UGF_HZ   = 7.123e+04,  // loaded by C_int and the comparator
-    parameter real VOS_OTA  = 4.681e-05,
-
-    // integrating resistors and their distributed lag
-    parameter real R8     = 1.015e+07,
-    parameter real R10    = 4.062e+07,
-    parameter real TLAG8  = 3.098e-07,
-    parameter real TLAG10 = 5.030e-06,
-
-    // switch on-resistance, chord values (input paths at VIN = 0.925, 1.1, 1.3, 1.5, 1.7 V)
-    parameter real RON_IN8_0V925  = 9711,
-    parameter real RON_IN8_1V1    = 7365,
-    parameter real RON_IN8_1V3    = 4587,
-    parameter real RON_IN8_1V5    = 3344,
-    parameter real RON_IN8_1V7    = 2693,
-    parameter real RON_REF8       = 1354,
-    parameter real RON_IN10_0V925 = 9709,
-    parameter real RON_IN10_1V1   = 7362,
-    parameter real RON_IN10_1V3   = 4585,
-    parameter real RON_IN10_1V5   = 3343,
-    parameter real RON_IN10_1V7   = 2692,
-    parameter real RON_REF10      = 1354,
-    parameter real RON_RST        = 1721,
-    parameter real RSRC           = 1e3,  // bench source, in series with VIN and with VREFN
-
-    parameter real C_INT = 4.811e-11,
-
-    // charge onto C_int as V(VOUT) - V(SUM) at the start and the end of INTEGRATE beyond R's
-    // current and its lag (switch charge, feedthrough, N8/N10's node), at VIN = 0.925, 1.3, 1.675 V
-    parameter real Q_START8_0V925  = 4.475e-15,
-    parameter real Q_START8_1V3    = 7.86e-15,
-    parameter real Q_START8_1V675  = 1.107e-14,
-    parameter real Q_END8_0V925    = -2.99e-14,
-    parameter real Q_END8_1V3      = -4.676e-14,
-    parameter real Q_END8_1V675    = -5.49e-14,
-    parameter real Q_START10_0V925 = 4.23e-15,
-    parameter real Q_START10_1V3   = 5.052e-15,
-    parameter real Q_START10_1V675 = 5.817e-15,
-    parameter real Q_END10_0V925   = -7.499e-15,
-    parameter real Q_END10_1V3     = -1.239e-14,
-    parameter real Q_END10_1V675   = -1.485e-14,
-
-    // comparator
-    parameter real VOS_CMP = 1.401e-05,
-    parameter real TD8     = 5.358e-07,
-    parameter real SLOPE8  = 1100,
-    parameter real TD10    = 5.588e-07,
-    parameter real SLOPE10 = 410,
-
-    // noise
-    parameter real    EN_OTA = 5.395e-08,  // V/sqrt(Hz), white equivalent
+    `include "model/invslope_model_defaults.svh"
     parameter integer SEED   = 1,
     parameter integer NOISE  = 1,        // 0 silences the OTA and resistor noise
 
-    parameter real DT = 250e-9          // shorter than the comparator delay
+    parameter real RSRC = 1e3,          // bench source, in series with VIN and with VREFN
+    parameter real DT   = 250e-9        // shorter than the comparator delay
 ) (
     input  real  VIN,     // absolute volts
     input  real  VCM,

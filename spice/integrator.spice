@@ -4,7 +4,7 @@
 XSW VIN VREFN VCM N8 N10 VOUT SUM IN8 IN8B REF8 REF8B IN10 IN10B REF10 REF10B RST RSTB VDDA VSSA
 + invslope_sw
 * R8 = 10 Mohm (N8 to SUM), R10 = 4 R8 (N10 to SUM), res_xhigh_po
-XR SUM N8 N10 VSSA invslope_rint
+XR SUM N8 N10 VSSA invslope_rint tc={xhigh_tc}
 * C_int 48 pF from VOUT (top plate) to SUM
 XC VOUT SUM invslope_cint
 * the integrator OTA: (+) at VCM, (-) at SUM
