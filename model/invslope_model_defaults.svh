@@ -10,7 +10,7 @@
     parameter real A_DB_0V3 = 84.8687,
     parameter real A_DB_0V2 = 82.6138,
     parameter real A_DB_0V1 = 72.676,
-    parameter real UGF_HZ   = 70903.8,  // loaded by C_int and the comparator
+    parameter real UGF_HZ   = 69917.6,  // loaded by C_int and the comparator
     parameter real VOS_OTA  = 4.68054e-05,
 
     // integrating resistors at the corner's temperature and their distributed lag
@@ -20,36 +20,42 @@
     parameter real TLAG10 = 5.06952e-06,
 
     // switch on-resistance, chord values (input paths at VIN = 0.925, 1.1, 1.3, 1.5, 1.7 V)
-    parameter real RON_IN8_0V925  = 9766.08,
-    parameter real RON_IN8_1V1    = 7384.25,
-    parameter real RON_IN8_1V3    = 4593.99,
-    parameter real RON_IN8_1V5    = 3348.01,
-    parameter real RON_IN8_1V7    = 2695.04,
+    parameter real RON_IN8_0V925  = 9771.23,
+    parameter real RON_IN8_1V1    = 7384.56,
+    parameter real RON_IN8_1V3    = 4594.03,
+    parameter real RON_IN8_1V5    = 3348,
+    parameter real RON_IN8_1V7    = 2695.01,
     parameter real RON_REF8       = 1354.37,
-    parameter real RON_IN10_0V925 = 9859.86,
-    parameter real RON_IN10_1V1   = 7388.35,
-    parameter real RON_IN10_1V3   = 4593.76,
-    parameter real RON_IN10_1V5   = 3347.24,
-    parameter real RON_IN10_1V7   = 2694.17,
+    parameter real RON_IN10_0V925 = 9881.42,
+    parameter real RON_IN10_1V1   = 7389.63,
+    parameter real RON_IN10_1V3   = 4593.92,
+    parameter real RON_IN10_1V5   = 3347.21,
+    parameter real RON_IN10_1V7   = 2694.05,
     parameter real RON_REF10      = 1354.05,
-    parameter real RON_RST        = 1721.19,
+    parameter real RON_RST        = 1721.17,
 
-    parameter real C_INT = 5.02288e-11,
+    parameter real C_INT = 5.74051e-11,
 
     // charge onto C_int as V(VOUT) - V(SUM) at the start and the end of INTEGRATE beyond R's
     // current and its lag (switch charge, feedthrough, N8/N10's node), at VIN = 0.925, 1.3, 1.675 V
-    parameter real Q_START8_0V925  = 4.70296e-15,
-    parameter real Q_START8_1V3    = 8.64319e-15,
-    parameter real Q_START8_1V675  = 1.29813e-14,
-    parameter real Q_END8_0V925    = -3.01814e-14,
-    parameter real Q_END8_1V3      = -4.719e-14,
-    parameter real Q_END8_1V675    = -5.56857e-14,
-    parameter real Q_START10_0V925 = 4.38265e-15,
-    parameter real Q_START10_1V3   = 5.23768e-15,
-    parameter real Q_START10_1V675 = 6.0647e-15,
-    parameter real Q_END10_0V925   = -7.53299e-15,
-    parameter real Q_END10_1V3     = -1.24027e-14,
-    parameter real Q_END10_1V675   = -1.48945e-14,
+    parameter real Q_START8_0V925  = 4.75754e-15,
+    parameter real Q_START8_1V3    = 8.51273e-15,
+    parameter real Q_START8_1V675  = 1.24861e-14,
+    parameter real Q_END8_0V925    = -2.19078e-14,
+    parameter real Q_END8_1V3      = -4.34833e-14,
+    parameter real Q_END8_1V675    = -5.37865e-14,
+    parameter real Q_START10_0V925 = 4.38802e-15,
+    parameter real Q_START10_1V3   = 5.21486e-15,
+    parameter real Q_START10_1V675 = 5.99306e-15,
+    parameter real Q_END10_0V925   = -5.42779e-15,
+    parameter real Q_END10_1V3     = -1.14303e-14,
+    parameter real Q_END10_1V675   = -1.43499e-14,
+
+    // the same for the zero half (zero switch and R-side half, VCM at the input)
+    parameter real Q_ZSTART8  = 4.47341e-15,
+    parameter real Q_ZEND8    = -1.77831e-14,
+    parameter real Q_ZSTART10 = 4.31315e-15,
+    parameter real Q_ZEND10   = -4.33517e-15,
 
     // comparator
     parameter real VOS_CMP = 1.3e-05,
@@ -59,4 +65,4 @@
     parameter real SLOPE10 = 410,
 
     // noise
-    parameter real EN_OTA = 5.39464e-08,  // V/sqrt(Hz), white equivalent
+    parameter real EN_OTA = 5.39449e-08,  // V/sqrt(Hz), white equivalent

@@ -35,11 +35,11 @@ module invslope_ctrl (
   // count under ZMIN means a run-down shorter than ten of the line's time constants; one that
   // reaches ZMAX did not trip within the pedestal's count at VDDA = 1.9 V plus the offset cover.
   localparam int unsigned P8     = 9;
-  localparam int unsigned P10    = 72;
-  localparam int unsigned ZMIN8  = 3;
-  localparam int unsigned ZMIN10 = 50;
-  localparam int unsigned ZMAX8  = 20;
-  localparam int unsigned ZMAX10 = 120;
+  localparam int unsigned P10    = 74;
+  localparam int unsigned ZMIN8  = 4;
+  localparam int unsigned ZMIN10 = 52;
+  localparam int unsigned ZMAX8  = 21;
+  localparam int unsigned ZMAX10 = 127;
 
   // One-hot states.
   localparam int IDLE = 0, WAKE = 1, RESET = 2, PED = 3, INTEG = 4, DEINT = 5, DONE_S = 6;

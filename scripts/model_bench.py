@@ -286,8 +286,9 @@ def main(which):
     if which == "five":
         plain = [(0, v) for v in FIVE] + [(1, v) for v in TEN]
         az = [(0, v, 1, 0.0) for v in THREE] + [(1, v, 1, 0.0) for v in TEN]
-        # the VDDA step between the halves (10 bits, 1/2 FS), and the swing at 9/8 FS
-        step = [(1, 1.3, 1, VDDA_STEP), (0, VCM + 0.9, 1, 0.0), (1, VCM + 0.9, 1, 0.0), (1, VCM + 0.9)]
+        # the VDDA step between the halves (10 bits, 1/2 FS), and the swing at 9/8 FS and at FS
+        step = [(1, 1.3, 1, VDDA_STEP), (0, VCM + 0.9, 1, 0.0), (1, VCM + 0.9, 1, 0.0), (1, VCM + 0.9),
+                (0, VCM + 0.8, 1, 0.0), (1, VCM + 0.8, 1, 0.0)]
         inputs = plain + az + step
         codes, log = run_model(folder, params, inputs, "five")
         text = log.read_text(errors="replace")
@@ -314,6 +315,8 @@ def main(which):
         print(f"az_vout_min8_v = {low[k + 2]:.4f}")
         print(f"az_vout_min10_v = {low[k + 3]:.4f}")
         print(f"vout_min10_v = {low[k + 4]:.4f}")
+        print(f"az_vout_min8_fs_v = {low[k + 5]:.4f}")
+        print(f"az_vout_min10_fs_v = {low[k + 6]:.4f}")
     elif which == "vs_tr":
         model, log = run_model(folder, params, [(0, v) for v in THREE], "three")
         transistors, output = transistor_codes(folder, header, netlist)

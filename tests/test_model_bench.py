@@ -34,10 +34,10 @@ def blocks():
 def test_log_figures():
     ota = model_bench.read_figures(case("model_ota_tt.log"), "model_ota")
     assert ota["gain_db_at_0.9"] == 87.3
-    assert ota["ugf_hz"] == 71229.5
-    assert ota["vn_1_10k_v"] == pytest.approx(5.39442e-6)
+    assert ota["ugf_hz"] == 69917.6
+    assert ota["vn_1_10k_v"] == pytest.approx(5.39422e-6)
     rsw = model_bench.read_figures(case("model_rsw_tt.log"), "model_rsw")
-    assert rsw["r8_ohm"] == pytest.approx(10.1546e6, rel=1e-4)
+    assert rsw["r8_ohm"] == pytest.approx(10.1045e6, rel=1e-4)
     assert rsw["ron_in8_at_0.925"] > rsw["ron_in8_at_1.7"] > 0
 
 
@@ -51,7 +51,7 @@ def test_parameters_known_answers():
     ota, rsw, off, cmp, qsw = blocks()
     p = model_bench.parameters(1.8, 27.0, ota, rsw, off, cmp, (1.1e3, 0.41e3), qsw)
     # 5.39 uV over 1 Hz-10 kHz is 53.9 nV/sqrt(Hz) as a white density
-    assert p["EN_OTA"] == pytest.approx(5.39442e-6 / math.sqrt(9999))
+    assert p["EN_OTA"] == pytest.approx(5.39422e-6 / math.sqrt(9999))
     assert p["VOS_OTA"] == pytest.approx(2.0e-3)
     assert p["VOS_CMP"] == pytest.approx(0.11e-3)
     # the offset's share VOS/slope comes off the delay: 0.11 mV at 1.1 mV/us is 0.1 us
@@ -61,6 +61,7 @@ def test_parameters_known_answers():
     assert p["RON_IN10_1V5"] == rsw["ron_in10_at_1.5"]
     assert p["Q_END8_1V3"] == qsw["q_end8_at_1.3"]
     assert p["Q_START10_0V925"] == qsw["q_start10_at_0.925"]
+    assert p["Q_ZEND8"] == qsw["q_zend8"] and p["Q_ZSTART10"] == qsw["q_zstart10"]
 
 
 def test_offset_sign_moves_the_delay_the_other_way():
@@ -141,3 +142,32 @@ def test_ideal_codes_both_modes():
     assert model_bench.ideal_code(1, 0.925) == 32
     assert model_bench.ideal_code(1, 1.675) == 992
     assert model_bench.ideal_code(0, 1.3) == 128
+
+
+def test_az_traces_known_answer_and_bad_lines():
+    text = ("conv 1 1 1.300000000 512 0 0\n"
+            "aztrace 1 zero 86.7074 input 598.7880 counts after S_ref\n"
+            "conv 2 0 0.925000000 8 0 0\n")
+    halves = model_bench.az_traces(text, [1], "case")
+    assert halves == {1: (86.7074, 598.788)}
+    # the AZ fraction: input half less zero half less the exact count
+    assert halves[1][1] - halves[1][0] - model_bench.exact_counts(1, 1.3) == pytest.approx(0.0806)
+    with pytest.raises(model_bench.Failed):
+        model_bench.az_traces(text, [1, 2], "case")
+    with pytest.raises(model_bench.Failed):
+        model_bench.az_traces(text + "aztrace 1 zero 86.7 input 598.8 counts after S_ref\n", [1], "case")
+    with pytest.raises(model_bench.Failed):
+        model_bench.az_traces("aztrace 1 zero 86.7 input\n", [1], "case")
+
+
+def test_swings_need_every_conversion():
+    text = "swing 1 vout_min 0.397464 V\nswing 2 vout_min 0.416072 V\n"
+    assert model_bench.swings(text, 2, "case") == {1: 0.397464, 2: 0.416072}
+    with pytest.raises(model_bench.Failed):
+        model_bench.swings(text, 3, "case")
+
+
+def test_exact_counts_both_modes():
+    assert model_bench.exact_counts(0, 0.9 + 0.8 * 10.25 / 256) == pytest.approx(10.25)
+    assert model_bench.exact_counts(1, 0.9 + 0.8 * 20.25 / 1024) == pytest.approx(20.25)
+    assert model_bench.ideal_code(1, 1.8) == 1023
