@@ -30,10 +30,11 @@ estimated wire loads between blocks (see "What is not simulated").
 | EN | input | digital | powers the bias, the OTA and the comparator (low opens every switch but S_rst, with no static current) |
 | START | input | digital | starts a conversion (rules below) |
 | MODE | input | digital | 0 for 8 bits, 1 for 10 bits, latched with START |
+| AZ | input | digital | 1 for an auto-zeroed reading (a zero half and an input half), latched with START |
 | CODE[9:0] | output | digital | result, right-aligned (CODE[7:0] at 8 bits) |
 | DONE | output | digital | one-cycle pulse when CODE, OVR and UNR are new |
 | BUSY | output | digital | high from the edge that takes a START to the end of its DONE cycle |
-| OVR, UNR | output | digital | over-range and under-range of the last conversion |
+| OVR, UNR | output | digital | over-range and under-range of the last conversion; both high mark an AZ reading whose zero half failed |
 
 ## Conversion and timing
 
@@ -72,14 +73,53 @@ closes on a falling edge, so the count rounds rather than truncates.
 - OVR is set when count − D ≥ 2^N, or when no trip comes by 2^N·9/8 + D, and CODE is then 2^N − 1.
   UNR is set when the comparator is past its threshold at a count below D (VIN below VCM), and
   CODE is then 0.
-- S_in and S_ref of a mode are never closed together, from any register contents.
+- S_in, S_ref, S_ped and the zero switch are never closed together, in either mode, from any
+  register contents, and S_ped never with S_in's R-side half, so VDDA never reaches VIN, VREFN or
+  VCM.
 
-EN, START and MODE are sampled on the rising edge of CLK. The flow constrains them to arrive up to
+### Auto-zeroed reading (AZ = 1)
+
+An AZ reading is two conversions in one frame, with BUSY high over both and one DONE at the end.
+Each half runs RESET, a pedestal of P cycles in which the mode's resistor integrates VDDA, then
+INTEGRATE and DEINTEGRATE. The zero half integrates VCM through the zero switch, a copy of S_in's
+VIN-side half, and the input half integrates VIN. The code is the difference of the two run-down
+counts, so the offsets of the OTA and the comparator, the comparator's delay, R's lag and the
+fixed part of the S_in edges' charge leave it:
+
+    CODE = N(VIN) − N(VCM)
+
+| phase, each half | cycles | switches closed |
+|---|---|---|
+| RESET | 128 | S_rst |
+| PEDESTAL | P + 1, S_ped closed for P whole cycles between falling edges | S_ped of the mode |
+| INTEGRATE | 2^N | zero half: zero switch and S_in's R-side half; input half: S_in |
+| DEINTEGRATE | to the trip | S_ref of the mode |
+
+P8 = 9 and P10 = 74 cycles, derived in the design notes. The pedestal makes every run-down last
+about P·(VDDA − VCM)/0.8 V counts or more, long enough for R's line to settle and for a negative
+net offset of 6σ to be measured. A frame lasts at most about 1,120 cycles at 8 bits and 3,870 at
+10 bits (after WAKE).
+
+- Flags: a difference below 0 reads 0 with UNR, and 2^N or more reads 2^N − 1 with OVR. The input
+  half times out 2^N·9/8 + D counts after the zero's count, with OVR.
+- A zero count below ZMIN (4 at 8 bits, 52 at 10 bits), or a zero half that has not tripped by ZMAX
+  (21, 127), sets OVR and UNR together with CODE 0, and DONE follows at once without the input
+  half. Neither can occur in a working part at any corner; it marks a reading to be discarded.
+- VDDA must hold between the halves: a change of 1 mV moves the 10-bit code by P10/800 = 0.09
+  count (0.089–0.090 in the model at every corner).
+- Quantisation: each count is rounded at S_ref's falling edge, and the difference of two rounded
+  counts is within one count of the fractional difference, not half. The residue is stated rather
+  than removed.
+- EN low in either half ends the reading as it ends a conversion, with no DONE. A START during the
+  pair is ignored. MODE and AZ may change between readings.
+
+EN, START, MODE and AZ are sampled on the rising edge of CLK. The flow constrains them to arrive up to
 300 ns before that edge, and CODE, DONE, BUSY, OVR and UNR to be valid 300 ns before the next
 rising edge (`flow/invslope_ctrl.sdc`). CMP from the comparator and RST_N enter two-flop
 synchronisers.
 
-The control's clock passes the kit's latch clock gate. It runs while EN is high, and after EN
+The control's clock passes the kit's latch clock gate. CODE, OVR, UNR and the zero's count sit
+behind a second gate that opens only at the end of a run-down. It runs while EN is high, and after EN
 falls for the edge that clears the state; with EN low and the control idle no register is
 clocked. RST_N also opens the gate until its synchroniser has released.
 

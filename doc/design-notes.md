@@ -65,16 +65,38 @@ are sized per use:
   itself. The combined set defines it only in its typical and res-low/cap-low tables, so at ss_cold
   every deck stopped on an undefined parameter (offset_mc, `signoff sim`). Fix: the typical value
   times the corner factor.
-- C_int is 28 cap_mim_m3_1 units of 30 × 28.3 um, because the kit's generator stops at 30 um:
-  48.04 pF at tt, 53.91 pF at cap high and 42.47 pF at cap low (`cint_cap`, schematic), so
-  R8·C_int = 488 us and the swing is 0.42 V at tt. The first cut's four 77.4 um squares (48.11 pF)
+- **R's temperature coefficient.** ngspice drops the kit card's tc1 and tc2 for res_xhigh_po's body
+  (its resistance is a voltage-dependent expression). The lock's corners carry the card's factor
+  `xhigh_tc` (0.99507, 1.17196, 0.86152 at tt, ss_cold, ff_hot), and `invslope_rint` takes it as a
+  subcircuit parameter `tc` (default 1) that scales every strip's length: the integrator and each
+  bench that places the cell pass `tc={xhigh_tc}`. The cell's own netlist keeps tc = 1, so LVS
+  compares the drawn lengths, and `scripts/rint_netlist.tcl` writes the same parameter into the
+  drawn netlist. A length of 1.1 times the drawn one, tried once, failed LVS as it should. The kit's
+  body capacitance scales with the length too, which puts R10's lag about 3.9% high at ss_cold and
+  3.1% low at ff_hot. `rint_tc` holds R8 to the card's formula within 1% at every corner: 10.104,
+  13.686 and 7.436 MΩ (`signoff run signoff/invslope_rint.toml`, extracted; the schematic gives
+  the same digits). With it R10's lag is 5.07, 8.48 and 2.94 us at tt, ss_cold and ff_hot
+  (`model_rsw` in `model_five`, extracted), against 5.10, 6.96 and 3.52 us before.
+- **rint_lag10 missed at ss_cold.** That row holds R10's lag within 2.5–7.5 us at every corner, a
+  band set on netlists without the coefficient. With it the lag at ss_cold is 8.48 us, and the
+  schematic strips alone give 8.39 us, so no layout of these strips meets the band. The lag is
+  R·C_line/6, R is 17% up at −40 C by the card, and C_line is set by minimum-width strips, whose
+  R·C is the least for a given R. Attempt 1 (this work): the coefficient by strip length, 8.48 us.
+  No other attempt was made here; a line with less capacitance (a shield driven at the line's
+  potential) is a new block. The row stays in `signoff/pending`. AZ takes the lag out of the code;
+  without AZ the 10-bit model code at ss_cold reads 3 LSB high (model_code10, limit 4).
+- C_int is 32 cap_mim_m3_1 units of 30 × 28.3 um, because the kit's generator stops at 30 um:
+  54.8 pF at tt by the unit's figure (28 units gave 48.04 pF at tt, 53.91 pF at cap high and
+  42.47 pF at cap low, `cint_cap`, schematic). It went from 28 to 32 units for the AZ reading's
+  swing (Auto-zeroed reading, below). The first cut's four 77.4 um squares (48.11 pF)
   could not be drawn. The kit's first terminal is the top plate. The bottom plate (metal 3, with its
   substrate capacitance) is placed on the OTA output, the low-impedance side, and the top plate on
   SUM.
-- C_int's floor is the swing: a full-scale 8-bit input must leave VOUT at or above 0.25 V at ff,
-  85 C, with R low and its 85 C factor (0.8615, which ngspice drops). That is
-  0.8 V · 256 us / (0.65 V · 8.631 Mohm · 0.8615) = 42.38 pF, the row `cint_swing`, and the array
-  gives 42.47 pF at cap low, 0.2% above it.
+- C_int's floor is the swing: a full-scale reading must leave VOUT at or above 0.25 V at ff, 85 C,
+  with R low and its 85 C factor (0.8615). For the 8-bit conversion that was
+  0.8 V · 256 us / (0.65 V · 8.631 Mohm · 0.8615) = 42.38 pF, which 28 units met by 0.2%. The
+  10-bit AZ reading at 1.9 V adds the pedestal: (0.8 V · 1024 us + 1.0 V · 74 us) /
+  (0.65 V · 34.52 Mohm · 0.8615) = 46.20 pF, the row `cint_swing` now.
 - **res_xhigh_po's body overflowed under mismatch.** In `make mismatch` (adc8_three, 8 samples at
   tt) sample 3 printed "-1.3404e+159, 2 out of range for ^" in one R8 segment's behavioural body
   during the first Newton steps of the operating point. ngspice recovered by gmin stepping and the
@@ -370,6 +392,107 @@ which D10 stays 8.
 - **Lag without the strips' sidewall.** With only the kit model's area capacitance and 2.3 fF of
   joint wire, R10's lag was 1.67 us at tt (R8's 0.10 us); with the sidewall it is 5.03 us (0.31 us).
   A D10 set from the first figure would have left 10-bit codes about 3 counts high in silicon.
+
+## Auto-zeroed reading (AZ pin)
+
+With AZ high at START, one reading is two conversions in one frame: a zero half with VCM at the
+input and an input half with VIN, each after the same pedestal, and the code is the difference of
+their counts. Both counts carry the same fixed delay, the comparator's delay and offset, the OTA's
+offset, R's lag and the S_in edges' fixed charge, so these leave the code:
+
+    CODE = N(VIN) - N(VCM),  each N = P (VDDA - VCM)/Vref + 2^N (vin - Vos)/Vref + d
+
+Each half is RESET (128 cycles), PEDESTAL (P + 1 cycles, S_ped closed for P whole cycles from the
+first falling edge), INTEGRATE (2^N) and DEINTEGRATE. The pedestal integrates VDDA through the
+mode's resistor, so even a zero half runs down for about P counts; VDDA need only hold between the
+halves. The zero half closes the zero switch and S_in's R-side half in place of the VIN-side half,
+on the same edges, so it is the input half with VCM in place of VIN.
+
+### The switch leaf for AZ
+
+| switch | passes | devices | why |
+|---|---|---|---|
+| zero switch (VCM to M8, M10) | VCM | nfet 2/0.25 and lvt pfet 32/4, as the VIN-side half | a copy of the VIN-side half in size, layout and timing, so the halves' edge charges and Ron match |
+| S_in's R-side half | M8 to N8 | unchanged, own controls INR8/INR8B | closed in both halves; the shunt to VCM is on while it is open |
+| S_ped8, S_ped10 (VDDA to N8, N10) | VDDA | regular-Vt pfet 1/0.5 | Vsg = VDDA conducts at every corner (10.8 kΩ at ss_cold); off at Vsg = 0 its channel leaks 0.015 pA at ff, 85 C, against 8 nA with L = 0.15 |
+
+An lvt PMOS would sit at Vsg = 0 when off and leak into R (review Z2). The leaf grew from 2,964 to
+4,082 um² (146.5 × 27.9 um, 24 devices, 29 ports).
+
+### Pedestal and the zero half's bounds
+
+P is derived from two terms, at the worst corner of each:
+
+- The shortest run-down must last at least ten of the line's slowest time constants at ss_cold,
+  with R's coefficient. For a distributed line τ1 = R·C_line/π² = 6·lag/π². R10's lag at ss_cold is
+  8.481 us and R8's 0.510 us (model_rsw in `model_five`, ss_cold, extracted), so 10·τ1 is 51.6
+  counts at 10 bits and 3.1 at 8 bits.
+- The pedestal must cover the most negative net offset at 6σ at VDDA = 1.7 V, where the pedestal's
+  count is P·(1.7 − 0.9)/0.8 = P. The worst corner is ss_cold: mean 0.31 mV, σ 2.93 mV over 30
+  seeds (`signoff sim signoff/invslope.toml offset_mc --corner ss_cold --samples 30`, extracted,
+  C_int of 32 units), so mean − 6σ = −17.3 mV, 22.1 counts at 10 bits and 5.5 at 8 bits.
+
+| term | 8 bits | 10 bits |
+|---|---|---|
+| ten time constants at ss_cold | 3.1 | 51.6 |
+| 6σ of the net offset below the mean, ss_cold | 5.5 | 22.1 |
+| sum | 8.6 | 73.7 |
+| P | 9 | 74 |
+| ZMIN (ten time constants, rounded up) | 4 | 52 |
+| ZMAX (1.25·P at 1.9 V + 6σ above the mean + lag + delay + 2) | 21 | 127 |
+
+A zero count below ZMIN means a run-down shorter than ten time constants, and a zero half that
+reaches ZMAX has not tripped within its longest expected count; either flags the reading (OVR and
+UNR both high, CODE 0) and ends the frame without the input half. The input half counts from minus
+the zero's count, so its register holds the difference itself. Its time-out is 2^N·9/8 + D counts
+after the zero's count, so its run-down limit grows by the zero's count, at most ZMAX = 127 at 10
+bits, and the 12-bit counter holds the longest run-down, 127 + 1152 + 8 = 1287 counts.
+
+The pedestal adds P/800 of a count per mV of VDDA change between the halves at 10 bits: the model
+gives 0.0895, 0.0899 and 0.0892 count/mV at tt, ss_cold and ff_hot (`model_five`, a 50 mV step at
+the zero half's end).
+
+### Quantisation
+
+The difference of two rounded counts errs by up to one count, set by where the zero's fraction
+falls. We state that residue rather than time both run-downs to half a cycle: the code is within
+one count of the fractional difference. `adc8_az` and `adc10_az` judge the cancellation itself in
+fractional counts: the input half's trip time after its S_ref edge less the zero half's, less the
+ideal, at inputs a quarter LSB above a code centre (10.25 and 20.25 LSB).
+
+### Swing and C_int
+
+With R's coefficient R10 is 29.7 MΩ at ff_hot, and a full-scale 10-bit AZ reading at 1.9 V
+integrates 0.8 V for 1024 us plus 1.0 V for 74 us. With the 28 units of 47.96 pF (42.5 pF at
+ff_hot, schematic) VOUT would have ended near 0.19 V by hand, below the 0.25 V at which the OTA's
+gain and the loop are judged. C_int is resized by whole units to 32 (4 × 8, 54.8 pF at tt,
+schematic): 31 would do by hand (0.26 V), and 32 fills the array's eighth row. The row
+`cint_swing` takes the new floor, 46.20 pF. The over-range margin is unchanged: inputs from full
+scale to 9/8 FS read OVR and may end lower, as before AZ.
+
+- k = R8·C_int/T1 rises with C_int by 32/28. The offset sigma at ss_cold is 2.93 mV over 30 seeds
+  against the 3 mV row (`offset_sigma_corners`). Scaled by k alone, 33 units would put it near
+  3.0 mV, so the array is not made larger.
+- The model's VOUT at the end of INTEGRATE at ff_hot (`model_five`, extracted): 0.295 V for a
+  10-bit conversion without AZ at 9/8 FS, 0.248 V for an AZ reading at 9/8 FS.
+
+### Failures
+
+- **Logic power 3.57 uW of 3.6.** The AZ registers and the result registers' own clock gate made
+  CTS balance two clock trees with two bufinv_16 dummy loads (265 nW each) and two delay buffers
+  (53 nW each). Fix: CTS without dummy loads or insertion delay (`flow/config.mk`), 2.71 uW.
+- **Standby 0.248 uW.** The result registers' gate was clocked from CLK, so its latch toggled in
+  standby. Fix: it runs from the main gate's clock, 0.028 uW.
+- **The gate-level power dump stopped with `$dumpoff`.** The VCD then ran on past the dump, and
+  the AZ readings that followed it changed the power figure. Fix: the gate-level AZ readings run
+  before the dump starts.
+- **The model did not compile once the defaults file lacked the zero half's charges.** Fix: the
+  defaults are written from the block runs' own lines of the tt run, which come before the model.
+- **The SDC named no AZ input and no new phase output.** The flow's timing step rejected the
+  unconstrained ports. Fix: AZ joins the host inputs, and every S_ output the phase outputs'
+  20 ns bound.
+- **The pedestal gate's N8 via** sat 0.275 um from the reference NMOS's (via.2). Fix: the two share
+  one via on the N8 stub.
 
 ## Real-number model (model/invslope_model.sv, scripts/model_bench.py)
 
@@ -795,6 +918,12 @@ on a scratch copy lowered it to 12.5 dB, so Rz has little room upward. No circui
   keeps the previous case's vector, so each loop gain's length is checked and any error quits.
 
 ## Offset referred at the corner (benches/offset_mc.sp)
+
+Since R carries its own temperature coefficient (Integrating R and C), `offset_mc` no longer
+applies one: k is R8·C_int/T1 as measured. Its old factor used the corner's sheet resistance rather
+than the card's rs = 2000, so k moved from 3.02 to 3.00 at ss_cold and from 1.31 to 1.30 at ff_hot
+with the change; with C_int at 32 units k is 2.27, 3.43 and 1.48, and the sigma 1.94, 2.93 and
+1.33 mV (`signoff sim signoff/invslope.toml offset_mc --corner X --samples 30`, extracted).
 
 The comparator's trip offset Vc enters the code as k·Vc, k = R·C_int/T1. `offset_mc` used
 k = 1.9, R8·C_int/T1 at tt, at every corner. It now measures R8 (chord over ±0.8 V) and C_int
