@@ -3,8 +3,9 @@ Design review table
 
 Each finding of the plan's design review (R1–R11), of the second reading of the plan (S1–S3), of
 the review of the first whole converter (L1–L4), of the review of the plan for the drawn core
-(D1–D5), of the review of the signed-off converter (B1–B8) and of the review of the plan for the
-other leaves (P1–P5) is listed with its failing case, its severity, the fix or the reason for none,
+(D1–D5), of the review of the signed-off converter (B1–B8), of the review of the plan for the
+other leaves (P1–P5), of the review of the figures made true (C1–C7) and of the review of the plan
+for stage 5 (Z1–Z5) is listed with its failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. The sign-off configurations are ``signoff/invslope.toml`` (kind models, every
 locked row) and one configuration of kind analog for each drawn leaf (``invslope_ota``,
 ``invslope_cmp``, ``invslope_bias``, ``invslope_sw``, ``invslope_rint``, ``invslope_cint``), all run by
@@ -273,3 +274,89 @@ Review of the plan for the other leaves
      - moderate
      - DC closed by a large inductor, VOUT at VCM and at 0.25 V
      - ``loop_gain``: the inductor is 1e18 H, because with ``ota_ac``'s 1e12 H it resonated with C_int at 23 mHz and gave a false unity crossing (89.7 deg at 17 mHz)
+
+Review of the figures made true (stage 4a landed)
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - C1
+     - R's temperature coefficient reached only ``offset_mc``'s k; every converter, model and loop run kept room-temperature R
+     - serious
+     - the lock's ``xhigh_tc`` scales every strip's length through the cell's parameter ``tc`` (default 1, so the cell's own netlist matches its layout), in ``spice/rint.spice`` and in the drawn netlist that ``scripts/rint_netlist.tcl`` writes; ``offset_mc`` drops its own factor; D8, D10 and the rows rerun
+     - ``rint_tc`` (``invslope_rint.toml``): R8 10.104, 13.686, 7.436 MΩ against the card's 10.104, 13.686, 7.436 MΩ at 27, −40, 85 C, extracted and schematic alike; LVS matches, and fails with the length 1.1 times the drawn one. R10's lag 5.07, 8.48, 2.94 us (5.10, 6.96, 3.52 before). D8 2.85, 3.17, 2.65 and D10 7.66, 11.14, 5.47 counts at tt, ss_cold, ff_hot by the same sum (the RTL keeps 3 and 8, derived at tt). ``model_code10`` 0, 3, 3 LSB (0, 2, 2 before), ``model_agreement`` 0, 0, 0 LSB, ``code8_corners`` codes unchanged, with C_int of 28 units. ``rint_lag10`` is missed at ss_cold (8.48 us against 7.5 us) and stands in ``signoff/pending``
+   * - C2
+     - the bottom of the 10-bit range: a run-down shorter than a few lags misses part of R's lag, and a negative net offset cannot be measured
+     - serious
+     - the AZ reading (stage 5a)
+     - see Z1–Z5 below and ``adc10_az``, ``adc10_bottom``
+   * - C3
+     - ``model_qsw`` and ``model_rsw`` drove integrators with no comparator on VOUT and SUM
+     - minor
+     - each integrator's VOUT and SUM loaded by the comparator, its bias feed and its buffer, as in ``loop_gain``
+     - the model's charges and lags from those benches (``model_five``); the 8-bit figures moved by under 1%
+   * - C4
+     - the model's defaults were typed by hand from tt block runs
+     - minor
+     - ``scripts/model_defaults.py`` writes ``model/invslope_model_defaults.svh`` from a tt ``model_five`` log, whose first line names the script and the run
+     - ``tests/test_model_defaults.py`` reruns it on ``tests/cases/model_five_tt.log`` and compares; a missing, doubled, unknown or non-numeric value, or a log not at tt, fails
+   * - C5
+     - ``spice/rint.spice``'s joint capacitors were typed by a script that was not committed
+     - minor
+     - the capacitors left the file with the drawing; its 40 strips are kept by hand
+     - the drawn netlist's sidewall is written by the committed ``scripts/rint_netlist.tcl`` (``tests/test_rint_netlist.py``)
+   * - C6
+     - ``loop_gain``, ``model_qsw`` and ``model_rsw`` each held a copy of the integrator's wiring
+     - minor
+     - ``model_qsw`` and ``model_rsw`` place ``invslope_integrator`` itself; ``loop_gain`` keeps its copy for the probe's split
+     - ``tests/test_wiring_copies.py`` compares ``loop_gain``'s copy device by device with ``spice/integrator.spice``, OA taken as part of VOUT, and fails on a changed size, a swapped node, another model, a dropped ``tc``, a deleted line or the probe bypassed
+   * - C7
+     - WAKE and RESET of 128 cycles each have no derivation, and the comparator is on through RESET and INTEGRATE
+     - moderate
+     - stage 5b
+     - not yet built
+
+Review of the plan for stage 5
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - Z1
+     - N10 floats through every 8-bit conversion and N8 through every 10-bit one, which a shorter WAKE and RESET would expose
+     - serious
+     - hold N8 and N10 at VCM in WAKE and RESET (stage 5b); RESET stays 128 cycles here
+     - not yet built
+   * - Z2
+     - a pedestal gate with an lvt PMOS sits at Vsg = 0 when off and leaks into R
+     - serious
+     - S_ped8 and S_ped10 are regular-Vt PMOS (1/0.5)
+     - ``sum_leak`` with both gates off: 0.006, 0.006, 5.3 pA at each corner's supply and 0.007, 0.006, 5.3 pA at 1.7 V (limit 20), extracted leaf; the gate alone leaks 0.015 pA at ff, 85 C
+   * - Z3
+     - a zero half fed through the T-switch's shunt sees 0.4–1.8 MΩ and other edges than the input half
+     - moderate
+     - a zero switch from VCM to each T-switch's middle, a copy of the VIN-side half, with the VIN-side and R-side halves on controls of their own; ``model_qsw`` measures the zero half's charge
+     - ``tg_ron``: zero switch with the R-side half 10.1, 64.3, 4.8 kΩ over 0.85–0.95 V (limit 100); ``model_qsw``: Q_ZEND8 −17.8 fC and Q_ZEND10 −4.3 fC at tt; ``adc8_az`` and ``adc10_az`` (below)
+   * - Z4
+     - the ×4 range leaves S_in8's Ron, N8's float and the R10:R8 match in the code
+     - serious
+     - stage 5c
+     - not yet built
+   * - Z5
+     - the difference of two rounded counts errs by up to one count
+     - moderate
+     - the residue is stated (datasheet); the cancellation is judged in fractional counts at inputs a quarter LSB from a code centre
+     - ``adc8_az`` at 10.25 LSB: code 10 and frac_counts 0.060, 0.033, 0.016 at tt, ss_cold, ff_hot (``signoff sim``, extracted); ``adc10_az`` at 20.25 LSB (below)
