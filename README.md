@@ -3,7 +3,9 @@
 invslope is a dual-slope integrating ADC IP for the slow housekeeping inputs (battery, thermistor,
 bridge sensors) of a battery-powered microcontroller, on SKY130 (sky130A). From a 1 MHz clock it
 converts at 8 bits at about 1.5 kS/s or 10 bits at about 430 S/s (MODE pin), drawing at most 12 uA
-from 1.8 V with its logic. Input span: 0 to 0.8 V above a 0.9 V common mode, against a reference
+from 1.8 V with its logic. With the AZ pin high a reading is a zero half and an input half, each
+after the same pedestal, and their difference takes the offsets, the comparator's delay and R's lag
+out of the code at every corner. Input span: 0 to 0.8 V above a 0.9 V common mode, against a reference
 0.8 V below it.
 
 The integrator OTA's PMOS input pair is sized for flicker. A conversion integrates for hundreds of
@@ -21,12 +23,14 @@ OpenROAD flow (`flow/`).
 ## Block diagram
 
 ```
- VIN   ──[S_in8 ]──┐               ┌──[S_in10 ]── VIN      S_in: T-switch (2 TGs, shunt to VCM)
- VREFN ──[S_ref8]──┴─ N8       N10 ─┴──[S_ref10]── VREFN
+ VIN   ──[S_in8 ]──┐               ┌──[S_in10 ]── VIN      S_in: T-switch (2 TGs, shunt to VCM),
+ VCM   ──[zero  ]──┤               ├──[zero   ]── VCM        the zero switch a copy of its VIN half
+ VREFN ──[S_ref8]──┤               ├──[S_ref10]── VREFN
+ VDDA  ──[S_ped8]──┴─ N8       N10 ─┴──[S_ped10]── VDDA     S_ped: regular-Vt PMOS
                       │         │
                      R8      R10 = 4·R8          res_xhigh_po w 0.35: 8 and 32 equal 1.27 Mohm units
                       └────┬────┘
-                          SUM ───┬──── C_int 48 pF (28 MIM) ───┐
+                          SUM ───┬──── C_int 55 pF (32 MIM) ───┐
                            │     └──── S_rst ──────────────────┤
                            └──(−)                               │
                  VCM ─────────(+) OTA (lvt PMOS pair 200/5) ── VOUT ──(+) CMP ── buf ──► CMP_OUT

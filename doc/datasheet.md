@@ -23,7 +23,7 @@ estimated wire loads between blocks (see "What is not simulated").
 | VDDA, VSSA | supply | analog | 1.7–1.9 V for the bias, OTA, comparator and switch drivers |
 | VDDD, VSSD | supply | digital | 1.7–1.9 V for the control logic |
 | VIN | input | analog | VCM + 0 to 0.8 V, drawing up to 80 nA while S_in is closed (INTEGRATE) |
-| VCM | input | analog | 0.9 V common mode to the OTA's (+) input only, with no DC load |
+| VCM | input | analog | 0.9 V common mode to the OTA's (+) input and, in an AZ zero half, through the zero switch to R; otherwise only switch leakage |
 | VREFN | input | analog | VCM − 0.8 V = 0.1 V, the reference below VCM, sinking up to 80 nA in DEINTEGRATE |
 | CLK | input | digital | 1 MHz |
 | RST_N | input | digital | asynchronous assert, release synchronised to CLK |
@@ -306,10 +306,12 @@ picture and needs matplotlib (`python3 -m pip install matplotlib`).
 
 ## What is not simulated
 
-- res_xhigh_po's temperature coefficient: ngspice drops it, so R8 and R10 keep their room
-  temperature value at −40 C and 85 C in every simulation (about −2.5e-3/K in silicon). The code
-  does not depend on R, but the integrator's swing and R's lag do: 0.27–0.65 V over temperature
-  instead of the simulated 0.42 V. Only `offset_mc`'s k applies the kit's coefficients, by formula.
+- res_xhigh_po's temperature coefficient is applied by scaling each strip's length by the kit
+  card's factor at the corner's temperature (ngspice drops the card's coefficients). The kit's body
+  capacitance scales with the length too, so R10's lag is about 3.9% high at ss_cold and 3.1% low
+  at ff_hot.
+- The leakage of an off zero switch into VCM, and so the load it puts on VIN and VCM while the
+  input half integrates 1.7 V, was not measured; it does not reach SUM.
 - R's distributed lag in the model is first order. It has the line's delay R·Cd/6 once settled,
   but delivers charge sooner in the first few lags, so at the lowest 10-bit codes (below about 5)
   the model reads up to 2 codes lower than the fixed delay implies; a uniform RC line would read

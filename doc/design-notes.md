@@ -876,7 +876,13 @@ Comparator.
   its `layout` key, and went in the same commit; `tg_pmos_regular` patched `spice/tg.spice`, which
   the switch leaf replaced, so the patch could no longer apply.
 - `ovr_raw_count` (logic): over-range tested on the raw count (review case S1). Caught by
-  `logic_tb`: six failures on a patched copy (codes 2^N-2 and 2^N-1 read OVR in both modes).
+  `logic_tb`: six failures on a patched copy (codes 2^N-2 and 2^N-1 read OVR in both modes). It
+  was rewritten for the AZ control's result register, where the test now reads the count less D.
+- `az_zero_not_subtracted` (logic): the input half of an AZ reading counts its run-down from zero
+  instead of from minus the zero's count. Caught by `logic_tb`: 23 failures on a patched copy.
+- With the AZ ports, `integrator_in8_crossed` crosses both of S_in8's pairs (the VIN-side half's
+  and the R-side half's), since crossing one alone no longer joins VIN to N8 while S_in8 is off; on a
+  patched copy `model_five` at tt gave `model_code8` 246 LSB.
 
 ## Integrator loop (benches/loop_gain.sp)
 
@@ -1035,3 +1041,12 @@ targets, not sign-off runs.
   as the others do, with the same check that its core runs at the operating point. Leakage into
   SUM at ff_hot 3.100 → 3.097 pA, and 3.101 → 3.098 pA at 1.7 V (`signoff sim
   signoff/invslope.toml sum_leak`, schematic switches and R, extracted OTA).
+- **AZ benches.** `adc8_az` and `adc10_az` each convert one AZ reading at a quarter LSB above a
+  code centre in the bottom sixteenth of the range (10.25 and 20.25 LSB) and print `err_lsb`, the
+  code less the input in LSB, and `frac_counts`, the input half's trip time after its S_ref edge
+  less the zero half's, less the input in counts. The trip is the buffered comparator output's
+  first rise after each S_ref edge. `adc10_bottom` converts 4.25 LSB at 10 bits without AZ, and
+  `adc10_bottom_az` (in `make mismatch` only) the same input with AZ. A larger step limit did not
+  pay: `adc8_az` at tt took 310 and 309 s with `.tran` steps of 0.5 and 1 us, two runs side by
+  side, against 341 s with the 0.2 us step among six runs, since the clock's edges set the steps;
+  frac_counts moved from 0.065 to 0.061 counts. The decks keep 0.2 us.
