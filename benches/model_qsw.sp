@@ -82,34 +82,6 @@ XI10 vdda 0 vi10 vr10 vc10 ib10 benb vo10 sm10
 + lo hi lo hi lo hi lo hi hi
 + inp inbp inp inbp lo hi refp refbp hi rstp rstbp invslope_integrator
 
-* The zero half's edges: the same two integrators with the zero switch in place of S_in's VIN-side
-* half (VCM at the T-switch's middle), measured in the first pass only (VIN at 0.925 V).
-Rvz8 vis vz8 1k
-Rvcz8 vcms vcz8 1k
-Rvrz8 vrs8 vrz8 1k
-XBZ8 vdda 0 ben benb ibz8 bcz8 invslope_bias
-XKZ8 vdda 0 voz8 smz8 kz8 bcz8 benb invslope_cmp
-XKBZ8 kz8 0 0 vdda vdda kbz8 sky130_fd_sc_hd__buf_1
-Cwkz8a bcz8 0 20f
-Cwkz8b kz8 0 20f
-Cwkz8c kbz8 0 20f
-XZ8 vdda 0 vz8 vrz8 vcz8 ibz8 benb voz8 smz8
-+ lo hi inp inbp inp inbp refp refbp hi
-+ lo hi lo hi lo hi lo hi hi rstp rstbp invslope_integrator
-
-Rvz10 vis vz10 1k
-Rvcz10 vcms vcz10 1k
-Rvrz10 vrs8 vrz10 1k
-XBZ10 vdda 0 ben benb ibz10 bcz10 invslope_bias
-XKZ10 vdda 0 voz10 smz10 kz10 bcz10 benb invslope_cmp
-XKBZ10 kz10 0 0 vdda vdda kbz10 sky130_fd_sc_hd__buf_1
-Cwkz10a bcz10 0 20f
-Cwkz10b kz10 0 20f
-Cwkz10c kbz10 0 20f
-XZ10 vdda 0 vz10 vrz10 vcz10 ibz10 benb voz10 smz10
-+ lo hi lo hi lo hi lo hi hi
-+ lo hi inp inbp inp inbp refp refbp hi rstp rstbp invslope_integrator
-
 .control
 set num_threads=1
 op
@@ -162,31 +134,6 @@ foreach k 1 2 3
     let qe = $cf * (xd - xb - s1*(0.1e-6 + tl) - s2*(39.5e-6 - tl))
     echo "q_start{$m}_at_{$lvl} = $&qs"
     echo "q_end{$m}_at_{$lvl} = $&qe"
-  end
-  if $k = 1
-    foreach m 8 10
-      if $m = 8
-        let x = v(voz8) - v(smz8)
-        let tl = $w8
-      else
-        let x = v(voz10) - v(smz10)
-        let tl = $w10
-      end
-      meas tran za{$m} find x at=40u
-      meas tran zb{$m} find x at=59.9u
-      meas tran zc{$m} find x at=85u
-      meas tran zd{$m} find x at=100u
-      let xa = za{$m}
-      let xb = zb{$m}
-      let xc = zc{$m}
-      let xd = zd{$m}
-      let s1 = (xb - xa)/19.9e-6
-      let s2 = (xd - xc)/15e-6
-      let qs = $cf * (xa - s1*(30e-6 - tl))
-      let qe = $cf * (xd - xb - s1*(0.1e-6 + tl) - s2*(39.5e-6 - tl))
-      echo "q_zstart{$m} = $&qs"
-      echo "q_zend{$m} = $&qe"
-    end
   end
 end
 .endc

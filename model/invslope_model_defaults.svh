@@ -38,24 +38,24 @@
 
     // charge onto C_int as V(VOUT) - V(SUM) at the start and the end of INTEGRATE beyond R's
     // current and its lag (switch charge, feedthrough, N8/N10's node), at VIN = 0.925, 1.3, 1.675 V
-    parameter real Q_START8_0V925  = 4.75754e-15,
-    parameter real Q_START8_1V3    = 8.51273e-15,
-    parameter real Q_START8_1V675  = 1.24861e-14,
-    parameter real Q_END8_0V925    = -2.19078e-14,
-    parameter real Q_END8_1V3      = -4.34833e-14,
-    parameter real Q_END8_1V675    = -5.37865e-14,
-    parameter real Q_START10_0V925 = 4.38802e-15,
-    parameter real Q_START10_1V3   = 5.21486e-15,
-    parameter real Q_START10_1V675 = 5.99306e-15,
-    parameter real Q_END10_0V925   = -5.42779e-15,
-    parameter real Q_END10_1V3     = -1.14303e-14,
-    parameter real Q_END10_1V675   = -1.43499e-14,
+    parameter real Q_START8_0V925  = 4.68983e-15,
+    parameter real Q_START8_1V3    = 8.23231e-15,
+    parameter real Q_START8_1V675  = 1.20768e-14,
+    parameter real Q_END8_0V925    = -2.83551e-14,
+    parameter real Q_END8_1V3      = -4.63476e-14,
+    parameter real Q_END8_1V675    = -5.46192e-14,
+    parameter real Q_START10_0V925 = 4.37105e-15,
+    parameter real Q_START10_1V3   = 5.14483e-15,
+    parameter real Q_START10_1V675 = 5.89069e-15,
+    parameter real Q_END10_0V925   = -7.04861e-15,
+    parameter real Q_END10_1V3     = -1.21416e-14,
+    parameter real Q_END10_1V675   = -1.45702e-14,
 
     // the same for the zero half (zero switch and R-side half, VCM at the input)
-    parameter real Q_ZSTART8  = 4.47341e-15,
-    parameter real Q_ZEND8    = -1.77831e-14,
-    parameter real Q_ZSTART10 = 4.31315e-15,
-    parameter real Q_ZEND10   = -4.33517e-15,
+    parameter real Q_ZSTART8  = 4.42417e-15,
+    parameter real Q_ZEND8    = -2.37844e-14,
+    parameter real Q_ZSTART10 = 4.30077e-15,
+    parameter real Q_ZEND10   = -5.84429e-15,
 
     // comparator
     parameter real VOS_CMP = 1.3e-05,

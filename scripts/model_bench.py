@@ -119,6 +119,10 @@ def block_parameters(folder, header, netlist):
     off, _ = run_deck("offset", "benches/offset_mc.sp", folder, header, netlist)
     cmp, _ = run_deck("cmp_delay", "benches/cmp_delay.sp", folder, header, netlist)
     qsw, _ = run_deck("model_qsw", "benches/model_qsw.sp", folder, header, netlist)
+    qsz, _ = run_deck("model_qsz", "benches/model_qsz.sp", folder, header, netlist)
+    if set(qsw) & set(qsz):
+        raise Failed(f"model_qsw and model_qsz both print {sorted(set(qsw) & set(qsz))}")
+    qsw.update(qsz)
     slopes = (deck_param("benches/cmp_delay.sp", "s8"), deck_param("benches/cmp_delay.sp", "s10"))
     return parameters(float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP")), ota, rsw, off, cmp, slopes,
                       qsw)
@@ -203,9 +207,10 @@ def worst_difference(codes, reference):
     return max(abs(a - b) for a, b in zip(codes, reference))
 
 
-def az_traces(text, numbers, source):
+def az_traces(text, numbers, source, others=()):
     """The zero and input halves' trip times after S_ref of the AZ conversions numbered: {k: (zero,
-    input)}. A missing, doubled or unparsed line fails."""
+    input)}. A missing, doubled or unparsed line fails, and so does a line for a conversion in
+    neither numbers nor others (AZ conversions that may time out in their input half)."""
     found = {}
     for line in text.split("\n"):
         if not line.startswith("aztrace"):
@@ -217,9 +222,9 @@ def az_traces(text, numbers, source):
         if k in found:
             raise Failed(f"{source}: conversion {k} AZ-traced twice")
         found[k] = (float(match[2]), float(match[3]))
-    if sorted(found) != sorted(numbers):
+    if not set(numbers) <= set(found) or not set(found) <= set(numbers) | set(others):
         raise Failed(f"{source}: AZ traces for conversions {sorted(found)}, expected {sorted(numbers)}")
-    return found
+    return {k: found[k] for k in numbers}
 
 
 def swings(text, count, source):
@@ -264,12 +269,55 @@ def run_model(folder, params, inputs, name, trace=True):
     return codes, log
 
 
+def sibling(folder, bench, name):
+    """The file name of bench's run at this corner in the same sign-off run, or None."""
+    other = folder.parent.parent / bench / folder.name / name
+    return other if other.is_file() else None
+
+
+MODEL_BENCHES = ("model_vs_tr", "model_five", "model_ramp")
+
+
+def shared_parameters(folder):
+    """(parameters, file) that another model bench's block runs gave at this corner in the same
+    sign-off run, or None when none has written them yet (then the block runs are made here). A
+    file that does not read whole is passed over."""
+    for bench in MODEL_BENCHES:
+        path = sibling(folder, bench, "model_params.txt")
+        if not path or bench == folder.parent.name:
+            continue
+        params = {}
+        for line in path.read_text().split("\n"):
+            words = line.split()
+            if len(words) == 2:
+                try:
+                    params[words[0]] = float(words[1])
+                except ValueError:
+                    break
+            elif words:
+                break
+        else:
+            if "EN_OTA" in params and all(math.isfinite(v) for v in params.values()):
+                return params, path
+    return None
+
+
 def transistor_codes(folder, header, netlist):
-    """adc8_three on transistors at this corner: its three codes and its log."""
+    """adc8_three on transistors at this corner: its three codes and its log. The sign-off's own
+    adc8_three run at this corner is read when it has finished with its codes and three traces, to
+    avoid simulating the same deck twice; otherwise the deck is run here."""
     if not (ROOT / "build/cosim/invslope_cosim.vvp").exists():
         raise Failed("build/cosim/invslope_cosim.vvp is missing: run make cosim")
-    values, output = run_deck("adc8_three", "benches/adc8_three.sp", folder, header, netlist)
+    shared = sibling(folder, "adc8_three", "run.log")
+    output = shared.read_text(errors="replace") if shared else ""
     match = re.search(r"(?m)^codes\s+(\S+)\s+(\S+)\s+(\S+)", output)
+    clean = not any(ERROR.search(line) for line in output.split("\n"))
+    if match and clean and len(TRACE.findall(output)) == len(THREE):
+        print(f"transistor run: {shared}")
+    else:
+        values, output = run_deck("adc8_three", "benches/adc8_three.sp", folder, header, netlist)
+        match = re.search(r"(?m)^codes\s+(\S+)\s+(\S+)\s+(\S+)", output)
+        print("transistor run: its own")
     if not match:
         raise Failed("the transistor run printed no codes")
     return [round(float(x)) for x in match.groups()], output
@@ -278,7 +326,15 @@ def transistor_codes(folder, header, netlist):
 def main(which):
     folder = Path(env("SIGNOFF_DIR"))
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    params = block_parameters(folder, header, netlist)
+    # A model bench takes the parameters another one made at the same corner in this sign-off run
+    # (the same block runs on the same netlists), to avoid running the block decks three times.
+    shared = shared_parameters(folder)
+    if shared is None:
+        params = block_parameters(folder, header, netlist)
+        print("block runs: their own")
+    else:
+        params, path = shared
+        print(f"block runs: {path}")
     (folder / "model_params.txt").write_text("".join(f"{k} {v!r}\n" for k, v in params.items()))
     for key, value in params.items():
         print(f"param {key} {value:.6g}")
@@ -290,9 +346,13 @@ def main(which):
         step = [(1, 1.3, 1, VDDA_STEP), (0, VCM + 0.9, 1, 0.0), (1, VCM + 0.9, 1, 0.0), (1, VCM + 0.9),
                 (0, VCM + 0.8, 1, 0.0), (1, VCM + 0.8, 1, 0.0)]
         inputs = plain + az + step
+        m_plain = len(plain)
         codes, log = run_model(folder, params, inputs, "five")
         text = log.read_text(errors="replace")
-        halves = az_traces(text, [i + 1 for i, x in enumerate(inputs) if len(x) > 2], "model")
+        # the readings above full scale are there for the swing; their input half may time out
+        traced = list(range(m_plain + 1, m_plain + len(az) + 2))
+        halves = az_traces(text, traced, "model",
+                           [i + 1 for i, x in enumerate(inputs) if len(x) > 2 and i + 1 not in traced])
         low = swings(text, len(inputs), "model")
         ideal = [ideal_code(i[0], i[1]) for i in inputs]
         n, m = len(FIVE), len(plain)

@@ -1,7 +1,7 @@
 """Tests of the figures and parameters that scripts/model_bench.py takes from block runs.
 
-tests/cases/model_ota_tt.log, model_rsw_tt.log and model_qsw_tt.log are the logs of model_ota,
-model_rsw and model_qsw from `signoff sim signoff/invslope.toml model_five --corner tt`;
+tests/cases/model_ota_tt.log, model_rsw_tt.log, model_qsw_tt.log and model_qsz_tt.log are the logs
+of model_ota, model_rsw, model_qsw and model_qsz from `signoff sim signoff/invslope.toml model_five --corner tt`;
 model_ota_failed.log is the first with its ugf_hz line replaced by a failed measure, and
 model_ota_twice.log with one figure printed twice.
 """
@@ -28,6 +28,7 @@ def blocks():
     off = {"vos_ota_mv": 2.0, "vc_cmp_mv": 0.11}
     cmp = {"delay8_us": 0.55, "delay10_us": 0.60}
     qsw = model_bench.read_figures(case("model_qsw_tt.log"), "model_qsw")
+    qsw.update(model_bench.read_figures(case("model_qsz_tt.log"), "model_qsz"))
     return ota, rsw, off, cmp, qsw
 
 
@@ -158,6 +159,10 @@ def test_az_traces_known_answer_and_bad_lines():
         model_bench.az_traces(text + "aztrace 1 zero 86.7 input 598.8 counts after S_ref\n", [1], "case")
     with pytest.raises(model_bench.Failed):
         model_bench.az_traces("aztrace 1 zero 86.7 input\n", [1], "case")
+    # a reading that may time out may go without its line, and no other may add one
+    assert model_bench.az_traces(text, [1], "case", [2]) == {1: (86.7074, 598.788)}
+    with pytest.raises(model_bench.Failed):
+        model_bench.az_traces(text + "aztrace 3 zero 1 input 2 counts after S_ref\n", [1], "case", [2])
 
 
 def test_swings_need_every_conversion():
@@ -171,3 +176,23 @@ def test_exact_counts_both_modes():
     assert model_bench.exact_counts(0, 0.9 + 0.8 * 10.25 / 256) == pytest.approx(10.25)
     assert model_bench.exact_counts(1, 0.9 + 0.8 * 20.25 / 1024) == pytest.approx(20.25)
     assert model_bench.ideal_code(1, 1.8) == 1023
+
+
+def test_shared_runs_are_read_only_when_complete(tmp_path):
+    folder = tmp_path / "spec" / "model_vs_tr" / "tt"
+    folder.mkdir(parents=True)
+    assert model_bench.shared_parameters(folder) is None
+    five = tmp_path / "spec" / "model_five" / "tt"
+    five.mkdir(parents=True)
+    # a file cut short (no EN_OTA, the last parameter) or garbled is passed over
+    (five / "model_params.txt").write_text("R8 10104500.0\nC_INT 5.74051e-11\n")
+    assert model_bench.shared_parameters(folder) is None
+    (five / "model_params.txt").write_text("R8 10104500.0\nC_INT x\nEN_OTA 5.4e-08\n")
+    assert model_bench.shared_parameters(folder) is None
+    (five / "model_params.txt").write_text("R8 10104500.0\nC_INT 5.74051e-11\nEN_OTA 5.4e-08\n")
+    params, path = model_bench.shared_parameters(folder)
+    assert params == {"R8": 10104500.0, "C_INT": 5.74051e-11, "EN_OTA": 5.4e-08}
+    assert path == five / "model_params.txt"
+    # another corner's run is not this corner's, and a bench never reads its own file
+    assert model_bench.shared_parameters(tmp_path / "spec" / "model_vs_tr" / "ss_cold") is None
+    assert model_bench.shared_parameters(five) is None
