@@ -103,7 +103,7 @@ module invslope_model_run #(
       $display("trace %0d cross %.4f trip %.4f counts after S_ref, VOUT-SUM %.6f %.6f V, VOUT %.6f %.6f V",
                k, (t_cross - t_ref) / (2.0 * HALF_PERIOD),
                (t_trip - t_ref) / (2.0 * HALF_PERIOD), dv_int, dv_ref, vout_int, vout_ref);
-    $display("swing %0d vout_min %.6f V", k, vout_low);
+    if ($test$plusargs("trace")) $display("swing %0d vout_min %.6f V", k, vout_low);
     if (az && tripped)
       $display("aztrace %0d zero %.4f input %.4f counts after S_ref", k, t_zero / (2.0 * HALF_PERIOD),
                (t_trip - t_ref) / (2.0 * HALF_PERIOD));
