@@ -349,7 +349,7 @@ Review of the plan for stage 5
      - a zero half fed through the T-switch's shunt sees 0.4–1.8 MΩ and other edges than the input half
      - moderate
      - a zero switch from VCM to each T-switch's middle, a copy of the VIN-side half, with the VIN-side and R-side halves on controls of their own; ``model_qsw`` measures the zero half's charge
-     - ``tg_ron``: zero switch with the R-side half 10.1, 64.3, 4.8 kΩ over 0.85–0.95 V (limit 100); ``model_qsw``: Q_ZEND8 −17.8 fC and Q_ZEND10 −4.3 fC at tt; ``adc8_az`` and ``adc10_az`` (below)
+     - ``tg_ron``: zero switch with the R-side half 10.1, 64.3, 4.8 kΩ over 0.85–0.95 V (limit 100); ``model_qsz`` (the zero half's own deck): Q_ZEND8 −23.8 fC and Q_ZEND10 −5.8 fC at tt, against −28.4 and −7.5 fC for the input half at 0.925 V (``model_qsw``), extracted; ``adc8_az`` and ``adc10_az`` (below)
    * - Z4
      - the ×4 range leaves S_in8's Ron, N8's float and the R10:R8 match in the code
      - serious

@@ -493,6 +493,19 @@ scale to 9/8 FS read OVR and may end lower, as before AZ.
   20 ns bound.
 - **The pedestal gate's N8 via** sat 0.275 um from the reference NMOS's (via.2). Fix: the two share
   one via on the N8 stub.
+- **The zero half's integrators on model_qsw's drivers.** Placed in model_qsw beside the input
+  half's, they doubled the load on the shared phase drivers and slowed every edge: Q_END8 at
+  0.925 V read −21.9 fC and Q_ZEND8 −17.8 fC (tt, extracted), against −28.4 and −23.8 fC with each
+  pair on drivers of its own as in the converter. They ran in all three of model_qsw's passes too.
+  Fix: the zero half's pair is its own deck, `model_qsz`, with one pass.
+- **model_ramp's log unreadable.** The harness's new line with VOUT's lowest in each conversion
+  reached the ramp's log, which `scripts/inl.py` rightly refuses line by line, so the stretch row
+  model_ramp_inl went unmeasured in one CI run (`.ci/run`, 8 cores, commit 289f426). Fix: the line
+  comes with the trip trace only.
+- **A faulty circuit's reading did not trip.** Under `integrator_in8_crossed` the 10-bit AZ reading
+  at 9/8 FS timed out in its input half and printed no trip trace, and `scripts/model_bench.py`
+  stopped on the missing line, so model_code8 gave no value and the fault was not counted as caught
+  (same run). Fix: traces are required of the readings within full scale only.
 
 ## Real-number model (model/invslope_model.sv, scripts/model_bench.py)
 
@@ -520,8 +533,20 @@ through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (so the OTA and the comparator 
 the `.noise` estimate), `model_rsw` (R8, R10 and their lag at 1 kHz, C_int, each switch's chord
 resistance in place in an integrator), `offset_mc` without a seed (the OTA follower's and the
 comparator's systematic offsets), `cmp_delay` (delay at 1.1 and 0.41 mV/us, less the offset's
-share offset/slope) and `model_qsw` (the charge at the start and the end of INTEGRATE, below). The benches share no results; each of `model_five`, `model_vs_tr` and
-`model_ramp` makes its own block runs.
+share offset/slope), `model_qsw` (the charge at the start and the end of INTEGRATE, below) and
+`model_qsz` (the same for the zero half of an AZ reading). The integrators of `model_qsw`,
+`model_qsz` and `model_rsw` carry the comparator, its bias feed and its buffer on VOUT and SUM, as
+the converter does. Within one sign-off run a model bench takes the parameters another model bench
+has already made at the same corner (`model_params.txt` in its run folder), and `model_vs_tr` takes
+the sign-off's own `adc8_three` run at the corner once it has finished with its codes and three
+traces; each prints which it used (`block runs:`, `transistor run:`), and a file cut short or
+missing sends it back to its own runs. The model's default parameters, which the logic bench uses,
+are the tt block runs' figures, written to `model/invslope_model_defaults.svh` by
+`scripts/model_defaults.py` from `tests/cases/model_five_tt.log`.
+
+In AZ the model takes the pedestal gate as VDDA (a model input, so a step between the halves can be
+applied) behind an estimated 30 kΩ, which cancels between the halves, and the zero path as the
+input path's resistance at VCM with the zero half's own edge charges.
 
 - **Switch resistance read as small-signal.** The first `model_rsw` took each switch's resistance
   from a 1 Hz AC analysis. With the TG's PMOS made a regular device (the planted fault
