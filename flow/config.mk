@@ -33,7 +33,7 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list $(CTS_BUF
   -dont_use_dummy_load -no_insertion_delay
 
 # FLOORPLAN
-# About 3,040 um2 of cells in a 6,280 um2 core (48%).
+# About 4,480 um2 of cells in a 6,280 um2 core (71%), the AZ registers included.
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 10 10 90 90
 export PLACE_DENSITY = 0.5

@@ -2,8 +2,9 @@
 
 invslope is a dual-slope integrating ADC for the slow housekeeping inputs of a battery-powered
 microcontroller on SKY130 (sky130A). From a 1 MHz clock it converts 8 bits at about 1.5 kS/s or
-10 bits at about 430 S/s, selected by a pin, and draws 8.9 uA from 1.8 V with its logic at the
-typical corner while converting, and 15.7 nA in standby (EN low, clock running). The input spans
+10 bits at about 430 S/s, selected by a pin, and draws 8.7 uA from 1.8 V with its logic at the
+typical corner while converting, and 16 nA in standby (EN low, clock running). With the AZ pin high
+a reading is auto-zeroed: the offsets, the comparator's delay and R's lag leave the code. The input spans
 0 to 0.8 V above a 0.9 V common mode, against a reference 0.8 V below it.
 
 The integrator's OTA has a large-area lvt PMOS input pair (200/5 um each, in weak inversion) sized so
@@ -39,7 +40,7 @@ estimated wire loads between blocks (see "What is not simulated").
 ## Conversion and timing
 
 A conversion integrates VIN − VCM for 2^N clock cycles through R8 (10.15 MΩ) or R10 (4·R8) onto
-C_int (48 pF), then integrates the reference back until the comparator sees VOUT cross SUM. The
+C_int (55 pF), then integrates the reference back until the comparator sees VOUT cross SUM. The
 number of cycles of the run-down, less a fixed delay D, is the code:
 
     CODE = 2^N · (VIN − VCM) / (VCM − VREFN),  N = 8 or 10
@@ -130,8 +131,9 @@ and capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low).
 Each figure names its run: the bench and its netlist. "Extracted" means every analog leaf from its
 layout (Magic, capacitance only; R8/R10 with their strips' sidewall added) under the two schematic
 parents, and "model" means the real-number model with its parameters from block runs at that
-corner on the same netlists. Every offset is untrimmed. Figures are from the sign-off run of
-`make test` (`.ci/run` in a fresh clone with an empty HOME, on 8 cores, commit 2048b03,
+corner on the same netlists. Every offset is untrimmed. R8 and R10 carry the kit card's
+temperature coefficient at each corner. Figures are from the sign-off run of `make test`
+(`.ci/run` in a fresh clone with an empty HOME, under `taskset -c 2-7`, commit d131e32,
 2026-12-26) unless the run says otherwise.
 
 | parameter | min | typ | max | unit | run |
@@ -143,21 +145,32 @@ corner on the same netlists. Every offset is untrimmed. Figures are from the sig
 | code error, 8 bits, 1/32, 1/2, 31/32 FS | 0 | 0 | 1 | LSB | adc8_three, extracted (8, 129, 249 at ss_cold) |
 | code error, 10 bits, 31/32 FS | | 1 | | LSB | adc10_fs, tt, extracted (code 993) |
 | code error, 10 bits, 1/32 FS | | 0 | | LSB | adc10_low, tt, extracted |
+| code error, AZ, 8 bits at 10.25 LSB (code − input) | −0.25 | −0.25 | −0.25 | LSB | adc8_az, extracted (code 10) |
+| code error, AZ, 10 bits at 20.25 LSB (code − input) | −0.25 | −0.25 | −0.25 | LSB | adc10_az, extracted (code 20) |
+| AZ cancellation in fractional counts, 8 bits | 0.016 | 0.060 | 0.060 | count | adc8_az (frac_counts), extracted |
+| AZ cancellation in fractional counts, 10 bits | −0.028 | 0.042 | 0.042 | count | adc10_az (frac_counts), extracted |
+| code error, 10 bits without AZ at 4.25 LSB | | −0.25 | | LSB | adc10_bottom, tt, extracted (code 4) |
 | code error, 8 bits, five inputs | 0 | 0 | 1 | LSB | model_five, model |
-| code error, 10 bits, 1/32, 1/2, 31/32 FS | 0 | 0 | 2 | LSB | model_five, model |
-| model against transistors, 8 bits, three inputs | 0 | 0 | 1 | LSB | model_vs_tr, model and extracted |
-| INL, 10 bits (terminal, histogram of a ½-LSB ramp) | | 1.86 | | LSB | model_ramp, tt, model (stretch 1 LSB missed; the lowest codes) |
+| code error, 10 bits, 1/32, 1/2, 31/32 FS | 0 | 0 | 3 | LSB | model_five, model (35, 515, 995 at ss_cold) |
+| code error, AZ, both modes, 1/32, 1/2, 31/32 FS | 0 | 0 | 1 | LSB | model_five, model |
+| 10-bit AZ code per mV of VDDA step between the halves | 0.0918 | 0.0918 | 0.0921 | count/mV | model_five, model (P10/800 = 0.0925) |
+| VOUT at the end of INTEGRATE, full-scale AZ reading, 10 bits | 0.314 | 0.520 | 0.652 | V | model_five, model (ff_hot, 1.9 V, is the minimum) |
+| VOUT at the end of INTEGRATE, full-scale AZ reading, 8 bits | 0.342 | 0.536 | 0.661 | V | model_five, model |
+| VOUT at the end of INTEGRATE at 9/8 FS, 10 bits, AZ | 0.247 | 0.476 | 0.623 | V | model_five, model (over range: the reading is OVR) |
+| VOUT at the end of INTEGRATE at 9/8 FS, 10 bits, without AZ | 0.295 | 0.505 | 0.639 | V | model_five, model |
+| model against transistors, 8 bits, three inputs | 0 | 0 | 0 | LSB | model_vs_tr, model and extracted |
+| INL, 10 bits (terminal, histogram of a ½-LSB ramp) | | 1.51 | | LSB | model_ramp, tt, model (stretch 1 LSB missed; the lowest codes) |
 | DNL, 10 bits (same ramp) | | 0.50 | | LSB | model_ramp, tt, model (the ramp's ½-LSB resolution) |
 | OTA offset, systematic | 0.047 | 0.047 | 0.099 | mV | offset_mc block run in model_vs_tr, extracted |
 | comparator offset, systematic | 0.013 | 0.013 | 0.033 | mV | the same run |
-| k = R8·C_int/T1 with R's temperature coefficient | 1.31 | 1.98 | 3.02 | | offset_mc (k_rc_t1), extracted R and C (C_int with Magic's 2.18 pF, What is not simulated) |
-| offset sigma, OTA + k × comparator, 30 fixed seeds | 1.07 | 1.54 | 2.36 | mV | offset_mc, extracted |
+| k = R8·C_int/T1 | 1.48 | 2.27 | 3.43 | | offset_mc (k_rc_t1), extracted R and C (C_int with Magic's plate term, What is not simulated) |
+| offset sigma without AZ, OTA + k × comparator, 30 fixed seeds | 1.33 | 1.94 | 2.93 | mV | offset_mc, extracted |
 | OTA DC gain, worst of VOUT = VCM and 0.25 V | 74.2 | 84.0 | 84.0 | dB | ota_ac, extracted |
 | OTA DC gain at VOUT = 0.1 V | 59.9 | 72.7 | 75.4 | dB | model_ota block run, extracted |
-| OTA unity-gain frequency, C_int and comparator as load | 51.6 | 70.9 | 88.4 | kHz | model_ota block run, extracted |
-| OTA phase margin, same load | 77.5 | 79.7 | 81.6 | deg | ota_ac, extracted |
-| integrator loop in RESET: phase margin / gain margin | 95.6 / 23.9 | 98.2 / 27.1 | 98.3 / 30.2 | deg / dB | loop_gain, extracted |
-| integrator loop in INTEGRATE (worst of VOUT = VCM and 0.25 V): phase margin / gain margin | 96.0 / 24.0 | 98.7 / 27.1 | 99.4 / 30.1 | deg / dB | loop_gain, extracted |
+| OTA unity-gain frequency, C_int and comparator as load | 51.0 | 69.9 | 87.2 | kHz | model_ota block run, extracted |
+| OTA phase margin, same load | 75.2 | 77.4 | 79.4 | deg | ota_ac, extracted |
+| integrator loop in RESET: phase margin / gain margin | 95.5 / 23.9 | 98.2 / 27.1 | 98.3 / 30.6 | deg / dB | loop_gain, extracted |
+| integrator loop in INTEGRATE (worst of VOUT = VCM and 0.25 V): phase margin / gain margin | 96.0 / 24.0 | 98.7 / 27.1 | 99.3 / 30.6 | deg / dB | loop_gain, extracted |
 | integrator loop unity-gain frequency, RESET | 53.9 | 75.0 | 93.3 | kHz | loop_gain, extracted |
 | OTA input noise, 1 Hz–10 kHz, **.noise estimate** | 5.39 | 5.39 | 6.48 | uV rms | ota_noise (tt), model_ota (corners), extracted |
 | OTA 1/f corner, **.noise estimate** | | 156 | | Hz | ota_noise, tt, extracted |
@@ -165,28 +178,32 @@ corner on the same netlists. Every offset is untrimmed. Figures are from the sig
 | comparator delay at 1.64 mV/us (8-bit run-down slope at tt) | 0.461 | 0.541 | 0.681 | us | cmp_delay, extracted |
 | comparator delay at 1.1 mV/us | 0.475 | 0.551 | 0.660 | us | cmp_delay, extracted |
 | comparator delay at 0.41 mV/us | 0.530 | 0.591 | 0.661 | us | cmp_delay, extracted |
-| R8 | 8.63 | 10.15 | 11.68 | MΩ | rint_lag, extracted |
-| R8 lag R·Cd/6 | 0.209 | 0.305 | 0.418 | us | rint_lag, extracted with the strips' sidewall |
-| R10 lag R·Cd/6 | 3.52 | 5.10 | 6.96 | us | rint_lag, extracted with the strips' sidewall |
-| C_int | 44.7 | 50.2 | 56.1 | pF | cint_cap, extracted, with Magic's 2.18 pF over the top plates (42.48 pF at ff_hot without it; the schematic gives 42.47, 48.04, 53.91) |
-| charge onto C_int at the end of INTEGRATE, 8 bits, VIN = 0.925–1.675 V | | −30.3 to −55.8 | | fC | model_qsw block run, tt, extracted |
-| switch on-resistance, worst over its node range | 6.2 | 10.1 | 47.9 | kΩ | tg_ron, extracted |
-| leakage into SUM, switches off | 0.004 | 0.009 | 6.2 | pA | sum_leak, extracted |
+| R8, with R's temperature coefficient | 7.44 | 10.10 | 13.69 | MΩ | rint_lag, extracted (the card's law within 0.003%, rint_tc) |
+| R8 lag R·Cd/6 | 0.174 | 0.303 | 0.510 | us | rint_lag, extracted with the strips' sidewall |
+| R10 lag R·Cd/6 | 2.94 | 5.07 | 8.48 | us | rint_lag, extracted with the strips' sidewall (row rint_lag10's 7.5 us missed at ss_cold) |
+| C_int | 51.0 | 57.4 | 64.1 | pF | cint_cap, extracted, with Magic's plate term (about 2.5 pF, scaled from the 28-unit figure) |
+| charge onto C_int at the end of INTEGRATE, 8 bits, VIN = 0.925–1.675 V | | −28.4 to −54.6 | | fC | model_qsw block run, tt, extracted |
+| the same at the end of a zero half, 8 / 10 bits | | −23.8 / −5.8 | | fC | model_qsz block run, tt, extracted |
+| switch on-resistance, worst over its node range | 8.6 | 10.1 | 64.3 | kΩ | tg_ron, extracted (the zero switch at 0.85 V at ss_cold) |
+| pedestal gate on-resistance at VDDA | 8.6 | 9.6 | 10.8 | kΩ | tg_ron, extracted |
+| leakage into SUM, switches off, pedestal gates included | 0.006 | 0.006 | 5.3 | pA | sum_leak, extracted |
 | bias start-up time after a supply ramp or EN | 0.72 | 0.83 | 0.88 | us | bias_startup, extracted |
 | analog current while converting | | 7.16 | | uA | adc8_five, tt, extracted |
 | OTA current | 3.16 | 4.44 | 5.96 | uA | ota_ac, extracted |
 | comparator current, its own supply | 1.44 | 1.97 | 2.60 | uA | cmp_delay, extracted |
 | bias current, with the IB_CMP feed it sources | 0.54 | 0.73 | 0.96 | uA | bias_startup, extracted |
 | sum of the block currents | 5.13 | 7.14 | 9.53 | uA | the three rows above |
-| logic power while converting, 1 MHz | | 3.18 | | uW | logic_flow, typical library, routed, VCD of an 8-bit and a 10-bit conversion |
-| total current, analog + logic power / 1.8 V | | 8.93 | | uA | adc8_five and logic_flow, tt |
-| energy per conversion, 8 bits (672-cycle frame) | | 10.8 | | nJ | the total above × 1.8 V × 672 us |
-| energy per conversion, 10 bits (2304-cycle frame) | | 37.0 | | nJ | the total above × 1.8 V × 2304 us |
-| energy of one reading from standby, 8 bits (WAKE + one frame, 800 cycles) | | 12.9 | | nJ | the total above × 1.8 V × 800 us |
-| energy of one reading from standby, 10 bits (WAKE + one frame, 2432 cycles) | | 39.1 | | nJ | the total above × 1.8 V × 2432 us |
-| VDDA current with EN low | | 0.69 | | nA | adc_en, tt, extracted |
-| logic power with EN low, clock running | | 0.027 | | uW | logic_flow, typical library, routed, 1000 cycles |
-| standby current, VDDA + logic power / 1.8 V, clock running | | 15.7 | | nA | the two rows above |
+| logic power while converting, 1 MHz | | 2.80 | | uW | logic_flow, typical library, routed, VCD of an 8-bit and a 10-bit conversion |
+| total current, analog + logic power / 1.8 V | | 8.71 | | uA | adc8_five and logic_flow, tt |
+| energy per conversion, 8 bits (672-cycle frame) | | 10.5 | | nJ | the total above × 1.8 V × 672 us |
+| energy per conversion, 10 bits (2304-cycle frame) | | 36.1 | | nJ | the total above × 1.8 V × 2304 us |
+| energy per AZ reading, 8 bits (longest frame, 1122 cycles) | | 17.6 | | nJ | the total above × 1.8 V × 1122 us |
+| energy per AZ reading, 10 bits (longest frame, 3869 cycles) | | 60.7 | | nJ | the total above × 1.8 V × 3869 us |
+| energy of one reading from standby, 8 bits (WAKE + one frame, 800 cycles) | | 12.5 | | nJ | the total above × 1.8 V × 800 us |
+| energy of one reading from standby, 10 bits (WAKE + one frame, 2432 cycles) | | 38.1 | | nJ | the total above × 1.8 V × 2432 us |
+| VDDA current with EN low | | 0.79 | | nA | adc_en, tt, extracted |
+| logic power with EN low, clock running | | 0.028 | | uW | logic_flow, typical library, routed, 1000 cycles |
+| standby current, VDDA + logic power / 1.8 V, clock running | | 16.4 | | nA | the two rows above |
 
 Each block current is its own bench at a balanced operating point. The bias's figure holds the
 current it sources into the comparator's IB, and the comparator's is its own supply, so the feed
@@ -200,9 +217,9 @@ and the clock running, so the standby current was about 1.53 uA (the same flow s
 ungated control); with the gate it is 0.027 uW, almost all of it the gate cell's own clock pin.
 
 The control after the stock OpenROAD flow (sky130hd, `logic_flow`): no route violation, worst setup
-slack 9.41 ns at the slow corner and worst hold slack 0.198 ns at the fast corner, with a 5%
-derate. It uses about 3,040 um² of cells in an 80 × 80 um core. The six drawn analog leaves sum to
-107,336 um² (Curves, below).
+slack 9.39 ns at the slow corner and worst hold slack 0.217 ns at the fast corner, with a 5%
+derate. It uses about 4,480 um² of cells in an 80 × 80 um core (71%), the AZ registers included.
+The six drawn analog leaves sum to 112,212 um² (Curves, below).
 
 ## The real-number model
 
@@ -221,6 +238,30 @@ turns their figures into the model's parameters and converts (design notes, Real
 
 `make ramp` runs `model_ramp` at tt and records its output, with the parameters it used, in
 `runs/model_ramp.txt`, failures too.
+
+## AZ readings
+
+On transistors, every leaf extracted, an AZ reading near the bottom of the range at every corner
+(`adc8_az`, `adc10_az`), beside the 10-bit conversion without AZ at the bottom (`adc10_bottom`).
+`frac_counts` is the input half's trip time after its S_ref edge less the zero half's, less the
+input, in counts: the cancellation before the counts are rounded.
+
+| bench | input | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| adc8_az: code; frac_counts | 10.25 LSB, 8 bits | 10; 0.060 | 10; 0.033 | 10; 0.016 |
+| adc8_az: trips after S_ref, zero and input half | | 11.74, 22.05 counts | 10.66, 20.95 counts | 12.69, 22.95 counts |
+| adc10_az: code; frac_counts | 20.25 LSB, 10 bits | 20; 0.042 | 20; −0.028 | 20; 0.007 |
+| adc10_az: trips after S_ref, zero and input half | | 89.81, 110.10 counts | 83.73, 103.95 counts | 96.65, 116.91 counts |
+| adc10_bottom: code (no AZ) | 4.25 LSB, 10 bits | 4 | — | — |
+
+The zero half's trip moves with VDDA through the pedestal (1.7, 1.8 and 1.9 V at the three
+corners) and with the offsets and R's lag at the corner, and the difference does not. The rows
+`code8_az` and `code10_az` hold the code within 1 LSB of the input, and `frac8_az` and `frac10_az`
+the fraction within 0.25 count (`signoff run`, `make test`).
+
+The model converts AZ readings at 1/32, 1/2 and 31/32 FS in both modes at every corner
+(`model_five`, row `model_az`, 1 LSB), and gives the code's change for a VDDA step between the halves
+at 10 bits and VOUT's lowest point (see Electrical characteristics).
 
 ## Noise
 
@@ -294,14 +335,14 @@ KLayout deck and in Magic's full rules, an LVS match, and its row on the extract
 
 | leaf | size | area | LVS | row (limit): tt, ss_cold, ff_hot |
 |---|---|---|---|---|
-| OTA | 267 × 208 um | 55,606 um² | 58 devices, 7 ports | ota_phase_margin (60 deg): 79.7, 81.6, 77.5 deg, and the gain and noise rows |
+| OTA | 267 × 208 um | 55,606 um² | 58 devices, 7 ports | ota_phase_margin (60 deg): 77.4, 79.4, 75.2 deg, and the gain and noise rows |
 | comparator | 89 × 149 um | 13,145 um² | 74 devices, 7 ports | cmp_delay8 (0.7 us): 0.55, 0.66, 0.48 us |
 | bias | 57.0 × 40.6 um | 2,316 um² | 23 devices, 6 ports | bias_startup_time (50 us): 0.83, 0.88, 0.72 us |
-| switches | 106.4 × 27.9 um | 2,964 um² | 18 devices, 19 ports | switch_ron (100 kΩ): 10.1, 47.9, 6.2 kΩ |
-| R8/R10 | 35.9 × 179.6 um | 6,453 um² | 40 strips, 4 ports | rint_lag10 (2.5–7.5 us): 5.10, 6.96, 3.52 us |
-| C_int | 127.4 × 210.7 um | 26,852 um² | 28 units, 2 ports | cint_swing (42.38 pF): 50.23, 56.10, 44.67 pF (about 2.18 pF of it Magic's plate term) |
+| switches | 146.5 × 27.9 um | 4,082 um² | 24 devices, 29 ports | switch_ron (100 kΩ): 10.1, 64.3, 8.6 kΩ |
+| R8/R10 | 35.9 × 179.6 um | 6,453 um² | 40 strips, 4 ports | rint_lag10 (2.5–7.5 us): 5.07, 8.48, 2.94 us, missed at ss_cold (design notes); rint_tc8 (1%): met |
+| C_int | 127.4 × 240.2 um | 30,611 um² | 32 units, 2 ports | cint_swing (46.20 pF): 57.41, 64.12, 51.05 pF (Magic's plate term included) |
 
-The leaves sum to 107,336 um²; they are not yet placed together. `make plots` renews every
+The leaves sum to 112,212 um²; they are not yet placed together. `make plots` renews every
 picture and needs matplotlib (`python3 -m pip install matplotlib`).
 
 ## What is not simulated
@@ -324,11 +365,12 @@ picture and needs matplotlib (`python3 -m pip install matplotlib`).
   that estimate as a seeded sequence.
 - The wires between the leaves: the parents (`spice/integrator.spice`, `spice/adc.spice`) are
   not drawn, and each net between blocks carries an estimated 20 fF. The leaves are not yet placed
-  together; their summed area is 107,336 um².
+  together; their summed area is 112,212 um².
 - Magic's extraction counts the metal 4 over each MIM unit's own top plate against its bottom
-  plate, which the top plate shields in silicon: C_int is simulated about 2.18 pF (4.5%) high and
-  the OTA's Cc about 1.1 pF high. A dual-slope code does not depend on C_int; the swing and k do,
-  and the `cint_swing` row holds C_int's floor on both figures.
+  plate, which the top plate shields in silicon: C_int is simulated about 4.5% high (2.18 pF at 28
+  units, measured; about 2.5 pF at 32 by the same ratio) and the OTA's Cc about 1.1 pF high. A
+  dual-slope code does not depend on C_int; the swing and k do. Without the term, 32 units give
+  about 48.5 pF at ff_hot by the 28-unit schematic figure scaled, above `cint_swing`'s 46.20 pF.
 - The whole converter under mismatch was run at tt only, with 8 seeds (`make mismatch`); the
   offset's sigma was run at every corner with 30 seeds.
 - A clock that stops in a conversion, supply noise, and the logic's LVS (the flow's LVS step fails

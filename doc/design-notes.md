@@ -385,6 +385,17 @@ fell by 1.6%: its driven strips couple into R10's floating line, which feeds SUM
 own current. The row `rint_lag10_d10` holds R10's extracted lag to 4.91–5.90 us at tt, the band in
 which D10 stays 8.
 
+With R's coefficient and C_int at 32 units the sums at the three corners are D8 = 2.85, 3.17 and
+2.65 and D10 = 7.66, 11.14 and 5.47 counts (tt, ss_cold, ff_hot; R's lag from `model_rsw`, the
+comparator's delay from `cmp_delay`, extracted). The constants stay 3 and 8, derived at tt: without
+AZ the 10-bit code carries the rest, 3 counts at ss_cold and at ff_hot in the model
+(`model_code10`, limit 4), and an AZ reading removes it. `cmp_delay` still drives its comparator
+at the slopes of the 28-unit, room-temperature design (1.64, 1.1 and 0.41 mV/us); with 32 units
+and R's coefficient the 8-bit run-down slope is 1.38 mV/us at tt and 0.91 mV/us at ss_cold, and
+the 10-bit one 0.35 mV/us at tt. By the delay law through the two measured points (exponent 0.036)
+the delays at those slopes differ by under 1%, which leaves D8 and D10 as they are; the bench was
+not rerun at the new slopes.
+
 - **D set from the conversion that checks it.** D8 = 3 and D10 = 5 were first set from the transistor
   runs at tt (the sums then predicted 2.6 and 4.3 counts, and adc10_fs read 993 with D10 = 4). One
   input cannot tell a delay from a gain error, and the resistor's lag in those runs left out the
