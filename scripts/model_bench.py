@@ -269,55 +269,12 @@ def run_model(folder, params, inputs, name, trace=True):
     return codes, log
 
 
-def sibling(folder, bench, name):
-    """The file name of bench's run at this corner in the same sign-off run, or None."""
-    other = folder.parent.parent / bench / folder.name / name
-    return other if other.is_file() else None
-
-
-MODEL_BENCHES = ("model_vs_tr", "model_five", "model_ramp")
-
-
-def shared_parameters(folder):
-    """(parameters, file) that another model bench's block runs gave at this corner in the same
-    sign-off run, or None when none has written them yet (then the block runs are made here). A
-    file that does not read whole is passed over."""
-    for bench in MODEL_BENCHES:
-        path = sibling(folder, bench, "model_params.txt")
-        if not path or bench == folder.parent.name:
-            continue
-        params = {}
-        for line in path.read_text().split("\n"):
-            words = line.split()
-            if len(words) == 2:
-                try:
-                    params[words[0]] = float(words[1])
-                except ValueError:
-                    break
-            elif words:
-                break
-        else:
-            if "EN_OTA" in params and all(math.isfinite(v) for v in params.values()):
-                return params, path
-    return None
-
-
 def transistor_codes(folder, header, netlist):
-    """adc8_three on transistors at this corner: its three codes and its log. The sign-off's own
-    adc8_three run at this corner is read when it has finished with its codes and three traces, to
-    avoid simulating the same deck twice; otherwise the deck is run here."""
+    """adc8_three on transistors at this corner: its three codes and its log."""
     if not (ROOT / "build/cosim/invslope_cosim.vvp").exists():
         raise Failed("build/cosim/invslope_cosim.vvp is missing: run make cosim")
-    shared = sibling(folder, "adc8_three", "run.log")
-    output = shared.read_text(errors="replace") if shared else ""
+    values, output = run_deck("adc8_three", "benches/adc8_three.sp", folder, header, netlist)
     match = re.search(r"(?m)^codes\s+(\S+)\s+(\S+)\s+(\S+)", output)
-    clean = not any(ERROR.search(line) for line in output.split("\n"))
-    if match and clean and len(TRACE.findall(output)) == len(THREE):
-        print(f"transistor run: {shared}")
-    else:
-        values, output = run_deck("adc8_three", "benches/adc8_three.sp", folder, header, netlist)
-        match = re.search(r"(?m)^codes\s+(\S+)\s+(\S+)\s+(\S+)", output)
-        print("transistor run: its own")
     if not match:
         raise Failed("the transistor run printed no codes")
     return [round(float(x)) for x in match.groups()], output
@@ -326,15 +283,7 @@ def transistor_codes(folder, header, netlist):
 def main(which):
     folder = Path(env("SIGNOFF_DIR"))
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    # A model bench takes the parameters another one made at the same corner in this sign-off run
-    # (the same block runs on the same netlists), to avoid running the block decks three times.
-    shared = shared_parameters(folder)
-    if shared is None:
-        params = block_parameters(folder, header, netlist)
-        print("block runs: their own")
-    else:
-        params, path = shared
-        print(f"block runs: {path}")
+    params = block_parameters(folder, header, netlist)
     (folder / "model_params.txt").write_text("".join(f"{k} {v!r}\n" for k, v in params.items()))
     for key, value in params.items():
         print(f"param {key} {value:.6g}")

@@ -177,22 +177,3 @@ def test_exact_counts_both_modes():
     assert model_bench.exact_counts(1, 0.9 + 0.8 * 20.25 / 1024) == pytest.approx(20.25)
     assert model_bench.ideal_code(1, 1.8) == 1023
 
-
-def test_shared_runs_are_read_only_when_complete(tmp_path):
-    folder = tmp_path / "spec" / "model_vs_tr" / "tt"
-    folder.mkdir(parents=True)
-    assert model_bench.shared_parameters(folder) is None
-    five = tmp_path / "spec" / "model_five" / "tt"
-    five.mkdir(parents=True)
-    # a file cut short (no EN_OTA, the last parameter) or garbled is passed over
-    (five / "model_params.txt").write_text("R8 10104500.0\nC_INT 5.74051e-11\n")
-    assert model_bench.shared_parameters(folder) is None
-    (five / "model_params.txt").write_text("R8 10104500.0\nC_INT x\nEN_OTA 5.4e-08\n")
-    assert model_bench.shared_parameters(folder) is None
-    (five / "model_params.txt").write_text("R8 10104500.0\nC_INT 5.74051e-11\nEN_OTA 5.4e-08\n")
-    params, path = model_bench.shared_parameters(folder)
-    assert params == {"R8": 10104500.0, "C_INT": 5.74051e-11, "EN_OTA": 5.4e-08}
-    assert path == five / "model_params.txt"
-    # another corner's run is not this corner's, and a bench never reads its own file
-    assert model_bench.shared_parameters(tmp_path / "spec" / "model_vs_tr" / "ss_cold") is None
-    assert model_bench.shared_parameters(five) is None

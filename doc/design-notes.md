@@ -513,6 +513,12 @@ scale to 9/8 FS read OVR and may end lower, as before AZ.
   reached the ramp's log, which `scripts/inl.py` rightly refuses line by line, so the stretch row
   model_ramp_inl went unmeasured in one CI run (`.ci/run`, 8 cores, commit 289f426). Fix: the line
   comes with the trip trace only.
+- **Block runs shared between the model benches.** To cut CI's time, `model_five` and `model_ramp`
+  took the parameters that `model_vs_tr` had made at the same corner in the same sign-off run, and
+  `model_vs_tr` took the sign-off's own `adc8_three` run. signoff refused the shared rows:
+  `model_five` "never read $SIGNOFF_NETLIST, so its figures are not this circuit's" (`.ci/run` under
+  `taskset -c 2-7`, commit d131e32). It is right: a bench's figures must come from its own runs of
+  the netlist it is given. Fix: the sharing is taken out again, and each bench runs its own decks.
 - **A faulty circuit's reading did not trip.** Under `integrator_in8_crossed` the 10-bit AZ reading
   at 9/8 FS timed out in its input half and printed no trip trace, and `scripts/model_bench.py`
   stopped on the missing line, so model_code8 gave no value and the fault was not counted as caught
@@ -547,11 +553,8 @@ comparator's systematic offsets), `cmp_delay` (delay at 1.1 and 0.41 mV/us, less
 share offset/slope), `model_qsw` (the charge at the start and the end of INTEGRATE, below) and
 `model_qsz` (the same for the zero half of an AZ reading). The integrators of `model_qsw`,
 `model_qsz` and `model_rsw` carry the comparator, its bias feed and its buffer on VOUT and SUM, as
-the converter does. Within one sign-off run a model bench takes the parameters another model bench
-has already made at the same corner (`model_params.txt` in its run folder), and `model_vs_tr` takes
-the sign-off's own `adc8_three` run at the corner once it has finished with its codes and three
-traces; each prints which it used (`block runs:`, `transistor run:`), and a file cut short or
-missing sends it back to its own runs. The model's default parameters, which the logic bench uses,
+the converter does. Each of `model_five`, `model_vs_tr` and `model_ramp` makes its own block runs,
+and `model_vs_tr` its own `adc8_three` run. The model's default parameters, which the logic bench uses,
 are the tt block runs' figures, written to `model/invslope_model_defaults.svh` by
 `scripts/model_defaults.py` from `tests/cases/model_five_tt.log`.
 
