@@ -43,8 +43,8 @@ OpenROAD flow (`flow/`).
 ## Results
 
 Every figure in the "now" column is from `signoff run` on the configurations in `signoff/`, as
-`make test` runs them (`.ci/run` in a fresh clone with an empty HOME, commit d131e32, 2026-12-26,
-under `taskset -c 2-7`; the run under `taskset -c 0,1` is below). Corners: tt (1.8 V, 27 C), ss_cold
+`make test` runs them (`.ci/run` in a fresh clone with an empty HOME, 8 cores, commit 7eeee53,
+2026-12-26). Corners: tt (1.8 V, 27 C), ss_cold
 (ss, 1.7 V, −40 C, passives high), ff_hot (ff, 1.9 V, 85 C, passives low), in that order. Every
 analog leaf is simulated from its own layout (Magic, capacitance only; R8/R10 with their strips'
 sidewall added) under the two parents, which stay schematic with 20 fF estimates between blocks;
@@ -155,17 +155,27 @@ installs what the tests use and calls `make test`.
 
 `make test` runs the drawn leaves' configurations one after another and then the models
 configuration, each on as many cores as `nproc` reports. CI (`.ci/run` in a fresh clone with an
-empty HOME, commit 2048b03) gave SIGNOFF PASS in 27 min 16 s on 8 cores and in 69 min 18 s on 2 cores
-(`taskset -c 0,1`), against CI's limit of 120 minutes.
+empty HOME, commit 7eeee53) took __T8__ on 8 cores. It was not timed on 2 cores at this commit.
+The 2-core target of 100 minutes is expected to be missed: the runs of the last 8-core run sum to
+__SUM__ s, about __EST__ minutes on 2 cores (design notes, Sign-off runs and CI). Before the AZ
+reading (commit 2048b03) CI took 27 min 16 s on 8 cores and 69 min 18 s on 2 cores
+(`taskset -c 0,1`).
 
 Other targets:
 
     make demo       # one 8-bit conversion on transistors at typical (tt); prints its code
-    make mismatch   # the converter under mismatch (adc8_three, 8 fixed seeds, tt); recorded in runs/
+    make mismatch   # the converter under mismatch at tt, 8 fixed seeds: adc8_three, and 10 bits at
+                    # 4.25 LSB without and with AZ; recorded in runs/ (the records there are from
+                    # commit 2048b03's circuit: the 10-bit part has not been run yet)
     make split      # one conversion at tt with VDDA and VDDD apart, both ways round; recorded in runs/
     make ramp       # the model's 10-bit ramp and its INL at tt; recorded in runs/
     make plots      # renews the datasheet's PNGs in doc/ (matplotlib; runs make ramp and make demo)
     make layout-png # renders the layouts to doc/layout_*.png ($PYTHON_EXE, which has KLayout's module)
+
+The records in `runs/` (`adc8_mismatch.txt`, `adc_split.txt`, `model_ramp.txt`) and the pictures
+of a conversion and of the ramp in `doc/` were made before the AZ reading, R's temperature
+coefficient and the 32-unit C_int (every leaf drawn), and have not been rerun since; the 10-bit
+part of `make mismatch` has not been run at all.
 
 While designing, one bench at one corner: `signoff sim signoff/invslope.toml BENCH --corner tt`
 (add `--schematic` to simulate the drawn blocks from their schematics; note that R8 and R10 then

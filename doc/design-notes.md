@@ -1032,6 +1032,18 @@ targets, not sign-off runs.
   | 8 | every leaf drawn (commit 2048b03) | 27 min 16 s |
   | 2 (`taskset -c 0,1`), beside `make mismatch` on the other six | every leaf drawn (commit 2048b03) | 69 min 18 s |
 
+  | 8 | the AZ reading (commit 7eeee53) | __T8__ |
+  | 2 (`taskset -c 0,1`) | the AZ reading | not timed |
+
+  With the AZ reading the runs of one sign-off run sum to about __SUM__ s against 7,439 s before (the
+  8-core run's folders, first file to last). Two 10-bit AZ readings at every corner add about
+  2,400 s, `model_qsw` with the comparator's load about 90 s to each of the ten model runs (seven
+  in the rows, three in a fault), and the fault `integrator_in8_crossed` runs `model_five` at its
+  three corners one after another, about 14 minutes on any number of cores. On 2 cores that is
+  about __EST__ minutes, over the 100-minute target; a 2-core run was not made at this commit. A
+  larger `.tran` step limit did not help (Benches, below), and sharing block runs between the model
+  benches was refused by signoff (Auto-zeroed reading, Failures).
+
   On 2 cores the models configuration's rows took 3791 s and its faults 555 s before the leaves
   were drawn (the longest single run, adc8_five, took 12.1 of its 20 minutes, and adc10_fs 8.8 of
   its 25), and 3622 s and 406 s after.
