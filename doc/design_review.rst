@@ -301,7 +301,7 @@ Review of the figures made true (stage 4a landed)
      - ``model_qsw`` and ``model_rsw`` drove integrators with no comparator on VOUT and SUM
      - minor
      - each integrator's VOUT and SUM loaded by the comparator, its bias feed and its buffer, as in ``loop_gain``
-     - the model's charges and lags from those benches (``model_five``); the 8-bit figures moved by under 1%
+     - the model's charges, lags and switch resistances come from those benches (``model_five``); with the load, ``model_agreement`` 0, 0, 0 LSB and ``model_code8`` 0, 1, 0 LSB (``make test``, extracted)
    * - C4
      - the model's defaults were typed by hand from tt block runs
      - minor
@@ -349,7 +349,7 @@ Review of the plan for stage 5
      - a zero half fed through the T-switch's shunt sees 0.4–1.8 MΩ and other edges than the input half
      - moderate
      - a zero switch from VCM to each T-switch's middle, a copy of the VIN-side half, with the VIN-side and R-side halves on controls of their own; ``model_qsw`` measures the zero half's charge
-     - ``tg_ron``: zero switch with the R-side half 10.1, 64.3, 4.8 kΩ over 0.85–0.95 V (limit 100); ``model_qsz`` (the zero half's own deck): Q_ZEND8 −23.8 fC and Q_ZEND10 −5.8 fC at tt, against −28.4 and −7.5 fC for the input half at 0.925 V (``model_qsw``), extracted; ``adc8_az`` and ``adc10_az`` (below)
+     - ``tg_ron``: zero switch with the R-side half 10.1, 64.3, 4.8 kΩ over 0.85–0.95 V (limit 100); ``model_qsz`` (the zero half's own deck): Q_ZEND8 −23.8 fC and Q_ZEND10 −5.8 fC at tt, against −28.4 and −7.5 fC for the input half at 0.925 V (``model_qsw``), extracted; ``adc8_az`` and ``adc10_az`` (Z5)
    * - Z4
      - the ×4 range leaves S_in8's Ron, N8's float and the R10:R8 match in the code
      - serious
@@ -359,4 +359,4 @@ Review of the plan for stage 5
      - the difference of two rounded counts errs by up to one count
      - moderate
      - the residue is stated (datasheet); the cancellation is judged in fractional counts at inputs a quarter LSB from a code centre
-     - ``adc8_az`` at 10.25 LSB: code 10 and frac_counts 0.060, 0.033, 0.016 at tt, ss_cold, ff_hot (``signoff sim``, extracted); ``adc10_az`` at 20.25 LSB (below)
+     - ``adc8_az`` at 10.25 LSB: code 10 and frac_counts 0.060, 0.033, 0.016 at tt, ss_cold, ff_hot; ``adc10_az`` at 20.25 LSB: code 20 and frac_counts 0.042, −0.028, 0.007 (``make test``, extracted); rows ``code8_az``, ``code10_az`` (±1 LSB), ``frac8_az``, ``frac10_az`` (±0.25 count) met; ``adc10_bottom`` without AZ at 4.25 LSB: code 4 at tt. The model's AZ readings: ``model_az`` 0, 1, 0 LSB

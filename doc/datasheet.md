@@ -136,8 +136,8 @@ layout (Magic, capacitance only; R8/R10 with their strips' sidewall added) under
 parents, and "model" means the real-number model with its parameters from block runs at that
 corner on the same netlists. Every offset is untrimmed. R8 and R10 carry the kit card's
 temperature coefficient at each corner. Figures are from the sign-off run of `make test`
-(`.ci/run` in a fresh clone with an empty HOME, under `taskset -c 2-7`, commit d131e32,
-2026-12-26) unless the run says otherwise.
+(`.ci/run` in a fresh clone with an empty HOME, on 8 cores, commit 7eeee53, 2026-12-26) unless
+the run says otherwise.
 
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
