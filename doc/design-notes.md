@@ -430,6 +430,13 @@ on the same edges, so it is the input half with VCM in place of VIN.
 An lvt PMOS would sit at Vsg = 0 when off and leak into R (review Z2). The leaf grew from 2,964 to
 4,082 um² (146.5 × 27.9 um, 24 devices, 29 ports).
 
+Open point, not simulated: in the zero half the VIN-side half is off while the R-side half is on,
+so the shunt no longer takes its leakage to VCM. With VIN at VDDA (1.7 V at 1.7 V, hot) its lvt
+PMOS sits at Vsg = 0 and leaks through R into SUM for the whole zero half. No bench converts an AZ
+reading with VIN near VDDA at 1.7 V and 85 C (the AZ benches' inputs are near VCM, and ff_hot is
+at 1.9 V, where the PMOS is held 0.2 V off). A bench for it, and a VIN-side half that is held off
+harder in the zero half, are the next step.
+
 ### Pedestal and the zero half's bounds
 
 P is derived from two terms, at the worst corner of each:
