@@ -155,9 +155,11 @@ installs what the tests use and calls `make test`.
 
 `make test` runs the drawn leaves' configurations one after another and then the models
 configuration, each on as many cores as `nproc` reports. CI (`.ci/run` in a fresh clone with an
-empty HOME, commit 7eeee53) took __T8__ on 8 cores. It was not timed on 2 cores at this commit.
+empty HOME, commit 7eeee53) took 51 min 25 s on 8 cores, with `make mismatch` running beside it at nice 19 (whose runs then
+ran out of their minutes, so no record was kept): SIGNOFF PASS for the models configuration and
+five leaves, SIGNOFF OPEN for the resistors. It was not timed on 2 cores at this commit.
 The 2-core target of 100 minutes is expected to be missed: the runs of the last 8-core run sum to
-__SUM__ s, about __EST__ minutes on 2 cores (design notes, Sign-off runs and CI). Before the AZ
+14,300 s, about 130 minutes on 2 cores (design notes, Sign-off runs and CI). Before the AZ
 reading (commit 2048b03) CI took 27 min 16 s on 8 cores and 69 min 18 s on 2 cores
 (`taskset -c 0,1`).
 

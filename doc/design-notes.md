@@ -1028,7 +1028,7 @@ targets, not sign-off runs.
   21-point sweep that checks the single crossing, then nine operating points that bisect the step
   holding it, down to 3.9 uV (the fine sweep's 4 uV); a sample now takes about 10 s. The same
   sample gave −0.3230 mV against −0.3220 mV for the comparator's trip.
-- CI times, `.ci/run` in a fresh clone with an empty HOME, each SIGNOFF PASS:
+- CI times, `.ci/run` in a fresh clone with an empty HOME, each SIGNOFF PASS but where the row says:
 
   | cores | design | wall time |
   |---|---|---|
@@ -1039,15 +1039,17 @@ targets, not sign-off runs.
   | 8 | every leaf drawn (commit 2048b03) | 27 min 16 s |
   | 2 (`taskset -c 0,1`), beside `make mismatch` on the other six | every leaf drawn (commit 2048b03) | 69 min 18 s |
 
-  | 8 | the AZ reading (commit 7eeee53) | __T8__ |
+  | 8, `make mismatch` beside it at nice 19 | the AZ reading (commit 7eeee53); the resistors' configuration OPEN | 51 min 25 s |
   | 2 (`taskset -c 0,1`) | the AZ reading | not timed |
 
-  With the AZ reading the runs of one sign-off run sum to about __SUM__ s against 7,439 s before (the
+  With the AZ reading the runs of one sign-off run sum to about 14,300 s against 7,439 s before (the
   8-core run's folders, first file to last). Two 10-bit AZ readings at every corner add about
-  2,400 s, `model_qsw` with the comparator's load about 90 s to each of the ten model runs (seven
-  in the rows, three in a fault), and the fault `integrator_in8_crossed` runs `model_five` at its
-  three corners one after another, about 14 minutes on any number of cores. On 2 cores that is
-  about __EST__ minutes, over the 100-minute target; a 2-core run was not made at this commit. A
+  2,400 s, a `model_five` run takes about 370 s against 130 s before (the comparator's load in the
+  block decks and the zero half's deck), and the fault `integrator_in8_crossed` runs `model_five` at its
+  three corners one after another, about 14 minutes on any number of cores. `make mismatch` run
+  at nice 19 beside the 8-core CI run got too little of the machine: its runs ran out of their
+  20 minutes, so that record was discarded and the one in `runs/` is the earlier one. On 2 cores that is
+  about 130 minutes, over the 100-minute target; a 2-core run was not made at this commit. A
   larger `.tran` step limit did not help (Benches, below), and sharing block runs between the model
   benches was refused by signoff (Auto-zeroed reading, Failures).
 
