@@ -434,8 +434,12 @@ Open point, not simulated: in the zero half the VIN-side half is off while the R
 so the shunt no longer takes its leakage to VCM. With VIN at VDDA (1.7 V at 1.7 V, hot) its lvt
 PMOS sits at Vsg = 0 and leaks through R into SUM for the whole zero half. No bench converts an AZ
 reading with VIN near VDDA at 1.7 V and 85 C (the AZ benches' inputs are near VCM, and ff_hot is
-at 1.9 V, where the PMOS is held 0.2 V off). A bench for it, and a VIN-side half that is held off
-harder in the zero half, are the next step.
+at 1.9 V, where the PMOS is held 0.2 V off). One run was made with a copy of `adc8_az` at 250.25
+LSB (VIN = 1.682 V), not committed: at ff_hot the fraction was 0.109 count at VDDA = 1.7 V and
+0.114 at 1.9 V (codes 251 and 250, the difference being where the zero's fraction fell), and 0.315
+at tt (`signoff sim ... --corner ff_hot --at vdd=1.7` and `1.9`, extracted). So at 8 bits the
+leakage moves the reading by about 0.005 count; 10 bits were not run. A bench for it at 10 bits is
+the next step.
 
 ### Pedestal and the zero half's bounds
 
