@@ -11,6 +11,7 @@ Vvin   vin_s   0 1.675
 .save v(done) v(code)
 .control
 set num_threads=1
+set xtrtol=7
 run
 meas tran code1 find v(code) when v(done)=0.9 fall=1
 let emax = abs(code1 - 992)

@@ -12,6 +12,7 @@ Vvin   vin_s   0 0.925
 .save v(done) v(code)
 .control
 set num_threads=1
+set xtrtol=7
 run
 meas tran code1 find v(code) when v(done)=0.9 fall=1
 let emax = abs(code1 - 32)

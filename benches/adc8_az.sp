@@ -15,6 +15,7 @@ Vvin   vin_s   0 {0.9 + 0.8*x/256}
 .save v(done) v(code) v(ovr) v(unr) v(xdut.ref8) v(xdut.cmp_buf)
 .control
 set num_threads=1
+set xtrtol=7
 run
 meas tran code1 find v(code) when v(done)=0.9 fall=1
 meas tran ovr1 find v(ovr) when v(done)=0.9 fall=1

@@ -18,6 +18,7 @@ Vvin   vin_s   0 PWL(0 0.925 560u 0.925 560.005u 1.1 1010u 1.1 1010.005u 1.3
 .save v(done) v(code) i(Vdda)
 .control
 set num_threads=1
+set xtrtol=7
 run
 meas tran code1 find v(code) when v(done)=0.9 fall=1
 meas tran code2 find v(code) when v(done)=0.9 fall=2

@@ -12,6 +12,7 @@ Vvin   vin_s   0 1.748
 .save v(done) v(code) v(ovr) v(unr)
 .control
 set num_threads=1
+set xtrtol=7
 run
 meas tran code1 find v(code) when v(done)=0.9 fall=1
 meas tran vovr find v(ovr) when v(done)=0.9 fall=1

@@ -15,6 +15,7 @@ Vvin   vin_s   0 PWL(0 0.925 560u 0.925 560.005u 1.3 1075u 1.3 1075.005u 1.675)
 .save v(done) v(code) v(xdut.vout) v(xdut.sum) v(xdut.in8) v(xdut.ref8) v(xdut.cmp_buf)
 .control
 set num_threads=1
+set xtrtol=7
 run
 meas tran code1 find v(code) when v(done)=0.9 fall=1
 meas tran code2 find v(code) when v(done)=0.9 fall=2

@@ -5,6 +5,11 @@
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/adc.spice
 
+* Each deck's control sets xtrtol=7. ngspice cuts the truncation tolerance trtol from 7 to 1 when a
+* circuit holds XSPICE 'A' devices; here they are bridges and the control, with no analog state of
+* their own, and at trtol 1 a deck took twice the time. Against a run at trtol 1 and reltol 1e-4,
+* adc8_az's frac_counts moved by 0.015 (tt) and 0.044 counts (ff_hot) at 7, and by 0.001 and 0.006 at 1.
+
 * The control, compiled by 'make cosim' from rtl/invslope_ctrl.sv (one Icarus instance per deck).
 .model invslope_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/invslope_cosim.vvp"]
 

@@ -20,6 +20,7 @@ Vvin   vin_s   0 1.3
 .save v(done) v(code) i(Vdda)
 .control
 set num_threads=1
+set xtrtol=7
 run
 meas tran ioff avg i(Vdda) from=3u to=29u
 meas tran code1 find v(code) when v(done)=0.9 fall=1

@@ -111,7 +111,9 @@ foreach k 1 2 3
     set lvl = 1.675
   end
   alter vvi dc = $lvl
-  tran 50n 100u 0 50n
+  * a step limit of 250 ns (a quarter count): 50 ns gave the same charges within 0.04% at 1.5 times
+  * the time (model_qsw, tt)
+  tran 50n 100u 0 250n
   foreach m 8 10
     if $m = 8
       let x = v(vo8) - v(sm8)

@@ -111,7 +111,8 @@ Integrating R and C):
 
 - R's temperature coefficient is now in every netlist: R8 and R10 are 17% high at −40 C and 14%
   low at 85 C. R10's lag follows them, and at ss_cold it leaves the band of `rint_lag10`, which
-  was set without the coefficient; the schematic strips give 8.39 us there as well. An AZ reading
+  was set without the coefficient. Three attempts and the analysis (design notes) show that it
+  needs a shield driver and D10 = 7, which are not built. An AZ reading
   takes the lag out of the code, and without AZ the model's 10-bit code at ss_cold reads 3 LSB
   high, within the 4 LSB limit.
 - C_int went from 28 to 32 units so that a full-scale AZ reading at ff_hot and 1.9 V keeps VOUT

@@ -78,12 +78,26 @@ are sized per use:
   the same digits). With it R10's lag is 5.07, 8.48 and 2.94 us at tt, ss_cold and ff_hot
   (`model_rsw` in `model_five`, extracted), against 5.10, 6.96 and 3.52 us before.
 - **rint_lag10 missed at ss_cold.** That row holds R10's lag within 2.5–7.5 us at every corner, a
-  band set on netlists without the coefficient. With it the lag at ss_cold is 8.48 us, and the
-  schematic strips alone give 8.39 us, so no layout of these strips meets the band. The lag is
-  R·C_line/6, R is 17% up at −40 C by the card, and C_line is set by minimum-width strips, whose
-  R·C is the least for a given R. Attempt 1 (this work): the coefficient by strip length, 8.48 us.
-  No other attempt was made here; a line with less capacitance (a shield driven at the line's
-  potential) is a new block. The row stays in `signoff/pending`. AZ takes the lag out of the code;
+  band set on netlists without the coefficient. With it the lag at ss_cold is 8.48 us. Most of the
+  line's capacitance is the strips' sidewall, which only the drawn netlist carries: the schematic
+  strips alone give 1.16, 2.21 and 0.60 us at tt, ss_cold and ff_hot (`signoff sim
+  signoff/invslope_rint.toml rint_lag --schematic`). The lag is R·C_line/6, R is 17% up at −40 C by
+  the card, and C_line is set by minimum-width strips, whose R·C is the least for a given R.
+  Attempts, each `rint_lag` on the drawn leaf at the three corners:
+  1. The coefficient by strip length: 5.07 / 8.48 / 2.94 us at tt / ss_cold / ff_hot.
+  2. R10's strips over a shield, an ideal source at VCM + 0.04·(V(N10) − VCM) in a copy of the
+     bench (R10's substrate terminal, which carries the body and sidewall capacitance, on it):
+     4.15 / 6.94 / 2.40 us. ss_cold is met, ff_hot falls under 2.5 us and tt under
+     `rint_lag10_d10`'s 4.91 us.
+  3. The same shield at 0.025: 4.49 / 7.52 / 2.61 us. ss_cold is 0.02 us over.
+
+  Analysis: a change of the line's capacitance or of a shield's drive scales the three corners
+  alike (ss_cold/tt = 1.67, ff_hot/ss_cold = 0.347). The band at every corner then holds only for
+  7.21–7.5 us at ss_cold, that is 4.3–4.5 us at tt, where D10 = round(2.591 + lag) is 7, not 8,
+  and `rint_lag10_d10` (the band for D10 = 8) is missed; the two rows together allow at most
+  7.5/4.91 = 1.53 between ss_cold and tt. Meeting the row needs a driver for a shield at about 3%
+  of the line's swing (a new block, with its own current) and D10 = 7 with its band derived again.
+  Neither is built, and the row stays in `signoff/pending`. AZ takes the lag out of the code;
   without AZ the 10-bit model code at ss_cold reads 3 LSB high (model_code10, limit 4).
 - C_int is 32 cap_mim_m3_1 units of 30 × 28.3 um, because the kit's generator stops at 30 um:
   54.8 pF at tt by the unit's figure (28 units gave 48.04 pF at tt, 53.91 pF at cap high and
