@@ -98,7 +98,7 @@ mismatch: cosim layout
 	@mkdir -p runs
 	@{ echo "# make mismatch: signoff sim signoff/sweeps/adc8_mismatch.toml adc8_three --corner tt --samples 8"; \
 	  echo "# run on $$(date -u +%Y-%m-%d), layouts from layout/*.tcl"; \
-	  signoff sim signoff/sweeps/adc8_mismatch.toml adc8_three --corner tt --samples 8 \
+	  signoff sim signoff/sweeps/adc8_mismatch.toml adc8_three --corner tt --samples 8 -j $(SIGNOFF_JOBS) \
 	    --out $(BUILD)/mismatch 2>&1; echo "# exit status $$?"; \
 	  echo "# each run's own log, voided runs too:"; \
 	  for d in $(BUILD)/mismatch/spec/adc8_three/*/; do \
@@ -107,11 +107,11 @@ mismatch: cosim layout
 	@{ echo "# make mismatch: signoff sim signoff/sweeps/adc10_mismatch.toml BENCH --corner tt --samples 8, BENCH adc10_bottom (AZ 0) and adc10_bottom_az (AZ 1)"; \
 	  echo "# run on $$(date -u +%Y-%m-%d), layouts from layout/*.tcl"; \
 	  for b in adc10_bottom adc10_bottom_az; do \
-	    signoff sim signoff/sweeps/adc10_mismatch.toml $$b --corner tt --samples 8 \
-	      --out $(BUILD)/mismatch10 2>&1; echo "# $$b: exit status $$?"; \
+	    signoff sim signoff/sweeps/adc10_mismatch.toml $$b --corner tt --samples 8 -j $(SIGNOFF_JOBS) \
+	      --out $(BUILD)/mismatch10_$$b 2>&1; echo "# $$b: exit status $$?"; \
 	  done; \
 	  echo "# each run's own log, voided runs too:"; \
-	  for d in $(BUILD)/mismatch10/spec/*/*/; do \
+	  for d in $(BUILD)/mismatch10_*/spec/*/*/; do \
 	    echo "$$(basename $$(dirname $$d)) $$(basename $$d): $$(grep -h -E '^code |^trips|^Error' $$d/run.log | tr '\n' ' ')"; \
 	  done; } | tee runs/adc10_mismatch.txt
 

@@ -64,7 +64,7 @@ total_current_ua is met, and the five planted faults (design notes, Planted faul
 |---|---|---|---|---|---|
 | **Locked rows** | | | | | |
 | code8_typ: 8-bit, five inputs 1/32–31/32 FS, ≤ 2 LSB | adc8_five | tt | 0 LSB | 0 LSB (codes 8, 64, 128, 192, 248) | met |
-| code8_corners: 8-bit, three inputs, ≤ 3 LSB | adc8_three | all three | 0, 1, 0 LSB | 0, 1, 0 LSB (8, 128, 248; 8, 129, 249; 8, 128, 248) | met |
+| code8_corners: 8-bit, three inputs, ≤ 3 LSB | adc8_three | all three | 0, 1, 0 LSB | 1, 1, 0 LSB (8, 128, 249; 8, 129, 249; 8, 128, 248): at tt the 31/32 FS trip lies within 5 ns of the clock edge that counts it (below) | met |
 | order8_corners: codes in order, step ≥ 1 | adc8_three | all three | 120, 120, 120 | 120, 120, 120 codes | met |
 | code10_typ: 10-bit at 31/32 FS, ≤ 4 LSB | adc10_fs | tt | 1 LSB (993) | 1 LSB (code 993) | met |
 | ota_dc_gain ≥ 55 dB, worst of VOUT = VCM and 0.25 V | ota_ac | all three | 84.0, 83.9, 74.2 dB | 84.0, 83.9, 74.2 dB | met |
@@ -75,7 +75,7 @@ total_current_ua is met, and the five planted faults (design notes, Planted faul
 | analog_current ≤ 10 uA, mean VDDA current while converting | adc8_five | tt | 7.16 uA | 7.16 uA | met |
 | bias_startup_time ≤ 50 us (ramps of 1 us and 1 ms, and EN low → high) | bias_startup | all three | 0.83, 0.88, 0.72 us | 0.83, 0.88, 0.72 us | met |
 | bias_startup_current ≥ 20 nA | bias_startup | all three | 243, 179, 320 nA | 243, 179, 320 nA | met |
-| model_agreement: model against transistors, 8-bit, ≤ 1 LSB | model_vs_tr | all three | 0, 1, 0 LSB | 0, 0, 0 LSB | met |
+| model_agreement: model against transistors, 8-bit, ≤ 1 LSB | model_vs_tr | all three | 0, 1, 0 LSB | 1, 0, 0 LSB (the same trip at tt) | met |
 | model_ramp_inl (stretch): 10-bit INL ≤ 1 LSB | model_ramp | tt | 1.86 LSB | 1.51 LSB: the lowest 10-bit codes read low (datasheet) | missed (stretch, printed, gates nothing) |
 | logic_bench, logic_reset: failures 0, unknown outputs 0 | logic_tb | none (RTL) | 0, 0 | 0, 0 (AZ cases included) | met |
 | flow_route: violations after detailed routing, 0 | logic_flow | none (flow) | 0 | 0 | met |
@@ -84,7 +84,7 @@ total_current_ua is met, and the five planted faults (design notes, Planted faul
 | goal total_current_ua ≤ 12 uA: analog_current + logic_power / 1.8 V | adc8_five, logic_flow | tt | 8.93 uA | 8.71 uA | met |
 | **Project rows** (review findings, `doc/design_review.rst`) | | | | | |
 | code8_az, code10_az: AZ reading at 10.25 and 20.25 LSB, code − input within ±1 LSB | adc8_az, adc10_az | all three | — | −0.25, −0.25, −0.25 LSB (code 10; code 20) | met |
-| frac8_az, frac10_az: the halves' trip difference less the input, within ±0.25 count | adc8_az, adc10_az | all three | — | 0.060, 0.033, 0.016; 0.042, −0.028, 0.007 counts | met |
+| frac8_az, frac10_az: the halves' trip difference less the input, within ±0.25 count | adc8_az, adc10_az | all three | — | 0.076, 0.034, −0.034; 0.015, −0.047, 0.038 counts | met |
 | code10_bottom: 10-bit without AZ at 4.25 LSB, within ±4 LSB | adc10_bottom | tt | — | −0.25 LSB (code 4) | met |
 | model_az ≤ 1 LSB: the model's AZ readings at 1/32, 1/2, 31/32 FS, both modes | model_five | all three | — | 0, 1, 0 LSB | met |
 | standby_power ≤ 0.2 uW: logic with EN low and the clock running | logic_flow | none (flow) | 0.027 uW | 0.028 uW | met |
@@ -122,6 +122,13 @@ Integrating R and C):
 - The switch leaf's worst on-resistance is now the zero switch at 0.85 V at ss_cold.
 - The logic's power fell from 3.18 to 2.80 uW: CODE, OVR, UNR and the zero's count sit behind a
   clock gate of their own, and CTS no longer adds dummy loads.
+- The converter decks run at ngspice's default truncation tolerance (trtol 7, set by `xtrtol`),
+  which ngspice otherwise cuts to 1 for the bridges and the control, and take about half the time
+  (design notes, Sign-off runs and CI). The AZ fractions moved by up to 0.05 counts; against a
+  run at trtol 1 and reltol 1e-4, adc8_az's figure is 0.015 counts off at tt and 0.044 at ff_hot.
+  At tt the 8-bit trip at 31/32 FS lies within 5 ns of the clock edge that counts it (249.495
+  counts after S_ref before, 249.499 now) and now reads 249, so code8_corners and model_agreement
+  read 1 LSB there.
 
 The drawn leaves' configurations (kind analog) each require zero DRC errors in the kit's KLayout
 deck and in Magic's full rules, an LVS match, and their rows on the extracted netlist. A leaf's
