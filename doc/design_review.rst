@@ -296,12 +296,12 @@ Review of the figures made true (stage 4a landed)
      - the bottom of the 10-bit range: a run-down shorter than a few lags misses part of R's lag, and a negative net offset cannot be measured
      - serious
      - the AZ reading (stage 5a)
-     - see Z1–Z5 below and ``adc10_az``, ``adc10_bottom``
+     - see Z1–Z5 below and ``adc10_az``, ``adc10_bottom``; under mismatch (``make mismatch``, 8 seeds at tt, commit 088212a) 4.25 LSB at 10 bits read 0 to 6 without AZ, two samples 0 with UNR, and 4 or 5 as AZ readings
    * - C3
      - ``model_qsw`` and ``model_rsw`` drove integrators with no comparator on VOUT and SUM
      - minor
      - each integrator's VOUT and SUM loaded by the comparator, its bias feed and its buffer, as in ``loop_gain``
-     - the model's charges, lags and switch resistances come from those benches (``model_five``); with the load, ``model_agreement`` 0, 0, 0 LSB and ``model_code8`` 0, 1, 0 LSB (``make test``, extracted)
+     - the model's charges, lags and switch resistances come from those benches (``model_five``); with the load, ``model_agreement`` 0, 0, 0 LSB (1, 0, 0 LSB at commit 54b5ff2, where the transistors' trip at 31/32 FS at tt lies within 5 ns of its clock edge) and ``model_code8`` 0, 1, 0 LSB (``make test``, extracted)
    * - C4
      - the model's defaults were typed by hand from tt block runs
      - minor
@@ -359,4 +359,4 @@ Review of the plan for stage 5
      - the difference of two rounded counts errs by up to one count
      - moderate
      - the residue is stated (datasheet); the cancellation is judged in fractional counts at inputs a quarter LSB from a code centre
-     - ``adc8_az`` at 10.25 LSB: code 10 and frac_counts 0.060, 0.033, 0.016 at tt, ss_cold, ff_hot; ``adc10_az`` at 20.25 LSB: code 20 and frac_counts 0.042, −0.028, 0.007 (``make test``, extracted); rows ``code8_az``, ``code10_az`` (±1 LSB), ``frac8_az``, ``frac10_az`` (±0.25 count) met; ``adc10_bottom`` without AZ at 4.25 LSB: code 4 at tt. The model's AZ readings: ``model_az`` 0, 1, 0 LSB
+     - ``adc8_az`` at 10.25 LSB: code 10 and frac_counts 0.076, 0.034, −0.034 at tt, ss_cold, ff_hot; ``adc10_az`` at 20.25 LSB: code 20 and frac_counts 0.015, −0.047, 0.038 (``make test`` of commit 54b5ff2, extracted; about 0.05 count of each is the simulator's step control, design notes, Sign-off runs and CI); rows ``code8_az``, ``code10_az`` (±1 LSB), ``frac8_az``, ``frac10_az`` (±0.25 count) met; ``adc10_bottom`` without AZ at 4.25 LSB: code 4 at tt. The model's AZ readings: ``model_az`` 0, 1, 0 LSB

@@ -43,7 +43,7 @@ OpenROAD flow (`flow/`).
 ## Results
 
 Every figure in the "now" column is from `signoff run` on the configurations in `signoff/`, as
-`make test` runs them (`.ci/run` in a fresh clone with an empty HOME, 8 cores, commit 7eeee53,
+`make test` runs them (`.ci/run` in a fresh clone with an empty HOME, 8 cores, commit 54b5ff2,
 2026-12-26). Corners: tt (1.8 V, 27 C), ss_cold
 (ss, 1.7 V, −40 C, passives high), ff_hot (ff, 1.9 V, 85 C, passives low), in that order. Every
 analog leaf is simulated from its own layout (Magic, capacitance only; R8/R10 with their strips'
@@ -163,29 +163,29 @@ installs what the tests use and calls `make test`.
 
 `make test` runs the drawn leaves' configurations one after another and then the models
 configuration, each on as many cores as `nproc` reports. CI (`.ci/run` in a fresh clone with an
-empty HOME, commit 7eeee53) took 51 min 25 s on 8 cores, with `make mismatch` running beside it at nice 19 (whose runs then
-ran out of their minutes, so no record was kept): SIGNOFF PASS for the models configuration and
-five leaves, SIGNOFF OPEN for the resistors. It was not timed on 2 cores at this commit.
-The 2-core target of 100 minutes is expected to be missed: the runs of the last 8-core run sum to
-14,300 s, about 130 minutes on 2 cores (design notes, Sign-off runs and CI). Before the AZ
-reading (commit 2048b03) CI took 27 min 16 s on 8 cores and 69 min 18 s on 2 cores
-(`taskset -c 0,1`).
+empty HOME) took 32 min 53 s on 8 cores (commit 54b5ff2) and 77 min 13 s on 2 cores under
+`taskset -c 0,1` (commit 088212a, which changes only `make mismatch` and this file), with
+`make mismatch`, `make split` and `make plots` on the other six cores: SIGNOFF PASS for the models
+configuration and five leaves, SIGNOFF OPEN for the resistors. Running the converter decks at
+ngspice's default trtol and the charge decks at a 250 ns step limit took the runs' sum from about
+14,300 s to 9,300 s (design notes, Sign-off runs and CI). Before the AZ reading (commit 2048b03)
+CI took 27 min 16 s on 8 cores and 69 min 18 s on 2.
 
 Other targets:
 
     make demo       # one 8-bit conversion on transistors at typical (tt); prints its code
     make mismatch   # the converter under mismatch at tt, 8 fixed seeds: adc8_three, and 10 bits at
-                    # 4.25 LSB without and with AZ; recorded in runs/ (the records there are from
-                    # commit 2048b03's circuit: the 10-bit part has not been run yet)
+                    # 4.25 LSB without and with AZ; recorded in runs/
     make split      # one conversion at tt with VDDA and VDDD apart, both ways round; recorded in runs/
     make ramp       # the model's 10-bit ramp and its INL at tt; recorded in runs/
     make plots      # renews the datasheet's PNGs in doc/ (matplotlib; runs make ramp and make demo)
     make layout-png # renders the layouts to doc/layout_*.png ($PYTHON_EXE, which has KLayout's module)
 
-The records in `runs/` (`adc8_mismatch.txt`, `adc_split.txt`, `model_ramp.txt`) and the pictures
-of a conversion and of the ramp in `doc/` were made before the AZ reading, R's temperature
-coefficient and the 32-unit C_int (every leaf drawn), and have not been rerun since; the 10-bit
-part of `make mismatch` has not been run at all.
+The records in `runs/` (`adc8_mismatch.txt`, `adc10_mismatch.txt`, `adc_split.txt`,
+`model_ramp.txt`) and the datasheet's pictures are from commit 088212a's circuit and benches
+(2026-12-26). Under mismatch at 10 bits and 4.25 LSB the codes spread from 0 to 6 without AZ, two
+of the 8 samples reading 0 with UNR, and from 4 to 5 as AZ readings (datasheet, The converter
+under mismatch).
 
 While designing, one bench at one corner: `signoff sim signoff/invslope.toml BENCH --corner tt`
 (add `--schematic` to simulate the drawn blocks from their schematics; note that R8 and R10 then

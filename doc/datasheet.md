@@ -110,7 +110,7 @@ net offset of 6σ to be measured. A frame lasts at most about 1,120 cycles at 8 
   (21, 127), sets OVR and UNR together with CODE 0, and DONE follows at once without the input
   half. Neither can occur in a working part at any corner; it marks a reading to be discarded.
 - VDDA must hold between the halves: a change of 1 mV moves the 10-bit code by P10/800 = 0.09
-  count (0.089–0.090 in the model at every corner).
+  count (0.0918–0.0921 in the model at every corner, `model_five`).
 - Quantisation: each count is rounded at S_ref's falling edge, and the difference of two rounded
   counts is within one count of the fractional difference, not half. The residue is stated rather
   than removed.
@@ -136,7 +136,7 @@ layout (Magic, capacitance only; R8/R10 with their strips' sidewall added) under
 parents, and "model" means the real-number model with its parameters from block runs at that
 corner on the same netlists. Every offset is untrimmed. R8 and R10 carry the kit card's
 temperature coefficient at each corner. Figures are from the sign-off run of `make test`
-(`.ci/run` in a fresh clone with an empty HOME, on 8 cores, commit 7eeee53, 2026-12-26) unless
+(`.ci/run` in a fresh clone with an empty HOME, on 8 cores, commit 54b5ff2, 2026-12-26) unless
 the run says otherwise.
 
 | parameter | min | typ | max | unit | run |
@@ -145,13 +145,13 @@ the run says otherwise.
 | temperature | −40 | 27 | 85 | C | corners |
 | input span VIN − VCM | 0 | | 0.8 | V | |
 | code error, 8 bits, 1/32–31/32 FS (five inputs) | | 0 | | LSB | adc8_five, tt, extracted |
-| code error, 8 bits, 1/32, 1/2, 31/32 FS | 0 | 0 | 1 | LSB | adc8_three, extracted (8, 129, 249 at ss_cold) |
+| code error, 8 bits, 1/32, 1/2, 31/32 FS | 0 | 1 | 1 | LSB | adc8_three, extracted (8, 128, 249 at tt, where the last trip lies within 5 ns of its clock edge; 8, 129, 249 at ss_cold) |
 | code error, 10 bits, 31/32 FS | | 1 | | LSB | adc10_fs, tt, extracted (code 993) |
 | code error, 10 bits, 1/32 FS | | 0 | | LSB | adc10_low, tt, extracted |
 | code error, AZ, 8 bits at 10.25 LSB (code − input) | −0.25 | −0.25 | −0.25 | LSB | adc8_az, extracted (code 10) |
 | code error, AZ, 10 bits at 20.25 LSB (code − input) | −0.25 | −0.25 | −0.25 | LSB | adc10_az, extracted (code 20) |
-| AZ cancellation in fractional counts, 8 bits | 0.016 | 0.060 | 0.060 | count | adc8_az (frac_counts), extracted |
-| AZ cancellation in fractional counts, 10 bits | −0.028 | 0.042 | 0.042 | count | adc10_az (frac_counts), extracted |
+| AZ cancellation in fractional counts, 8 bits | −0.034 | 0.076 | 0.076 | count | adc8_az (frac_counts), extracted |
+| AZ cancellation in fractional counts, 10 bits | −0.047 | 0.015 | 0.038 | count | adc10_az (frac_counts), extracted |
 | code error, 10 bits without AZ at 4.25 LSB | | −0.25 | | LSB | adc10_bottom, tt, extracted (code 4) |
 | code error, 8 bits, five inputs | 0 | 0 | 1 | LSB | model_five, model |
 | code error, 10 bits, 1/32, 1/2, 31/32 FS | 0 | 0 | 3 | LSB | model_five, model (35, 515, 995 at ss_cold) |
@@ -233,8 +233,8 @@ turns their figures into the model's parameters and converts (design notes, Real
 
 | bench | what it converts | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model_vs_tr | adc8_three's inputs: model codes; transistor codes (extracted); worst difference | 8, 128, 248; 8, 128, 248; 0 LSB | 8, 129, 249; 8, 129, 249; 0 LSB | 8, 128, 248; 8, 128, 248; 0 LSB |
-| model_vs_tr | trip time, model minus transistors, at codes 8, 128, 248 | −0.11, −0.12, −0.20 counts | −0.02, −0.20, −0.23 counts | −0.06, −0.08, −0.15 counts |
+| model_vs_tr | adc8_three's inputs: model codes; transistor codes (extracted); worst difference | 8, 128, 248; 8, 128, 249; 1 LSB | 8, 129, 249; 8, 129, 249; 0 LSB | 8, 128, 248; 8, 128, 248; 0 LSB |
+| model_vs_tr | trip time, model minus transistors, at codes 8, 128, 248 | −0.11, −0.05, −0.21 counts | −0.02, −0.21, −0.20 counts | −0.07, −0.07, −0.15 counts |
 | model_five | adc8_five's five inputs, 8 bits: codes; worst error | 8, 64, 128, 192, 248; 0 LSB | 8, 64, 128, 193, 249; 1 LSB | 8, 64, 128, 192, 248; 0 LSB |
 | model_five | 1/32, 1/2, 31/32 FS, 10 bits: codes; worst error | 32, 512, 992; 0 LSB | 35, 515, 995; 3 LSB | 30, 510, 990; 2 LSB |
 | model_five | AZ readings at 1/32, 1/2, 31/32 FS, 8 bits then 10 bits: codes; worst error | 8, 128, 248; 32, 512, 992; 0 LSB | 8, 129, 249; 32, 512, 992; 1 LSB | 8, 128, 248; 32, 512, 992; 0 LSB |
@@ -253,16 +253,18 @@ input, in counts: the cancellation before the counts are rounded.
 
 | bench | input | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| adc8_az: code; frac_counts | 10.25 LSB, 8 bits | 10; 0.060 | 10; 0.033 | 10; 0.016 |
-| adc8_az: trips after S_ref, zero and input half | | 11.74, 22.05 counts | 10.66, 20.95 counts | 12.69, 22.95 counts |
-| adc10_az: code; frac_counts | 20.25 LSB, 10 bits | 20; 0.042 | 20; −0.028 | 20; 0.007 |
-| adc10_az: trips after S_ref, zero and input half | | 89.81, 110.10 counts | 83.73, 103.95 counts | 96.65, 116.91 counts |
+| adc8_az: code; frac_counts | 10.25 LSB, 8 bits | 10; 0.076 | 10; 0.034 | 10; −0.034 |
+| adc8_az: trips after S_ref, zero and input half | | 11.73, 22.06 counts | 10.66, 20.94 counts | 12.70, 22.92 counts |
+| adc10_az: code; frac_counts | 20.25 LSB, 10 bits | 20; 0.015 | 20; −0.047 | 20; 0.038 |
+| adc10_az: trips after S_ref, zero and input half | | 89.84, 110.11 counts | 83.74, 103.94 counts | 96.64, 116.93 counts |
 | adc10_bottom: code (no AZ) | 4.25 LSB, 10 bits | 4 | — | — |
 
 The zero half's trip moves with VDDA through the pedestal (1.7, 1.8 and 1.9 V at the three
 corners) and with the offsets and R's lag at the corner, and the difference does not. The rows
 `code8_az` and `code10_az` hold the code within 1 LSB of the input, and `frac8_az` and `frac10_az`
-the fraction within 0.25 count (`signoff run`, `make test`).
+the fraction within 0.25 count (`signoff run`, `make test`). Up to about 0.05 count of
+`frac_counts` is the simulator's own: against a run at trtol 1 and reltol 1e-4, adc8_az's figure
+is 0.015 count off at tt and 0.044 at ff_hot (design notes, Sign-off runs and CI).
 
 The model converts AZ readings at 1/32, 1/2 and 31/32 FS in both modes at every corner
 (`model_five`, row `model_az`, 1 LSB), and gives the code's change for a VDDA step between the halves
@@ -288,41 +290,60 @@ bounds for that part. The resistor term does not depend on the mode, because R·
 
 ## The converter under mismatch
 
-The record below is from before the AZ reading, R's temperature coefficient and the 32-unit C_int,
-and was not rerun at this commit. `make mismatch` now also converts 4.25 LSB at 10 bits with 8
-seeds, without AZ (`adc10_bottom`) and with it (`adc10_bottom_az`), into
-`runs/adc10_mismatch.txt`; that part has not been run yet, so the spread of 10-bit codes with and
-without AZ is not given here. The offset's sigma without AZ at every corner is in the table above
-(`offset_mc`, 30 seeds); an AZ reading subtracts it.
+`make mismatch` runs the whole converter at tt with 8 fixed-seed mismatch samples, every leaf
+extracted, and records each run in `runs/`, failures too. It is too long for the sign-off run.
+Both records below are from commit 088212a's circuit and benches (2026-12-26).
 
-`make mismatch` runs `adc8_three` at tt with 8 fixed-seed mismatch samples and records the result
-in `runs/adc8_mismatch.txt`, failures too. It is too long for the sign-off run. The record is from
-every leaf extracted (commit 2048b03 with its layouts, 2026-12-26).
+`adc8_three` (`runs/adc8_mismatch.txt`):
 
 | sample | codes (ideal 8, 128, 248) | in order, within 3 LSB | VOUT − VCM in RESET (mV) |
 |---|---|---|---|
-| nominal | 8, 128, 248 | yes | 0.05 |
-| 1 | 8, 128, 248 | yes | 0.26 |
-| 2 | 8, 129, 249 | yes | −0.01 |
-| 3 | 8, 128, 249 | yes | −0.67 |
-| 4 | 9, 129, 249 | yes | −0.70 |
-| 5 | 8, 129, 249 | yes | −0.22 |
-| 6 | 8, 128, 248 | yes | −0.09 |
-| 7 | 9, 129, 249 | yes | 0.31 |
-| 8 | 8, 128, 249 | yes | −0.68 |
+| nominal | 8, 128, 249 | yes | 0.05 |
+| 1 | 7, 127, 247 | yes | 0.50 |
+| 2 | 7, 127, 247 | yes | 0.52 |
+| 3 | 8, 128, 249 | yes | −0.16 |
+| 4 | 9, 129, 249 | yes | 0.13 |
+| 5 | 9, 129, 249 | yes | −0.15 |
+| 6 | 8, 129, 249 | yes | 0.04 |
+| 7 | 8, 128, 248 | yes | −0.57 |
+| 8 | 9, 129, 249 | yes | 0.43 |
 
-Every sample ran; the worst error is 1 LSB. The samples are not the earlier record's: a mismatch
-sample is drawn over the netlist's instances, which the drawn leaves changed. The earlier record
-had one sample voided by an overflow in a res_xhigh_po body at the operating point (design notes,
-Integrating R and C).
+Every sample ran; the worst error is 1 LSB. The samples are not the earlier record's (commit
+2048b03): a sample is drawn over the netlist's instances, which the zero switches and pedestal
+gates changed.
+
+10 bits at 4.25 LSB (1/256 FS and a quarter LSB), without AZ (`adc10_bottom`) and as an AZ reading
+(`adc10_bottom_az`), the same 8 seeds (`runs/adc10_mismatch.txt`). The fraction is the input half's
+trip less the zero half's, less 4.25 counts:
+
+| sample | code, no AZ | code, AZ | AZ: trips after S_ref, zero and input half | AZ: fraction |
+|---|---|---|---|---|
+| nominal | 4 | — | — | — |
+| 1 | 0, UNR | 4 | 84.905, 89.201 counts | 0.046 |
+| 2 | 0, UNR | 4 | 86.204, 90.439 counts | −0.015 |
+| 3 | 4 | 4 | 89.957, 94.245 counts | 0.038 |
+| 4 | 6 | 4 | 92.120, 96.302 counts | −0.068 |
+| 5 | 6 | 4 | 91.794, 96.026 counts | −0.018 |
+| 6 | 5 | 4 | 90.618, 94.911 counts | 0.043 |
+| 7 | 2 | 4 | 88.648, 92.938 counts | 0.040 |
+| 8 | 6 | 5 | 91.297, 95.570 counts | 0.023 |
+
+Without AZ the codes spread from 0 to 6 (code − input from −4.25 to 1.75 LSB, sigma 2.62 LSB), and
+two samples read 0 with UNR, their net offset more negative than the 4.25 LSB input: outside the
+specification's 4 LSB. As
+AZ readings the same samples read 4 or 5 (−0.25 to 0.75 LSB, sigma 0.35 LSB), and the fractions
+lie within 0.07 count. Sample 8 reads 5 with a fraction of 0.023: its two trips fall on either
+side of a counting edge, the one-count residue of two rounded counts (Conversion and timing,
+Auto-zeroed reading). The zero half's trip moves by 7.2 counts over the samples: the offset that
+the AZ reading takes out.
 
 ## Curves
 
 ![10-bit transfer and INL from the model](model_ramp.png)
 
 The 10-bit transfer and INL of the model at tt (`make ramp`, a ½-LSB ramp, `runs/model_ramp.txt`).
-The INL (terminal line) is 1.51 LSB in CI's run (the picture is from an earlier `make ramp`, at 1.86 LSB), and the stretch row's 1 LSB is missed: the lowest codes
-(0 to about 5) read up to 2 codes low, because R10's first-order lag in the model has not yet
+The INL (terminal line) is 1.51 LSB, in CI's run and in the picture (`make plots` at commit
+088212a), and the stretch row's 1 LSB is missed: the lowest codes (0 to about 5) read up to 2 codes low, because R10's first-order lag in the model has not yet
 reached its full delay there (see What is not simulated), and the terminal line through that end
 tilts the rest. Above code 10 the codes lie within ½ LSB of ideal, the ramp's resolution. Generated by `scripts/plot_ramp.py`.
 
@@ -333,7 +354,7 @@ The OTA's input noise density from `.noise` at tt, extracted (`scripts/plot_nois
 ![a conversion](conversion.png)
 
 An 8-bit conversion of VIN − VCM = 0.4 V on transistors at tt, every analog leaf extracted
-(`make demo`, `scripts/plot_conversion.py`).
+(`make demo` under `make plots` at commit 088212a, `scripts/plot_conversion.py`).
 
 ![OTA layout](layout_ota.png) ![comparator layout](layout_cmp.png)
 

@@ -485,8 +485,8 @@ after the zero's count, so its run-down limit grows by the zero's count, at most
 bits, and the 12-bit counter holds the longest run-down, 127 + 1152 + 8 = 1287 counts.
 
 The pedestal adds P/800 of a count per mV of VDDA change between the halves at 10 bits: the model
-gives 0.0895, 0.0899 and 0.0892 count/mV at tt, ss_cold and ff_hot (`model_five`, a 50 mV step at
-the zero half's end).
+gives 0.0918, 0.0921 and 0.0918 count/mV at tt, ss_cold and ff_hot (`model_five` in `make test`,
+commit 54b5ff2, a 50 mV step at the zero half's end).
 
 ### Quantisation
 
@@ -1056,20 +1056,46 @@ targets, not sign-off runs.
   | 2 (`taskset -c 0,1`) | as committed | 73 min 46 s |
   | 8 | every leaf drawn (commit 2048b03) | 27 min 16 s |
   | 2 (`taskset -c 0,1`), beside `make mismatch` on the other six | every leaf drawn (commit 2048b03) | 69 min 18 s |
-
   | 8, `make mismatch` beside it at nice 19 | the AZ reading (commit 7eeee53); the resistors' configuration OPEN | 51 min 25 s |
-  | 2 (`taskset -c 0,1`) | the AZ reading | not timed |
+  | 8 | the converter decks at trtol 7, the charge decks at a 250 ns step limit (commit 54b5ff2); the resistors' configuration OPEN | 32 min 53 s |
+  | 2 (`taskset -c 0,1`), beside `make mismatch`, `make split` and `make plots` on the other six | as the line above (commit 088212a) | 77 min 13 s |
 
-  With the AZ reading the runs of one sign-off run sum to about 14,300 s against 7,439 s before (the
-  8-core run's folders, first file to last). Two 10-bit AZ readings at every corner add about
-  2,400 s, a `model_five` run takes about 370 s against 130 s before (the comparator's load in the
-  block decks and the zero half's deck), and the fault `integrator_in8_crossed` runs `model_five` at its
-  three corners one after another, about 14 minutes on any number of cores. `make mismatch` run
-  at nice 19 beside the 8-core CI run got too little of the machine: its runs ran out of their
-  20 minutes, so that record was discarded and the one in `runs/` is the earlier one. On 2 cores that is
-  about 130 minutes, over the 100-minute target; a 2-core run was not made at this commit. A
-  larger `.tran` step limit did not help (Benches, below), and sharing block runs between the model
-  benches was refused by signoff (Auto-zeroed reading, Failures).
+  With the AZ reading the runs of one sign-off run summed to about 14,300 s against 7,439 s before
+  (the 8-core run's folders, first file to last): two 10-bit AZ readings at every corner added
+  about 2,400 s, and a `model_five` run took about 370 s against 130 s (the comparator's load in
+  the block decks and the zero half's deck). The fault `integrator_in8_crossed` runs `model_five`
+  at its three corners one after another. On 2 cores that would have been about 130 minutes,
+  against a target of 100. `make mismatch` run at nice 19 beside that 8-core CI run got too little
+  of the machine: its runs ran out of their 20 minutes, and that record was discarded. Sharing
+  block runs between the model benches was refused by signoff (Auto-zeroed reading, Failures).
+
+  The cost was cut in the simulator's step control, with every bench, row and fault kept:
+  - **Where a converter deck's time goes.** A 400 us stretch of adc8_az at tt (`rusage all`):
+    23,605 time points of which 5,210 rejected, 4.7 Newton iterations each, 75% of the time in
+    the devices' load. Steps gather at the clock's edges: about 18 of a cycle's 44 fall within the
+    two 5 ns ramps, where each PULSE corner is a breakpoint after which ngspice restarts its step
+    small.
+  - **trtol back to 7 (adopted).** With XSPICE 'A' devices in a circuit ngspice cuts trtol from its
+    default 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"); `set xtrtol=7` in each converter
+    deck's control keeps the default. The 'A' devices here are bridges and the control, with no
+    analog state. adc8_az at tt took 157 s against 318 s, side by side on the same machine, and
+    adc10_az 433 s at tt. Accuracy, adc8_az's `frac_counts` against a run at trtol 1 and reltol
+    1e-4 (0.0611 at tt, 0.0104 at ff_hot): 0.0599 and 0.0160 at trtol 1, 0.0605 and −0.0066 at 2,
+    0.0547 and 0.0007 at 3, 0.0759 and −0.0338 at 7. The 0.05 counts at 7 are a fifth of the row's
+    0.25; trtol 2 and 3 saved only 15–20%.
+  - **A clock without breakpoints (rejected).** The clock as a smooth tanh source with the same
+    4 ns 10–90% edges took a third of the time (3,364 steps over the same 400 us), but the clock's
+    events then fall at whatever step follows the edge: adc8_az's `frac_counts` read −0.011 at tt
+    and 0.066 at ff_hot. The PULSE stays.
+  - **The charge decks' step limit.** `model_qsw` and `model_qsz` ran their transients at a 50 ns
+    step limit; at 250 ns the charges agree within 0.04% (`model_qsw`) and 0.05% (`model_qsz`,
+    `model_five` at tt), and `model_qsw` takes 71 s against 105 s.
+
+  With both the runs of the 8-core run sum to 8,651 s for the rows (14,300 before) and 649 s for
+  the faults. On 2 cores the models configuration's rows took 3,958 s and its faults 522 s, with
+  the same figures as on 8. Two figures moved: at tt the 8-bit trip at 31/32 FS lies within 5 ns of the clock
+  edge that counts it (249.495 counts after S_ref at trtol 1, 249.499 at 7), and reads 249
+  against 248, so code8_corners and model_agreement read 1 LSB at tt (limits 3 and 1).
 
   On 2 cores the models configuration's rows took 3791 s and its faults 555 s before the leaves
   were drawn (the longest single run, adc8_five, took 12.1 of its 20 minutes, and adc10_fs 8.8 of
@@ -1127,4 +1153,11 @@ targets, not sign-off runs.
   `adc10_bottom_az` (in `make mismatch` only) the same input with AZ. A larger step limit did not
   pay: `adc8_az` at tt took 310 and 309 s with `.tran` steps of 0.5 and 1 us, two runs side by
   side, against 341 s with the 0.2 us step among six runs, since the clock's edges set the steps;
-  frac_counts moved from 0.065 to 0.061 counts. The decks keep 0.2 us.
+  frac_counts moved from 0.065 to 0.061 counts. The decks keep 0.2 us; the cost was cut in trtol
+  instead (Sign-off runs and CI).
+- **The 10-bit bottom under mismatch** (`make mismatch`, 8 seeds at tt, commit 088212a,
+  `runs/adc10_mismatch.txt`). Without AZ, 4.25 LSB read 0, 0, 4, 6, 6, 5, 2, 6: two samples fall
+  below zero and read 0 with UNR, outside the 4 LSB limit, which is the case the review's C2
+  describes. As AZ readings the same samples read 4 but for one 5, with fractions from −0.068 to
+  0.046 count; the 5 is the one-count residue of two rounded counts (Z5). The record is not a
+  sign-off row: `adc10_bottom`'s row is the nominal part's, at tt.
