@@ -1091,10 +1091,10 @@ targets, not sign-off runs.
     step limit; at 250 ns the charges agree within 0.04% (`model_qsw`) and 0.05% (`model_qsz`,
     `model_five` at tt), and `model_qsw` takes 71 s against 105 s.
 
-  With both the runs of the 8-core run sum to 8,651 s for the rows (14,300 before) and 649 s for
-  the faults. On 2 cores the models configuration's rows took 3,958 s and its faults 522 s, with
-  the same figures as on 8. Two figures moved: at tt the 8-bit trip at 31/32 FS lies within 5 ns of the clock
-  edge that counts it (249.495 counts after S_ref at trtol 1, 249.499 at 7), and reads 249
+  With both changes the runs of the 8-core run sum to 8,651 s for the rows (14,300 before) and
+  649 s for the faults. On 2 cores the models configuration's rows took 3,958 s and its faults
+  522 s, with the same figures as on 8. Two figures moved: at tt the 8-bit trip at 31/32 FS lies
+  within 5 ns of the clock edge that counts it (249.495 counts after S_ref at trtol 1, 249.499 at 7), and reads 249
   against 248, so code8_corners and model_agreement read 1 LSB at tt (limits 3 and 1).
 
   On 2 cores the models configuration's rows took 3791 s and its faults 555 s before the leaves
