@@ -1161,3 +1161,7 @@ targets, not sign-off runs.
   describes. As AZ readings the same samples read 4 but for one 5, with fractions from −0.068 to
   0.046 count; the 5 is the one-count residue of two rounded counts (Z5). The record is not a
   sign-off row: `adc10_bottom`'s row is the nominal part's, at tt.
+- **`make mismatch` lost the first 10-bit bench's run logs.** Both 10-bit benches wrote to one
+  output folder, which `signoff sim` empties before a run, so the record's per-run lines held only
+  the AZ bench's samples. Fix: each bench has a folder of its own (`mismatch10_BENCH`), and the job
+  count comes from SIGNOFF_JOBS, so the target can share the machine by core.
