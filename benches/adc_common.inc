@@ -1,4 +1,4 @@
-* Common part of the full-ADC decks (adc8_five, adc8_three, adc10_fs, adc_en, adc8_ovr).
+* Common part of the whole-converter decks (every adc*.sp and demo.sp).
 * The deck that includes this defines the sources vin_s, en_s, start_s and mode_s.
 * Sources reach the IP through real impedance: VIN, VREFN, VCM through 1 kohm; CLK and the other
 * digital pins through 50 ohm with 5 ns edges.
