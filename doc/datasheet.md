@@ -23,9 +23,9 @@ estimated wire loads between blocks (see "What is not simulated").
 |---|---|---|---|
 | VDDA, VSSA | supply | analog | 1.7–1.9 V for the bias, OTA, comparator and switch drivers |
 | VDDD, VSSD | supply | digital | 1.7–1.9 V for the control logic |
-| VIN | input | analog | VCM + 0 to 0.8 V, drawing up to 80 nA while S_in is closed (INTEGRATE) |
+| VIN | input | analog | VCM + 0 to 0.8 V, drawing up to 108 nA at 8 bits (0.8 V over R8's minimum, 7.44 MΩ), a quarter of that at 10 bits, while S_in is closed (INTEGRATE); for its source impedance see the conditions under Electrical characteristics |
 | VCM | input | analog | 0.9 V common mode to the OTA's (+) input and, in an AZ zero half, through the zero switch to R; otherwise only switch leakage |
-| VREFN | input | analog | VCM − 0.8 V = 0.1 V, the reference below VCM, sinking up to 80 nA in DEINTEGRATE |
+| VREFN | input | analog | VCM − 0.8 V = 0.1 V, the reference below VCM, sinking up to 108 nA at 8 bits (0.8 V over R8's minimum, 7.44 MΩ), a quarter of that at 10 bits, in DEINTEGRATE |
 | CLK | input | digital | 1 MHz |
 | RST_N | input | digital | asynchronous assert, release synchronised to CLK |
 | EN | input | digital | powers the bias, the OTA and the comparator (low opens every switch but S_rst, with no static current) |
@@ -137,7 +137,10 @@ parents, and "model" means the real-number model with its parameters from block 
 corner on the same netlists. Every offset is untrimmed. R8 and R10 carry the kit card's
 temperature coefficient at each corner. Figures are from the sign-off run of `make test`
 (`.ci/run` in a fresh clone with an empty HOME, on 8 cores, commit 54b5ff2, 2026-12-26) unless
-the run says otherwise.
+the run says otherwise. The converter benches drive VIN, VCM and VREFN through 1 kΩ. A source
+impedance Rs on VIN scales the code by R8/(R8 + Rs), 1 LSB at 8 bits near full scale per 29 kΩ at
+R8's minimum, and one on VREFN by (R8 + Rs)/R8. At 10 bits R10 stands for R8 in both factors, and
+since R10/1024 = R8/256 the step near full scale is the same 29 kΩ per LSB.
 
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
